@@ -1,0 +1,62 @@
+* ==========================================================================
+* ac.sp  differential gain, common-mode rejection, balance
+* ==========================================================================
+
+.param en_start={vdd} t_en=0 code=2
+.include ../spice/ribtune.spice
+.include fixture.spice
+.include source.spice
+
+Vsig   sig    0      dc 0 ac 1
+Vcm    cm     0      dc 0 ac 0
+
+.control
+set num_threads=1
+
+* bias window
+op
+let idd_op = -i(vdd)
+let vcas_op = v(xdut.vcas)
+print idd_op vcas_op
+set bias_ok = 0
+if (idd_op > 6m) & (idd_op < 14m) & (vcas_op > vdd - 0.05) & (vcas_op < vdd + 0.01)
+  set bias_ok = 1
+end
+
+* differential drive
+save outp outn inp inn
+ac lin 151 0.5g 2g
+let vin = v(inp) - v(inn)
+let gdb = db((v(outp) - v(outn)) / vin)
+meas ac dm_min min gdb from=880meg to=920meg
+meas ac dm_900 find gdb at=900meg
+let imb = db(v(outp) / v(outn))
+meas ac dm_imb find imb at=900meg
+let dph = 180/pi*cph(v(outp) / v(outn))
+meas ac dm_phase find dph at=900meg
+
+* common-mode drive through the same resistors
+alter vsig ac=0
+alter vcm ac=1
+ac lin 151 0.5g 2g
+let vcm_in = (v(inp) + v(inn)) / 2
+let ccm = db(((v(outp) + v(outn)) / 2) / vcm_in)
+let cdm = db((v(outp) - v(outn)) / vcm_in)
+meas ac cm_cm find ccm at=900meg
+meas ac cm_dm find cdm at=900meg
+
+if $bias_ok = 1
+  let cm_worst = max(ac2.cm_cm, ac2.cm_dm)
+  let cmrr = ac1.dm_900 - cm_worst
+  let perr = abs(ac1.dm_phase) - 180
+  let dm_min = ac1.dm_min
+  let dm_imb = ac1.dm_imb
+  echo "gain_min_db = $&dm_min"
+  echo "cmrr_db = $&cmrr"
+  echo "gain_imbalance_db = $&dm_imb"
+  echo "phase_error_deg = $&perr"
+else
+  echo "bias outside its window: no figure"
+end
+.endc
+.end

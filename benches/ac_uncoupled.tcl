@@ -1,0 +1,59 @@
+# ==========================================================================
+# ac_uncoupled.tcl  ac bench with uncoupled coils in place of T1, T2
+# ==========================================================================
+# Each xfmr instance becomes two coils of (1+k)L at the same winding Q, so
+# the differential tuning is unchanged and only the coupling is gone.
+
+set dir     $env(SIGNOFF_DIR)
+set header  $env(SIGNOFF_HEADER)
+set netlist $env(SIGNOFF_NETLIST)
+set root    [file normalize [file join [file dirname [info script]] ..]]
+
+# netlist with the transformers split
+set in [open $netlist]
+set text [read $in]
+close $in
+set out [open [file join $dir uncoupled.spice] w]
+set split 0
+foreach line [split $text "\n"] {
+    if {[regexp -nocase {^(x\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+xfmr\s+l=(\S+)\s*$} $line -> name p1 p2 s1 s2 vss l]} {
+        puts $out "${name}p $p1 $p2 $vss coil l={1.8*$l}"
+        puts $out "${name}s $s1 $s2 $vss coil l={1.8*$l}"
+        incr split
+    } else {
+        puts $out $line
+    }
+}
+close $out
+if {$split != 2} {
+    puts stderr "expected two xfmr instances (T1, T2), found $split"
+    exit 2
+}
+
+# deck: the ac bench around the altered netlist
+set deck [open [file join $dir ac_uncoupled.sp] w]
+puts $deck "* ac bench, uncoupled coils"
+puts $deck ".include $header"
+puts $deck ".include [file join $dir uncoupled.spice]"
+puts $deck ".include [file join $root benches ac.sp]"
+close $deck
+
+cd $dir
+if {[catch {exec ngspice -b ac_uncoupled.sp 2>@1} log]} {
+    puts stderr $log
+    exit 2
+}
+set fh [open [file join $dir ac_uncoupled.log] w]
+puts $fh $log
+close $fh
+set found 0
+foreach line [split $log "\n"] {
+    if {[regexp {^(gain_min_db|cmrr_db) = (\S+)$} $line -> name value]} {
+        puts "$name = $value"
+        incr found
+    }
+}
+if {$found != 2} {
+    puts stderr "ac bench printed no figures, see [file join $dir ac_uncoupled.log]"
+    exit 2
+}

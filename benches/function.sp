@@ -1,0 +1,50 @@
+* ==========================================================================
+* function.sp  whole amplifier enabled from rest, then a tone
+* ==========================================================================
+* en rises at 10 ns, idle supply current over 0.9 to 1.0 us, a -40 dBm
+* 900 MHz tone from 1.0 us, gain over the last 20 periods.
+
+.param en_start=0 t_en=10n code=2
+.param f0=900meg t_tone=1u
+.param a_src={sqrt(8*100*1e-7)}
+.include ../spice/ribtune.spice
+.include fixture.spice
+.include source.spice
+
+Vsig   sig    0      dc 0 sin(0 {a_src} {f0} {t_tone})
+Vcm    cm     0      dc 0
+
+.option method=gear reltol=1e-4
+.tran 20p 1.2u 0 50p
+
+.control
+set num_threads=1
+save vdd#branch inp inn outp outn xdut.gp xdut.gn xdut.rg
+run
+
+* idle supply current and gate bias settling
+meas tran idd_off avg vdd#branch from=2n to=8n
+meas tran idd_avg avg vdd#branch from=0.9u to=1.0u
+meas tran gp_set find v(xdut.gp) at=0.9u
+meas tran gn_set find v(xdut.gn) at=0.9u
+meas tran rg_set find v(xdut.rg) at=0.9u
+let idd_ma = -1000*idd_avg
+let idd_off_ua = -1e6*idd_off
+let settle = max(abs(gp_set - rg_set), abs(gn_set - rg_set))
+echo "idd_ma = $&idd_ma"
+echo "idd_off_ua = $&idd_off_ua"
+let settle_mv = 1000*settle
+echo "settle_mv = $&settle_mv"
+
+* last 20 periods of the tone for the gain
+if settle < 1m
+  let vin = v(inp) - v(inn)
+  let vout = v(outp) - v(outn)
+  set wr_singlescale
+  set wr_vecnames
+  wrdata function.txt vin vout
+else
+  echo "gate bias not settled at 0.9 us: no gain"
+end
+.endc
+.end

@@ -1,0 +1,105 @@
+.. ==========================================================================
+.. design_review.rst  review findings and the runs that cover them
+.. ==========================================================================
+
+ribtune design review
+=====================
+
+1. Result
+---------
+
+The plan was reviewed before any design work by readers who had only the
+requirements and the plan. Each finding below has a failing case worked
+through by hand calculation, and the plan was fixed before the circuit was
+drawn. No requirement was eased. The table gives the failing case, its
+severity, the fix and the test or run in this project that covers it.
+
+.. list-table:: Review findings
+   :header-rows: 1
+   :widths: 5 35 10 25 25
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - The common-mode rejection estimate ignored the rppd damper across
+       dp and dn, which common mode never sees. 35 dB at tt was really
+       26 to 30 dB for T2 of 6 to 8 nH.
+     - serious, costs margin
+     - Rejection budgeted as 20 log10(6.8 Q_L) plus the input term. T2 is
+       3.5 nH per winding, damped to a loaded Q near 3.
+     - ``ac.cmrr_db`` at every corner (row cmrr) and over 30 mismatch
+       samples (row cmrr_mismatch), and the recorded uncoupled-coil
+       comparison in ``doc/runs/ac_uncoupled.txt``.
+   * - R2
+     - Damping T2 by a lower inductance instead of a resistor leaves the
+       gain at 920 MHz near 11 to 15 dB at ss_hot with MIM wcs.
+     - serious, blocks the gain row
+     - Dropped. Damping is the rppd resistor Rd in lna_tank only.
+     - ``ac.gain_min_db`` at ss_hot with cap wcs (row gain). The crossings
+       with bcs and wcs passives are not yet run, see signoff/pending.
+   * - R3
+     - The follower output sits near 0.26 V at ss_cold, so a sink with a
+       Vdsat of 0.1 V leaves saturation in the troughs of a 0.18 V swing.
+     - serious, costs P1dB margin
+     - Followers M7 and M8 at 180 um (gm/Id near 20 at tt), sinks M9 and
+       M10 at 600 um by 0.3 um (2 Id/gm of 0.08 V at ss_cold). The output
+       common mode is 0.46 V at ss_cold and 0.76 V at ff_cold.
+     - ``p1db`` at ss_cold, recorded in ``doc/runs/p1db_ss_cold.txt``, and
+       at every corner in CI (row ip1db).
+   * - R4
+     - DC blocks on the input ports leave inp and inn floating, and
+       ngspice falls back silently to a transient operating point.
+     - serious, a wrong bias can pass unseen
+     - DC blocks only at the S-parameter output ports. Every source gives
+       inp and inn a DC path through 50 ohm. Every small-signal bench
+       prints its operating-point supply current and V(vcas) and writes
+       no figure outside the window 6 to 14 mA, vdd - 50 mV to vdd + 10 mV.
+     - ``tests/test_bench_bias.py``: ac, noise and sparam with the bench
+       current removed print no figure.
+   * - R5
+     - With 40 kohm of gate bias and 10 pF the gates are still 20 to 50
+       percent short of their bias when the function bench measures.
+     - serious, idd can pass falsely
+     - rhigh of 5 kohm (R1, R2), Cc of 10 pF with T1 sized to include it,
+       and the function bench prints no gain unless the gates are within
+       1 mV of rg at 0.9 us.
+     - ``function`` at every corner (rows function, function_tt, idd), and
+       trim code 0 at ss_cold in ``doc/runs/function_ss_cold_code0.txt``.
+   * - R6
+     - A 1 dB point taken on the pin gain hides the input pair's
+       compression, because the pin voltage follows it.
+     - serious, ip1db could pass falsely
+     - ip1db is taken on the output against the source voltage.
+     - ``tests/test_rf_compress.py``, known answer of a compressing input
+       stage in both definitions.
+   * - R7
+     - The crossings tied the kit's res and cap corners to the devices, so
+       ss devices with bcs passives were never run.
+     - costs margin
+     - Crossing table with both passive extremes and both metal_r ends.
+     - ``make crossings``, not yet run (listed in signoff/pending).
+   * - R8
+     - Overdrive past P1dB takes the cascode past the kit's 1.5 V.
+     - costs reliability margin
+     - The p1db sweep ends at least 3 dB past the 1 dB point and prints
+       M3's peak Vds at each step.
+     - ``p1db.m3_vds_peak_v``, printed at every corner in CI.
+   * - R9
+     - A wide pair in 2 um fingers extracts to 1,100 to 2,000 devices, and
+       a transient then takes 15 to 38 minutes.
+     - serious once the core is drawn
+     - Pair of 200 um per half in 5 um fingers with a cap_cmim across gate
+       and source, 1.2 us transients at most.
+     - Bench run times at the schematic, ``doc/runs``. The extracted core
+       is not drawn yet (signoff/pending).
+   * - R10
+     - The replica carries no copy of Ls's DC resistance, so the pair runs
+       a few percent below N times the replica current.
+     - minor
+     - Error stated. The pair is 40 fingers against one replica finger, so
+       the pair runs at 3.83 mA at tt, 2 percent low against 40 times the
+       replica's 99.4 uA.
+     - The core-alone row comes with the drawn core (signoff/pending).

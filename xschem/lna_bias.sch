@@ -1,0 +1,461 @@
+v {xschem version=3.4.7 file_version=1.2
+* ----------------------------------------------------------------------
+* lna_bias.sch  bias generator with trim and enable
+* ----------------------------------------------------------------------
+}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {enable inverter} 180 10 0 0 0.4 0.4 {}
+T {en inverter} 200 240 0 0 0.25 0.25 {layer=8}
+T {en inverter} 500 240 0 0 0.25 0.25 {layer=8}
+T {reference and trim legs} 180 310 0 0 0.4 0.4 {}
+T {bench current entry, 8 units of 2 um} 200 540 0 0 0.25 0.25 {layer=8}
+T {trim base, 6 units (0.75)} 500 540 0 0 0.25 0.25 {layer=8}
+T {trim0 step, 1 unit (0.125)} 800 540 0 0 0.25 0.25 {layer=8}
+T {trim1 step, 2 units (0.25)} 1100 540 0 0 0.25 0.25 {layer=8}
+T {sink reference copy, 8 units} 1400 540 0 0 0.25 0.25 {layer=8}
+T {trim and enable switches} 180 610 0 0 0.4 0.4 {}
+T {dummy switch, matches the trim legs} 200 840 0 0 0.25 0.25 {layer=8}
+T {trim0 switch} 500 840 0 0 0.25 0.25 {layer=8}
+T {trim1 switch} 800 840 0 0 0.25 0.25 {layer=8}
+T {enable, pair reference} 1100 840 0 0 0.25 0.25 {layer=8}
+T {enable, sink reference} 1400 840 0 0 0.25 0.25 {layer=8}
+T {pmos mirrors} 180 910 0 0 0.4 0.4 {}
+T {mirror diode, Vsg under 0.6 V at ss_cold} 200 1140 0 0 0.25 0.25 {layer=8}
+T {feeds the replica, 1:1} 500 1140 0 0 0.25 0.25 {layer=8}
+T {mirror off when disabled} 800 1140 0 0 0.25 0.25 {layer=8}
+T {sink mirror diode} 1100 1140 0 0 0.25 0.25 {layer=8}
+T {feeds the sink diode, 1:1} 1400 1140 0 0 0.25 0.25 {layer=8}
+T {mirror off when disabled} 1700 1140 0 0 0.25 0.25 {layer=8}
+T {sink diode and replica link} 180 1210 0 0 0.4 0.4 {}
+T {sink diode, sinks copy it about 1:10 with DIBL} 200 1440 0 0 0.25 0.25 {layer=8}
+T {replica diode link, transmission gate} 500 1440 0 0 0.25 0.25 {layer=8}
+T {replica diode link, transmission gate} 800 1440 0 0 0.25 0.25 {layer=8}
+T {disable clamps} 180 1510 0 0 0.4 0.4 {}
+T {pair gates to vss when disabled} 200 1740 0 0 0.25 0.25 {layer=8}
+T {replica drain to vss when disabled} 500 1740 0 0 0.25 0.25 {layer=8}
+T {vcas switch, triode, no stacked source} 800 1740 0 0 0.25 0.25 {layer=8}
+T {vcas to vss when disabled} 1100 1740 0 0 0.25 0.25 {layer=8}
+T {decoupling} 180 1810 0 0 0.4 0.4 {}
+T {rg decoupling, small so the bench current
+settles it} 200 2040 0 0 0.25 0.25 {layer=8}
+T {cascode gate AC ground} 500 2040 0 0 0.25 0.25 {layer=8}
+T {sink gate decoupling} 800 2040 0 0 0.25 0.25 {layer=8}
+N 280 170 280 190 {lab=enb}
+N 220 140 240 140 {lab=en}
+N 280 90 280 110 {lab=vdd}
+N 280 140 340 140 {lab=vdd}
+N 580 90 580 110 {lab=enb}
+N 520 140 540 140 {lab=en}
+N 580 170 580 190 {lab=vss}
+N 580 140 640 140 {lab=vss}
+N 280 390 280 410 {lab=ibias}
+N 220 440 240 440 {lab=ibias}
+N 280 470 280 490 {lab=vss}
+N 280 440 340 440 {lab=vss}
+N 580 390 580 410 {lab=t6}
+N 520 440 540 440 {lab=ibias}
+N 580 470 580 490 {lab=vss}
+N 580 440 640 440 {lab=vss}
+N 880 390 880 410 {lab=t1}
+N 820 440 840 440 {lab=ibias}
+N 880 470 880 490 {lab=vss}
+N 880 440 940 440 {lab=vss}
+N 1180 390 1180 410 {lab=t2}
+N 1120 440 1140 440 {lab=ibias}
+N 1180 470 1180 490 {lab=vss}
+N 1180 440 1240 440 {lab=vss}
+N 1480 390 1480 410 {lab=t8}
+N 1420 440 1440 440 {lab=ibias}
+N 1480 470 1480 490 {lab=vss}
+N 1480 440 1540 440 {lab=vss}
+N 280 690 280 710 {lab=tsum}
+N 220 740 240 740 {lab=vdd}
+N 280 770 280 790 {lab=t6}
+N 280 740 340 740 {lab=vss}
+N 580 690 580 710 {lab=tsum}
+N 520 740 540 740 {lab=trim0}
+N 580 770 580 790 {lab=t1}
+N 580 740 640 740 {lab=vss}
+N 880 690 880 710 {lab=tsum}
+N 820 740 840 740 {lab=trim1}
+N 880 770 880 790 {lab=t2}
+N 880 740 940 740 {lab=vss}
+N 1180 690 1180 710 {lab=pg}
+N 1120 740 1140 740 {lab=en}
+N 1180 770 1180 790 {lab=tsum}
+N 1180 740 1240 740 {lab=vss}
+N 1480 690 1480 710 {lab=pk}
+N 1420 740 1440 740 {lab=en}
+N 1480 770 1480 790 {lab=t8}
+N 1480 740 1540 740 {lab=vss}
+N 280 1070 280 1090 {lab=pg}
+N 220 1040 240 1040 {lab=pg}
+N 280 990 280 1010 {lab=vdd}
+N 280 1040 340 1040 {lab=vdd}
+N 580 1070 580 1090 {lab=rd}
+N 520 1040 540 1040 {lab=pg}
+N 580 990 580 1010 {lab=vdd}
+N 580 1040 640 1040 {lab=vdd}
+N 880 1070 880 1090 {lab=pg}
+N 820 1040 840 1040 {lab=en}
+N 880 990 880 1010 {lab=vdd}
+N 880 1040 940 1040 {lab=vdd}
+N 1180 1070 1180 1090 {lab=pk}
+N 1120 1040 1140 1040 {lab=pk}
+N 1180 990 1180 1010 {lab=vdd}
+N 1180 1040 1240 1040 {lab=vdd}
+N 1480 1070 1480 1090 {lab=vbn}
+N 1420 1040 1440 1040 {lab=pk}
+N 1480 990 1480 1010 {lab=vdd}
+N 1480 1040 1540 1040 {lab=vdd}
+N 1780 1070 1780 1090 {lab=pk}
+N 1720 1040 1740 1040 {lab=en}
+N 1780 990 1780 1010 {lab=vdd}
+N 1780 1040 1840 1040 {lab=vdd}
+N 280 1290 280 1310 {lab=vbn}
+N 220 1340 240 1340 {lab=vbn}
+N 280 1370 280 1390 {lab=vss}
+N 280 1340 340 1340 {lab=vss}
+N 580 1290 580 1310 {lab=rd}
+N 520 1340 540 1340 {lab=en}
+N 580 1370 580 1390 {lab=rg}
+N 580 1340 640 1340 {lab=vss}
+N 880 1370 880 1390 {lab=rd}
+N 820 1340 840 1340 {lab=enb}
+N 880 1290 880 1310 {lab=rg}
+N 880 1340 940 1340 {lab=vdd}
+N 280 1590 280 1610 {lab=rg}
+N 220 1640 240 1640 {lab=enb}
+N 280 1670 280 1690 {lab=vss}
+N 280 1640 340 1640 {lab=vss}
+N 580 1590 580 1610 {lab=rd}
+N 520 1640 540 1640 {lab=enb}
+N 580 1670 580 1690 {lab=vss}
+N 580 1640 640 1640 {lab=vss}
+N 880 1670 880 1690 {lab=vcas}
+N 820 1640 840 1640 {lab=enb}
+N 880 1590 880 1610 {lab=vdd}
+N 880 1640 940 1640 {lab=vdd}
+N 1180 1590 1180 1610 {lab=vcas}
+N 1120 1640 1140 1640 {lab=enb}
+N 1180 1670 1180 1690 {lab=vss}
+N 1180 1640 1240 1640 {lab=vss}
+N 260 1890 260 1910 {lab=rg}
+N 260 1970 260 1990 {lab=vss}
+N 560 1890 560 1910 {lab=vcas}
+N 560 1970 560 1990 {lab=vss}
+N 860 1890 860 1910 {lab=vbn}
+N 860 1970 860 1990 {lab=vss}
+C {ipin.sym} 20 20 0 0 {name=p_ibias lab=ibias}
+C {ipin.sym} 20 60 0 0 {name=p_en lab=en}
+C {ipin.sym} 20 100 0 0 {name=p_trim1 lab=trim1}
+C {ipin.sym} 20 140 0 0 {name=p_trim0 lab=trim0}
+C {opin.sym} 2100 20 0 0 {name=p_rg lab=rg}
+C {iopin.sym} 2100 60 0 0 {name=p_rd lab=rd}
+C {opin.sym} 2100 100 0 0 {name=p_vcas lab=vcas}
+C {opin.sym} 2100 140 0 0 {name=p_vbn lab=vbn}
+C {iopin.sym} 2100 180 0 0 {name=p_vdd lab=vdd}
+C {iopin.sym} 2100 220 0 0 {name=p_vss lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 260 140 0 0 {name=MI1
+l=0.13u
+w=1u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X}
+C {lab_pin.sym} 280 190 0 1 {name=l1 sig_type=std_logic lab=enb}
+C {lab_pin.sym} 220 140 0 0 {name=l2 sig_type=std_logic lab=en}
+C {lab_pin.sym} 280 90 0 1 {name=l3 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 340 140 0 1 {name=l4 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 560 140 0 0 {name=MI2
+l=0.13u
+w=0.5u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X}
+C {lab_pin.sym} 580 90 0 1 {name=l5 sig_type=std_logic lab=enb}
+C {lab_pin.sym} 520 140 0 0 {name=l6 sig_type=std_logic lab=en}
+C {lab_pin.sym} 580 190 0 1 {name=l7 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 640 140 0 1 {name=l8 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 260 440 0 0 {name=MB0
+l=1u
+w=16u
+ng=8
+m=1
+model=sg13_lv_nmos
+spiceprefix=X}
+C {lab_pin.sym} 280 390 0 1 {name=l9 sig_type=std_logic lab=ibias}
+C {lab_pin.sym} 220 440 0 0 {name=l10 sig_type=std_logic lab=ibias}
+C {lab_pin.sym} 280 490 0 1 {name=l11 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 340 440 0 1 {name=l12 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 560 440 0 0 {name=MB1
+l=1u
+w=12u
+ng=6
+m=1
+model=sg13_lv_nmos
+spiceprefix=X}
+C {lab_pin.sym} 580 390 0 1 {name=l13 sig_type=std_logic lab=t6}
+C {lab_pin.sym} 520 440 0 0 {name=l14 sig_type=std_logic lab=ibias}
+C {lab_pin.sym} 580 490 0 1 {name=l15 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 640 440 0 1 {name=l16 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 860 440 0 0 {name=MB2
+l=1u
+w=2u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X}
+C {lab_pin.sym} 880 390 0 1 {name=l17 sig_type=std_logic lab=t1}
+C {lab_pin.sym} 820 440 0 0 {name=l18 sig_type=std_logic lab=ibias}
+C {lab_pin.sym} 880 490 0 1 {name=l19 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 940 440 0 1 {name=l20 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1160 440 0 0 {name=MB3
+l=1u
+w=4u
+ng=2
+m=1
+model=sg13_lv_nmos
+spiceprefix=X}
+C {lab_pin.sym} 1180 390 0 1 {name=l21 sig_type=std_logic lab=t2}
+C {lab_pin.sym} 1120 440 0 0 {name=l22 sig_type=std_logic lab=ibias}
+C {lab_pin.sym} 1180 490 0 1 {name=l23 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1240 440 0 1 {name=l24 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1460 440 0 0 {name=MB4
+l=1u
+w=16u
+ng=8
+m=1
+model=sg13_lv_nmos
+spiceprefix=X}
+C {lab_pin.sym} 1480 390 0 1 {name=l25 sig_type=std_logic lab=t8}
+C {lab_pin.sym} 1420 440 0 0 {name=l26 sig_type=std_logic lab=ibias}
+C {lab_pin.sym} 1480 490 0 1 {name=l27 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1540 440 0 1 {name=l28 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 260 740 0 0 {name=MS1
+l=0.13u
+w=2u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X}
+C {lab_pin.sym} 280 690 0 1 {name=l29 sig_type=std_logic lab=tsum}
+C {lab_pin.sym} 220 740 0 0 {name=l30 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 280 790 0 1 {name=l31 sig_type=std_logic lab=t6}
+C {lab_pin.sym} 340 740 0 1 {name=l32 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 560 740 0 0 {name=MS2
+l=0.13u
+w=2u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X}
+C {lab_pin.sym} 580 690 0 1 {name=l33 sig_type=std_logic lab=tsum}
+C {lab_pin.sym} 520 740 0 0 {name=l34 sig_type=std_logic lab=trim0}
+C {lab_pin.sym} 580 790 0 1 {name=l35 sig_type=std_logic lab=t1}
+C {lab_pin.sym} 640 740 0 1 {name=l36 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 860 740 0 0 {name=MS3
+l=0.13u
+w=2u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X}
+C {lab_pin.sym} 880 690 0 1 {name=l37 sig_type=std_logic lab=tsum}
+C {lab_pin.sym} 820 740 0 0 {name=l38 sig_type=std_logic lab=trim1}
+C {lab_pin.sym} 880 790 0 1 {name=l39 sig_type=std_logic lab=t2}
+C {lab_pin.sym} 940 740 0 1 {name=l40 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1160 740 0 0 {name=MS4
+l=0.13u
+w=4u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X}
+C {lab_pin.sym} 1180 690 0 1 {name=l41 sig_type=std_logic lab=pg}
+C {lab_pin.sym} 1120 740 0 0 {name=l42 sig_type=std_logic lab=en}
+C {lab_pin.sym} 1180 790 0 1 {name=l43 sig_type=std_logic lab=tsum}
+C {lab_pin.sym} 1240 740 0 1 {name=l44 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1460 740 0 0 {name=MS5
+l=0.13u
+w=4u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X}
+C {lab_pin.sym} 1480 690 0 1 {name=l45 sig_type=std_logic lab=pk}
+C {lab_pin.sym} 1420 740 0 0 {name=l46 sig_type=std_logic lab=en}
+C {lab_pin.sym} 1480 790 0 1 {name=l47 sig_type=std_logic lab=t8}
+C {lab_pin.sym} 1540 740 0 1 {name=l48 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 260 1040 0 0 {name=MP0
+l=1u
+w=48u
+ng=8
+m=1
+model=sg13_lv_pmos
+spiceprefix=X}
+C {lab_pin.sym} 280 1090 0 1 {name=l49 sig_type=std_logic lab=pg}
+C {lab_pin.sym} 220 1040 0 0 {name=l50 sig_type=std_logic lab=pg}
+C {lab_pin.sym} 280 990 0 1 {name=l51 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 340 1040 0 1 {name=l52 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 560 1040 0 0 {name=MP1
+l=1u
+w=48u
+ng=8
+m=1
+model=sg13_lv_pmos
+spiceprefix=X}
+C {lab_pin.sym} 580 1090 0 1 {name=l53 sig_type=std_logic lab=rd}
+C {lab_pin.sym} 520 1040 0 0 {name=l54 sig_type=std_logic lab=pg}
+C {lab_pin.sym} 580 990 0 1 {name=l55 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 640 1040 0 1 {name=l56 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 860 1040 0 0 {name=MP2
+l=0.13u
+w=1u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X}
+C {lab_pin.sym} 880 1090 0 1 {name=l57 sig_type=std_logic lab=pg}
+C {lab_pin.sym} 820 1040 0 0 {name=l58 sig_type=std_logic lab=en}
+C {lab_pin.sym} 880 990 0 1 {name=l59 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 940 1040 0 1 {name=l60 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1160 1040 0 0 {name=MP3
+l=1u
+w=48u
+ng=8
+m=1
+model=sg13_lv_pmos
+spiceprefix=X}
+C {lab_pin.sym} 1180 1090 0 1 {name=l61 sig_type=std_logic lab=pk}
+C {lab_pin.sym} 1120 1040 0 0 {name=l62 sig_type=std_logic lab=pk}
+C {lab_pin.sym} 1180 990 0 1 {name=l63 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1240 1040 0 1 {name=l64 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1460 1040 0 0 {name=MP4
+l=1u
+w=48u
+ng=8
+m=1
+model=sg13_lv_pmos
+spiceprefix=X}
+C {lab_pin.sym} 1480 1090 0 1 {name=l65 sig_type=std_logic lab=vbn}
+C {lab_pin.sym} 1420 1040 0 0 {name=l66 sig_type=std_logic lab=pk}
+C {lab_pin.sym} 1480 990 0 1 {name=l67 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1540 1040 0 1 {name=l68 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1760 1040 0 0 {name=MP5
+l=0.13u
+w=1u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X}
+C {lab_pin.sym} 1780 1090 0 1 {name=l69 sig_type=std_logic lab=pk}
+C {lab_pin.sym} 1720 1040 0 0 {name=l70 sig_type=std_logic lab=en}
+C {lab_pin.sym} 1780 990 0 1 {name=l71 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1840 1040 0 1 {name=l72 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 260 1340 0 0 {name=MK0
+l=0.3u
+w=80u
+ng=8
+m=1
+model=sg13_lv_nmos
+spiceprefix=X}
+C {lab_pin.sym} 280 1290 0 1 {name=l73 sig_type=std_logic lab=vbn}
+C {lab_pin.sym} 220 1340 0 0 {name=l74 sig_type=std_logic lab=vbn}
+C {lab_pin.sym} 280 1390 0 1 {name=l75 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 340 1340 0 1 {name=l76 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 560 1340 0 0 {name=MT1
+l=0.13u
+w=2u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X}
+C {lab_pin.sym} 580 1290 0 1 {name=l77 sig_type=std_logic lab=rd}
+C {lab_pin.sym} 520 1340 0 0 {name=l78 sig_type=std_logic lab=en}
+C {lab_pin.sym} 580 1390 0 1 {name=l79 sig_type=std_logic lab=rg}
+C {lab_pin.sym} 640 1340 0 1 {name=l80 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 860 1340 0 0 {name=MT2
+l=0.13u
+w=4u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X}
+C {lab_pin.sym} 880 1390 0 1 {name=l81 sig_type=std_logic lab=rd}
+C {lab_pin.sym} 820 1340 0 0 {name=l82 sig_type=std_logic lab=enb}
+C {lab_pin.sym} 880 1290 0 1 {name=l83 sig_type=std_logic lab=rg}
+C {lab_pin.sym} 940 1340 0 1 {name=l84 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 260 1640 0 0 {name=MD1
+l=0.13u
+w=1u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X}
+C {lab_pin.sym} 280 1590 0 1 {name=l85 sig_type=std_logic lab=rg}
+C {lab_pin.sym} 220 1640 0 0 {name=l86 sig_type=std_logic lab=enb}
+C {lab_pin.sym} 280 1690 0 1 {name=l87 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 340 1640 0 1 {name=l88 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 560 1640 0 0 {name=MD2
+l=0.13u
+w=1u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X}
+C {lab_pin.sym} 580 1590 0 1 {name=l89 sig_type=std_logic lab=rd}
+C {lab_pin.sym} 520 1640 0 0 {name=l90 sig_type=std_logic lab=enb}
+C {lab_pin.sym} 580 1690 0 1 {name=l91 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 640 1640 0 1 {name=l92 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 860 1640 0 0 {name=MV1
+l=0.13u
+w=20u
+ng=4
+m=1
+model=sg13_lv_pmos
+spiceprefix=X}
+C {lab_pin.sym} 880 1690 0 1 {name=l93 sig_type=std_logic lab=vcas}
+C {lab_pin.sym} 820 1640 0 0 {name=l94 sig_type=std_logic lab=enb}
+C {lab_pin.sym} 880 1590 0 1 {name=l95 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 940 1640 0 1 {name=l96 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1160 1640 0 0 {name=MV2
+l=0.13u
+w=1u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X}
+C {lab_pin.sym} 1180 1590 0 1 {name=l97 sig_type=std_logic lab=vcas}
+C {lab_pin.sym} 1120 1640 0 0 {name=l98 sig_type=std_logic lab=enb}
+C {lab_pin.sym} 1180 1690 0 1 {name=l99 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1240 1640 0 1 {name=l100 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 260 1940 0 0 {name=Cr
+model=cap_cmim
+w=30e-6
+l=30e-6
+m=1
+spiceprefix=X}
+C {lab_pin.sym} 260 1890 0 1 {name=l101 sig_type=std_logic lab=rg}
+C {lab_pin.sym} 260 1990 0 1 {name=l102 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 560 1940 0 0 {name=Cv
+model=cap_cmim
+w=50e-6
+l=50e-6
+m=1
+spiceprefix=X}
+C {lab_pin.sym} 560 1890 0 1 {name=l103 sig_type=std_logic lab=vcas}
+C {lab_pin.sym} 560 1990 0 1 {name=l104 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 860 1940 0 0 {name=Cb
+model=cap_cmim
+w=30e-6
+l=30e-6
+m=1
+spiceprefix=X}
+C {lab_pin.sym} 860 1890 0 1 {name=l105 sig_type=std_logic lab=vbn}
+C {lab_pin.sym} 860 1990 0 1 {name=l106 sig_type=std_logic lab=vss}

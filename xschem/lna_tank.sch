@@ -1,0 +1,73 @@
+v {xschem version=3.4.7 file_version=1.2
+* ----------------------------------------------------------------------
+* lna_tank.sch  differential load tank
+* ----------------------------------------------------------------------
+}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {load tank} 180 10 0 0 0.4 0.4 {}
+T {load, centre at vdd, 1.8 x 3.5 nH per half in
+differential mode} 200 240 0 0 0.25 0.25 {layer=8}
+T {differential tuning, common mode never sees it} 500 240 0 0 0.25 0.25 {layer=8}
+T {damper, loaded Q near 3, also sets the
+rejection} 800 240 0 0 0.25 0.25 {layer=8}
+T {wire loads} 180 310 0 0 0.4 0.4 {}
+T {estimated wire load on a core net} 200 540 0 0 0.25 0.25 {layer=8}
+T {estimated wire load on a core net} 500 540 0 0 0.25 0.25 {layer=8}
+N 200 100 220 100 {lab=vdd}
+N 200 180 220 180 {lab=dp}
+N 300 100 320 100 {lab=dn}
+N 300 180 320 180 {lab=vdd}
+N 260 200 260 220 {lab=vss}
+N 560 90 560 110 {lab=dp}
+N 560 170 560 190 {lab=dn}
+N 860 90 860 110 {lab=dp}
+N 860 170 860 190 {lab=dn}
+N 260 390 260 410 {lab=dp}
+N 260 470 260 490 {lab=vss}
+N 560 390 560 410 {lab=dn}
+N 560 470 560 490 {lab=vss}
+C {iopin.sym} 1600 20 0 0 {name=p_dp lab=dp}
+C {iopin.sym} 1600 60 0 0 {name=p_dn lab=dn}
+C {iopin.sym} 1600 100 0 0 {name=p_vdd lab=vdd}
+C {iopin.sym} 1600 140 0 0 {name=p_vss lab=vss}
+C {xfmr.sym} 260 140 0 0 {name=T2
+l=3.5n}
+C {lab_pin.sym} 200 100 0 0 {name=l1 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 200 180 0 0 {name=l2 sig_type=std_logic lab=dp}
+C {lab_pin.sym} 320 100 0 1 {name=l3 sig_type=std_logic lab=dn}
+C {lab_pin.sym} 320 180 0 1 {name=l4 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 260 220 0 1 {name=l5 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 560 140 0 0 {name=Ct
+model=cap_cmim
+w=38e-6
+l=38e-6
+m=1
+spiceprefix=X}
+C {lab_pin.sym} 560 90 0 1 {name=l6 sig_type=std_logic lab=dp}
+C {lab_pin.sym} 560 190 0 1 {name=l7 sig_type=std_logic lab=dn}
+C {sg13g2_pr/rppd.sym} 860 140 0 0 {name=Rd
+w=2e-6
+l=6.5e-6
+model=rppd
+body=vss
+spiceprefix=X
+b=0
+m=1}
+C {lab_pin.sym} 860 90 0 1 {name=l8 sig_type=std_logic lab=dp}
+C {lab_pin.sym} 860 190 0 1 {name=l9 sig_type=std_logic lab=dn}
+C {sg13g2_pr/cap_cpara.sym} 260 440 0 0 {name=W1
+model=cparasitic
+C=30f
+spiceprefix=X}
+C {lab_pin.sym} 260 390 0 1 {name=l10 sig_type=std_logic lab=dp}
+C {lab_pin.sym} 260 490 0 1 {name=l11 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 560 440 0 0 {name=W2
+model=cparasitic
+C=30f
+spiceprefix=X}
+C {lab_pin.sym} 560 390 0 1 {name=l12 sig_type=std_logic lab=dn}
+C {lab_pin.sym} 560 490 0 1 {name=l13 sig_type=std_logic lab=vss}
