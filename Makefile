@@ -13,7 +13,7 @@ BENCH    ?= ac
 export PDK_ROOT ?= /opt/pdk
 export PDK      := ihp-sg13g2
 
-.PHONY: all deps netlist tt sim test check signoff records plots clean
+.PHONY: all deps netlist tt sim test check signoff records plots datasheet clean
 
 all: netlist
 
@@ -69,3 +69,7 @@ clean:
 plots: deps netlist
 	signoff sim $(CONFIG) sparam --corner tt,ss_hot,ss_cold,ff_cold
 	$(PYTHON) scripts/plots.py
+
+# datasheet tables, from the last sign-off run
+datasheet:
+	$(PYTHON) scripts/datasheet.py

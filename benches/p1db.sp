@@ -3,7 +3,8 @@
 * ==========================================================================
 * Available power from -40 dBm in 2 dB steps of 30 periods each. The tone
 * starts at a zero crossing and every step ends on one, so the amplitude
-* steps never jump the source voltage.
+* steps never jump the source voltage. The sinks' sources sit at vss, so
+* the output nodes are their Vds.
 
 .param en_start={vdd} t_en=0 code=2
 .param f0=900meg t0=5n n_per=30 n_steps=18
@@ -30,8 +31,10 @@ let vout = v(outp) - v(outn)
 let vpin = v(inp) - v(inn)
 let vds3p = v(xdut.dp) - v(xdut.xcore.x1p)
 let vds3n = v(xdut.dn) - v(xdut.xcore.x1n)
+let vsinkp = v(outp)
+let vsinkn = v(outn)
 set wr_singlescale
 set wr_vecnames
-wrdata p1db.txt vsrc vout vpin vds3p vds3n
+wrdata p1db.txt vsrc vout vpin vds3p vds3n vsinkp vsinkn
 .endc
 .end

@@ -59,7 +59,8 @@ mended in the committed circuit or bench.
    * - F7
      - Gate-bias resistors of 5.5 kohm at 27 C.
      - rhigh's head resistance was left out of the first estimate.
-     - R1 and R2 shortened to 1.45 um, 5.0 kohm at tt.
+     - R1 and R2 shortened to 1.45 um, 5.0 kohm at tt, and then to 1.0 um
+       by F9.
    * - F8
      - With T2's dots reversed, the amplifier oscillates in common mode at
        3.6 GHz with 1.1 V peak to peak on dp, and the function bench runs
@@ -69,3 +70,19 @@ mended in the committed circuit or bench.
      - None needed in the product, whose common mode sees (1-k)L. The
        function bench prints no gain when the gates are not settled, so
        the planted fault fails function_tt rather than voiding it.
+   * - F9
+     - With trim code 0 at ss_cold the gates were 0.76 mV short of rg at
+       0.9 us, against the function bench's 1 mV bound.
+     - The slow pole is the replica's 1/gm plus half of rhigh, into both
+       gates' Cc and Cgs. At code 0 the replica's gm is lowest, and rhigh is
+       highest when cold at res wcs.
+     - R1 and R2 at 1.0 um (3.5 kohm at tt). The same case settles to
+       0.14 mV, and the noise figure rises by 0.05 dB.
+   * - F10
+     - 16 uA from vdd with en low at ff, 85 C, 1.08 V, against the pin
+       table's 1 uA.
+     - The followers' gates sit at vdd through T2, so they carried the
+       off-state leakage of the 600 um sinks.
+     - PMOS supply switch M14 on the follower drains, off when en is low,
+       with a 1.35 pF cap_cmim decoupling. 0.69 uA in the same case, and
+       about 25 mV of drop at tt.

@@ -46,9 +46,10 @@ severity, the fix and the test or run in this project that covers it.
      - serious, costs P1dB margin
      - Followers M7 and M8 at 180 um (gm/Id near 20 at tt), sinks M9 and
        M10 at 600 um by 0.3 um (2 Id/gm of 0.08 V at ss_cold). The output
-       common mode is 0.46 V at ss_cold and 0.76 V at ff_cold.
+       common mode is 0.48 V at ss_cold and 0.77 V at ff_cold.
      - ``p1db`` at ss_cold, recorded in ``doc/runs/p1db_ss_cold.txt``, and
-       at every corner in CI (row ip1db).
+       at every corner in CI (row ip1db), with the sinks' lowest Vds in
+       the step of the 1 dB point (``p1db.sink_vds_min_v``).
    * - R4
      - DC blocks on the input ports leave inp and inn floating, and
        ngspice falls back silently to a transient operating point.
@@ -63,7 +64,7 @@ severity, the fix and the test or run in this project that covers it.
      - With 40 kohm of gate bias and 10 pF the gates are still 20 to 50
        percent short of their bias when the function bench measures.
      - serious, idd can pass falsely
-     - rhigh of 5 kohm (R1, R2), Cc of 10 pF with T1 sized to include it,
+     - rhigh of 3.5 kohm (R1, R2), Cc of 10 pF with T1 sized to include it,
        and the function bench prints no gain unless the gates are within
        1 mV of rg at 0.9 us.
      - ``function`` at every corner (rows function, function_tt, idd), and
@@ -86,7 +87,8 @@ severity, the fix and the test or run in this project that covers it.
      - costs reliability margin
      - The p1db sweep ends at least 3 dB past the 1 dB point and prints
        M3's peak Vds at each step.
-     - ``p1db.m3_vds_peak_v``, printed at every corner in CI.
+     - ``p1db.m3_vds_peak_v``, printed at every corner in CI, and the
+       absolute maximum input of -12 dBm in the datasheet.
    * - R9
      - A wide pair in 2 um fingers extracts to 1,100 to 2,000 devices, and
        a transient then takes 15 to 38 minutes.
@@ -99,7 +101,8 @@ severity, the fix and the test or run in this project that covers it.
      - The replica carries no copy of Ls's DC resistance, so the pair runs
        a few percent below N times the replica current.
      - minor
-     - Error stated. The pair is 40 fingers against one replica finger, so
-       the pair runs at 3.83 mA at tt, 2 percent low against 40 times the
-       replica's 99.4 uA.
+     - Error stated. The pair is 40 fingers against one replica finger.
+       At tt the pair runs at 3.83 mA, 3.7 percent below 40 times the
+       replica's 99.4 uA, and 8 percent below at ss_hot (operating point
+       of the ac bench).
      - The core-alone row comes with the drawn core (signoff/pending).

@@ -12,7 +12,7 @@ import wrdata
 from tone import phasor
 from wrdata import DataError
 
-COLUMNS              = ("vsrc", "vout", "vpin", "vds3p", "vds3n")
+COLUMNS              = ("vsrc", "vout", "vpin", "vds3p", "vds3n", "vsinkp", "vsinkn")
 COMPRESSION_DB       = 1.0
 SWEEP_PAST_POINT_DB  = 3.0
 # The source levels are measured, and a larger mismatch to the nominal
@@ -62,7 +62,7 @@ def main(argv=None):
     # per-step figures
     step_time = args.periods / args.freq
     measured = args.periods - args.settle
-    levels, gains, pin_gains, peaks = [], [], [], []
+    levels, gains, pin_gains, peaks, troughs = [], [], [], [], []
     for step in range(args.steps):
         start = args.t0 + step * step_time
         end = start + step_time
@@ -81,11 +81,13 @@ def main(argv=None):
 
         window = (time >= start) & (time <= end)
         peak = max(vectors["vds3p"][window].max(), vectors["vds3n"][window].max())
+        trough = min(vectors["vsinkp"][window].min(), vectors["vsinkn"][window].min())
 
         levels.append(level)
         gains.append(20 * math.log10(abs(vout) / abs(vsrc)))
         pin_gains.append(20 * math.log10(abs(vout) / abs(vpin)))
         peaks.append(peak)
+        troughs.append(trough)
 
     # compression points
     index, ip1db = one_db_point(levels, gains)
@@ -93,7 +95,8 @@ def main(argv=None):
 
     for step in range(args.steps):
         line = (f"step {levels[step]:6.1f} dBm  gain {gains[step]:.2f} dB  "
-                f"pin gain {pin_gains[step]:.2f} dB  M3 vds peak {peaks[step]:.3f} V")
+                f"pin gain {pin_gains[step]:.2f} dB  M3 vds peak {peaks[step]:.3f} V  "
+                f"sink vds min {troughs[step]:.3f} V")
         if step == index:
             line += f"  (gain 1 dB point {ip1db:.2f} dBm)"
         if step == pin_index:
@@ -112,6 +115,7 @@ def main(argv=None):
 
     print(f"ip1db_dbm = {ip1db:.4f}")
     print(f"m3_vds_peak_v = {max(peaks[:past[0] + 1]):.4f}")
+    print(f"sink_vds_min_v = {troughs[index]:.4f}")
     return 0
 
 

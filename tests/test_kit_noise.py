@@ -42,8 +42,8 @@ def test_rhigh_thermal_noise(tmp_path):
     density = value(log, "vn")
     expected = math.sqrt(4 * BOLTZMANN * 300.15 * resistance)
 
-    # the 5 kohm gate-bias resistor, and its own Johnson noise
-    assert 4500 < resistance < 5500
+    # the 3.5 kohm gate-bias resistor, and its own Johnson noise
+    assert 3000 < resistance < 4000
     assert abs(density / expected - 1) < 0.02
 
 

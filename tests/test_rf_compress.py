@@ -114,13 +114,23 @@ def sweep(steps=STEPS, saturation=SATURATION, sides=(1.0, 0.6), seed=3):
     overshoot = np.where(active, 0.05 * np.exp(-since_start / (0.3 * PERIOD)), 0.0)
     vds3p = 0.6 + sides[0] * vsrc + overshoot
     vds3n = 0.6 - sides[1] * vsrc + overshoot
-    return time, {"vsrc": vsrc, "vout": vout, "vpin": vpin, "vds3p": vds3p, "vds3n": vds3n}
+    vsinkp = 0.45 + 0.5 * sides[0] * vout
+    vsinkn = 0.45 - 0.5 * sides[1] * vout
+    return time, {"vsrc": vsrc, "vout": vout, "vpin": vpin, "vds3p": vds3p, "vds3n": vds3n,
+                  "vsinkp": vsinkp, "vsinkn": vsinkn}
 
 
 def command(path, steps=STEPS, rsource=RSOURCE):
     return [str(path), "--freq", str(FREQ), "--t0", repr(T0), "--periods", str(PERIODS),
             "--settle", str(SETTLE), "--start-dbm", str(START_DBM), "--step-db", str(STEP_DB),
             "--steps", str(steps), "--rsource", str(rsource)]
+
+
+def expected_trough(time, vectors):
+    """Lowest sink vds in the step that holds the 1 dB point."""
+    index = math.ceil((analytic_point(0) - START_DBM) / STEP_DB)
+    window = (time >= T0 + index * PERIODS * PERIOD) & (time <= T0 + (index + 1) * PERIODS * PERIOD)
+    return min(vectors["vsinkp"][window].min(), vectors["vsinkn"][window].min())
 
 
 def expected_peak(time, vectors):
@@ -143,11 +153,13 @@ def test_source_voltage_definition(wrdata_file, capsys, sides):
     output = capsys.readouterr().out
     result = parse_figures(output)
 
-    assert set(result) == {"ip1db_dbm", "m3_vds_peak_v"}
+    assert set(result) == {"ip1db_dbm", "m3_vds_peak_v", "sink_vds_min_v"}
     assert result["ip1db_dbm"] == pytest.approx(analytic_point(0), abs=0.2)
     assert analytic_point(1) - analytic_point(0) > 4
     assert abs(result["ip1db_dbm"] - analytic_point(1)) > 3
     assert result["m3_vds_peak_v"] == pytest.approx(expected_peak(time, vectors), abs=2e-4)
+    assert result["sink_vds_min_v"] == pytest.approx(expected_trough(time, vectors), abs=2e-4)
+    assert result["sink_vds_min_v"] < 0.45 - 0.1
 
     steps = [line.split() for line in output.splitlines() if line.startswith("step")]
     assert len(steps) == STEPS

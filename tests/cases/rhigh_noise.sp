@@ -1,14 +1,14 @@
 * ==========================================================================
 * rhigh_noise.sp  thermal noise of the kit's rhigh in .noise
 * ==========================================================================
-* A 5 kohm gate-bias resistor driven by a 1 A AC current: |v(a)| is its
+* The gate-bias resistor of lna_input driven by a 1 A AC current: |v(a)| is its
 * resistance, and onoise must be sqrt(4kTR) at 27 C.
 
 .lib cornerRES.lib res_typ
 .temp 27
 
 I1     0      a      dc 0 ac 1
-XR1    a      0      0    rhigh w=0.5u l=1.45u b=0
+XR1    a      0      0    rhigh w=0.5u l=1.0u b=0
 
 .control
 set num_threads=1

@@ -1,0 +1,169 @@
+# ribtune
+
+ribtune is a fully differential low-noise amplifier for the 880 to 920 MHz
+receive path of a wireless microcontroller, on IHP SG13G2 with sg13_lv MOS
+devices and a 1.2 V supply. Its tuning elements are interwound 1:1
+transformers with k = 0.8. A differential signal sees (1+k)L = 1.8L in each
+winding, while a common-mode signal sees (1-k)L = 0.2L, so the tanks that
+set the gain are detuned for supply and substrate noise from the
+microcontroller's digital core. Two independent spirals of the same
+differential inductance keep their full value in common mode.
+
+```
+            vdd                                 vdd
+             |                                   |
+ inp --Cc--[T1a]--+-- gp  +--------------+      [T2]  centre at vdd
+                  |       |   lna_core   |  dp --+--+---- lna_buffer --- outp
+            rhigh +-- rg  | M1 M2 pair   |  dn --+--|---- (NMOS SF) ---- outn
+                  |       | M3 M4 casc.  |   Ct, Rd |         |
+ inn --Cc--[T1b]--+-- gn  | M5 M6 replica|          |    mixer gate load
+                          +--------------+
+                    sp, sn -> Ls coils -> vss
+ ibias -> lna_bias (en, trim1, trim0) -> rg, rd, vcas, vbn
+```
+
+An inductively degenerated cascode pair (M1 to M4) is series-tuned at its
+gates by T1 and the coupling capacitors Cc. Its drains are loaded by T2,
+whose centre sits at vdd, tuned by a differential cap_cmim Ct and damped by
+an rppd resistor Rd across dp and dn, which common mode never sees. NMOS
+source followers drive the mixer's gates. A replica of one pair finger (M5,
+M6) carries the trimmed bench current and sets the pair's gate bias through
+rhigh resistors.
+
+## 1. Results
+
+The table below gives the worst value of each row of the specification
+over the four locked corners, from `signoff run signoff/ribtune.toml` (the
+`make signoff` target) on 2026-12-23. Every figure comes from the
+schematic netlists, with transistors, the kit's passives, junction areas
+and estimated wire loads. lna_core is not drawn yet, so the rows that the
+specification states on the extracted core (noise figure, S11, K) are
+schematic figures until then.
+
+| row | limit | worst | where | source |
+|---|---|---|---|---|
+| gain of a -40 dBm tone, enabled from rest (function_tt) | at least 15 dB | 21.09 dB | tt | schematic |
+| the same at every corner (function) | at least 15 dB | 18.38 dB | ss_hot | schematic |
+| differential gain, 880 to 920 MHz | at least 15 dB | 17.84 dB | ss_hot | schematic |
+| noise figure at 900 MHz | at most 4.5 dB | 3.03 dB | ss_hot | schematic |
+| differential S11, 880 to 920 MHz | at most -8 dB | -12.4 dB | ff_cold | schematic |
+| common-mode rejection at 900 MHz | at least 20 dB | 37.8 dB | ss_hot | schematic |
+| the same over 30 mismatch samples | at least 20 dB | 40.5 dB | tt | schematic |
+| input 1 dB compression | at least -25 dBm | -17.1 dBm | ss_cold | schematic |
+| Rollett K, 0.1 to 10 GHz | above 1 | 164 | ff_cold | schematic |
+| supply current | at most 12 mA | 9.98 mA | tt | schematic |
+| model against transistors, gain at 900 MHz | at most 1 dB | not built | | model |
+| stretch: noise figure at tt | at most 3.5 dB | 1.84 dB | tt | schematic |
+| stretch: common-mode rejection | at least 30 dB | 37.8 dB | ss_hot | schematic |
+
+The sign-off ends SIGNOFF OPEN, because the Verilog-A model row and the
+parts listed in `signoff/pending` are not built yet. Only SIGNOFF PASS is
+signed off.
+
+The transformer is what holds the rejection. The recorded run
+`doc/runs/ac_uncoupled.txt` replaces T1 and T2 by uncoupled coils of 1.8L
+at the same winding Q, and the rejection falls from 37.8 to 11.5 dB at
+ss_hot and from 40.8 to 14.2 dB at tt (against `doc/runs/ac_coupled.txt`),
+while the gain falls by about 2.6 dB for the lower Q of the longer spirals.
+
+The datasheet `doc/datasheet.md` gives every row at every corner, the
+recorded figures beside them, and the absolute maximum input of -12 dBm,
+above which M3's drain passes the kit's 1.5 V at ff_cold.
+
+![S-parameters at tt](doc/plots/sparam_tt.png)
+
+## 2. Getting started
+
+The project needs the following tools on PATH, with the IHP SG13G2 kit
+under `PDK_ROOT` (default `/opt/pdk`).
+
+| tool | used for |
+|---|---|
+| signoff | the project's sign-off, `signoff run` and `signoff sim`; only SIGNOFF PASS is signed off |
+| ngspice 45 | every bench, with the kit's OSDI models |
+| xschem | netlisting the leaf schematics |
+| tclsh | run and netlist scripts |
+| Python 3 | S-parameter, noise and compression reduction (numpy, scikit-rf, matplotlib, pytest from `requirements.txt`) |
+
+Two commands do all the set-up on a fresh machine. Both install the Python
+packages and netlist the schematics first.
+
+```
+make tt       # main job: every transistor bench at tt, then the results table
+make check    # the tests, then the whole sign-off (what .ci/run calls)
+```
+
+Other targets are `make sim BENCH=ac CORNER=ss_hot` for one bench at one
+corner while designing, `make records` for the runs kept in `doc/runs`, and
+`make plots` for the curves in `doc/plots`.
+
+## 3. Pins
+
+The pins of the `ribtune` subcircuit are listed in the following table.
+
+| pin | direction | description |
+|---|---|---|
+| inp, inn | input | RF input from a 100 ohm differential source, AC-coupled inside |
+| outp, outn | output | follower outputs into the mixer's gates, DC-coupled, common mode 0.48 V at ss_cold to 0.77 V at ff_cold |
+| ibias | input | 100 uA pushed in by the microcontroller's bias source, pin at 0.44 V at tt and 0.50 V at ss_cold |
+| en | input | 1 enables, 0 leaves under 1 uA from vdd (0.69 uA at ff, 85 C, 1.08 V) |
+| trim1, trim0 | input | codes 0 to 3 give 74.9, 87.3, 99.4 and 111.6 uA in the replica and 2.98, 3.41, 3.83 and 4.25 mA per pair half at tt; code 2 is nominal |
+| vdd, vss | supply | 1.2 V nominal, 1.08 to 1.32 V |
+
+## 4. Verification
+
+Each locked row has one bench, a plain ngspice deck under `benches/` that
+includes `spice/ribtune.spice` and the shared fixture. The fixture feeds
+the input through two 50 ohm resistors from a balanced source centred on
+vss, loads each output with one sg13_lv_nmos mixer gate (40 um in 8
+fingers) and 20 fF of wire, and drives en and the trims through 1 kohm with
+1 ns edges.
+
+| bench | analysis | figures |
+|---|---|---|
+| function | 1.2 us transient from rest, en at 10 ns, tone at 1 us | gain_db, idd_ma, idd_off_ua, settle_mv |
+| ac | AC, differential then common-mode drive | gain_min_db, cmrr_db, gain_imbalance_db, phase_error_deg |
+| noise | .noise at 900 MHz, source at 290 K | nf_db |
+| sparam | four-port .sp, 0.1 to 10 GHz, reduced with scikit-rf | s11_max_db, k_min, sdd21_900_db |
+| p1db | stepped tone from the settled bias, -40 dBm in 2 dB steps | ip1db_dbm, m3_vds_peak_v, sink_vds_min_v |
+| xfmr | AC on the passive models | q_900, k_900, srf_ghz |
+| ac_uncoupled | ac bench with T1 and T2 split into uncoupled coils | gain_min_db, cmrr_db |
+
+Every small-signal bench prints its operating-point supply current and
+V(vcas), and writes no figure outside its window. The function bench
+prints no gain unless both gates are within 1 mV of rg at 0.9 us. The
+compression point is taken on the output against the source voltage,
+never on the pin gain, and the sweep must reach 3 dB past it.
+
+The planted fault `tests/faults/t2_reversed_dots.patch` reverses T2's
+secondary. Differential current then sees (1-k)L and the tank is far off
+900 MHz, the common mode oscillates near 3.6 GHz, the gates never settle,
+and the sign-off shows function_tt failing.
+
+The reduction scripts under `rf/` have their own tests under `tests/`,
+with known answers, both orders wherever a worst is picked, and missing or
+garbled input. `tests/test_bench_bias.py` shows that the ac, noise and
+sparam benches print no figure without the bench current, and
+`tests/test_kit_noise.py` that the kit's rhigh and the bench source make
+the expected thermal noise in .noise.
+
+## 5. Documents
+
+| file | contents |
+|---|---|
+| `doc/datasheet.md` | every row at every corner, recorded figures, absolute maximum input, written by `make datasheet` |
+| `doc/design_review.rst` | review findings R1 to R10 and the test or run covering each |
+| `doc/design_notes.rst` | design failures met, with cause and fix |
+| `doc/runs/` | recorded runs outside CI, written by `make records` |
+| `doc/plots/` | S-parameter curves at the four corners, written by `make plots` |
+| `signoff/pending` | every row, part and fault not met or not built yet |
+
+## 6. References
+
+- J. J. Zhou and D. J. Allstot, "Monolithic Transformers and Their
+  Application in a Differential CMOS RF Low-Noise Amplifier", IEEE Journal
+  of Solid-State Circuits, 1998. Sections II to V.
+- Liang, Wang, Lin, Wu and Lu, "Temperature Dependence of Q and Noise in
+  Monolithic Transformer Fabricated in a Silicon-Germanium/BiCMOS
+  Technology". Sections 2 to 4.
+- IHP SG13G2 Process Specification, Rev. 1.2, Sections 2.1, 2.9 and 2.13.
