@@ -5,6 +5,7 @@
 CELLS    := lna_core lna_input lna_tank lna_buffer lna_bias
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 CONFIG   := signoff/ribtune.toml
+CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PYTHON   ?= python3
 JOBS     ?= $(shell nproc)
 CORNER   ?= tt
@@ -57,8 +58,9 @@ records: deps netlist
 test: deps netlist
 	$(PYTHON) -m pytest -q tests
 
+# every configuration in signoff/, whole
 signoff: netlist
-	signoff run $(CONFIG) -j $(JOBS)
+	@set -e; for config in $(CONFIGS); do signoff run $$config -j $(JOBS); done
 
 check: test signoff
 

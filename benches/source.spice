@@ -7,7 +7,7 @@
 *
 * ngspice 45 takes a resistor's instance temp as an offset on 300.15 K for
 * its noise, whatever .temp says, so temp=-10.15 is 290 K at every corner.
-* tests/test_kit_noise.py holds it to that.
+* tests/test_kit_devices.py holds it to that.
 
 Ep     inp_s  0      poly(2) sig 0 cm 0  0  0.5  1
 En     inn_s  0      poly(2) sig 0 cm 0  0 -0.5  1

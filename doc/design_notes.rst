@@ -49,13 +49,14 @@ mended in the committed circuit or bench.
        window.
      - Its measures carried the figures' names, and ngspice prints every
        measure.
-     - Measures renamed; only the closing echo lines carry figure names.
+     - Measures renamed, so that only the closing echo lines carry figure
+       names.
    * - F6
      - The noise figure read 0.2 to 0.4 dB high.
      - ngspice 45 takes a resistor's instance temp as an offset on 300.15 K
        for noise, so temp=16.85 put the source resistors at 317 K.
      - temp=-10.15, held to 290 K at -40, 27 and 85 C by
-       tests/test_kit_noise.py.
+       tests/test_kit_devices.py.
    * - F7
      - Gate-bias resistors of 5.5 kohm at 27 C.
      - rhigh's head resistance was left out of the first estimate.

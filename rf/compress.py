@@ -4,7 +4,6 @@
 
 import argparse
 import math
-import sys
 
 import numpy as np
 
@@ -120,8 +119,4 @@ def main(argv=None):
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main())
-    except DataError as error:
-        print(f"compress.py: {error}", file=sys.stderr)
-        sys.exit(2)
+    wrdata.run(main)

@@ -112,8 +112,4 @@ def main(argv=None):
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main())
-    except DataError as error:
-        print(f"sparam.py: {error}", file=sys.stderr)
-        sys.exit(2)
+    wrdata.run(main)

@@ -3,12 +3,23 @@
 # ==========================================================================
 
 import math
+import sys
+from pathlib import Path
 
 import numpy as np
 
 
 class DataError(Exception):
     pass
+
+
+def run(main):
+    """Command-line entry: exit 2 with the reason on stderr when the input is bad."""
+    try:
+        sys.exit(main())
+    except DataError as error:
+        print(f"{Path(sys.argv[0]).name}: {error}", file=sys.stderr)
+        sys.exit(2)
 
 
 def read(path, names=(), min_rows=2, scale=None):

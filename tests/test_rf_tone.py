@@ -2,7 +2,6 @@
 # test_rf_tone.py  tone phasor and gain checks
 # ==========================================================================
 
-import math
 
 import numpy as np
 import pytest

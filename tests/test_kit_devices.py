@@ -1,5 +1,5 @@
 # ==========================================================================
-# test_kit_noise.py  kit resistors make thermal noise in .noise
+# test_kit_devices.py  kit devices: resistor noise, MOS junctions
 # ==========================================================================
 
 import math
@@ -51,3 +51,11 @@ def test_rhigh_thermal_noise(tmp_path):
 def test_bench_source_is_at_290_kelvin(tmp_path, celsius):
     log = run_deck(CASES / "source_noise.sp", tmp_path, TEMP=celsius, SOURCE=str(ROOT / "benches/source.spice"))
     assert abs(value(log, "t_kelvin") - 290) < 0.5
+
+
+def test_schematic_mos_has_junction_capacitance(tmp_path):
+    log = run_deck(CASES / "mos_junctions.sp", tmp_path)
+
+    # about 0.18 fF per um of gate width on the drain, more on the source
+    assert 20 < value(log, "cjd_ff") < 80
+    assert 20 < value(log, "cjs_ff") < 120

@@ -79,7 +79,7 @@ under `PDK_ROOT` (default `/opt/pdk`).
 
 | tool | used for |
 |---|---|
-| signoff | the project's sign-off, `signoff run` and `signoff sim`; only SIGNOFF PASS is signed off |
+| signoff | the project's sign-off (`signoff run`, `signoff sim`), and only SIGNOFF PASS is signed off |
 | ngspice 45 | every bench, with the kit's OSDI models |
 | xschem | netlisting the leaf schematics |
 | tclsh | run and netlist scripts |
@@ -107,7 +107,7 @@ The pins of the `ribtune` subcircuit are listed in the following table.
 | outp, outn | output | follower outputs into the mixer's gates, DC-coupled, common mode 0.48 V at ss_cold to 0.77 V at ff_cold |
 | ibias | input | 100 uA pushed in by the microcontroller's bias source, pin at 0.44 V at tt and 0.50 V at ss_cold |
 | en | input | 1 enables, 0 leaves under 1 uA from vdd (0.69 uA at ff, 85 C, 1.08 V) |
-| trim1, trim0 | input | codes 0 to 3 give 74.9, 87.3, 99.4 and 111.6 uA in the replica and 2.98, 3.41, 3.83 and 4.25 mA per pair half at tt; code 2 is nominal |
+| trim1, trim0 | input | codes 0 to 3 give 74.9, 87.3, 99.4 and 111.6 uA in the replica and 2.98, 3.41, 3.83 and 4.25 mA per pair half at tt, with code 2 nominal |
 | vdd, vss | supply | 1.2 V nominal, 1.08 to 1.32 V |
 
 ## 4. Verification
@@ -144,8 +144,9 @@ The reduction scripts under `rf/` have their own tests under `tests/`,
 with known answers, both orders wherever a worst is picked, and missing or
 garbled input. `tests/test_bench_bias.py` shows that the ac, noise and
 sparam benches print no figure without the bench current, and
-`tests/test_kit_noise.py` that the kit's rhigh and the bench source make
-the expected thermal noise in .noise.
+`tests/test_kit_devices.py` that the kit's rhigh and the bench source make
+the expected thermal noise in .noise and that the schematic MOS devices
+carry junction capacitance (36 fF on M1's drain at tt).
 
 ## 5. Documents
 
