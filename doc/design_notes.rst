@@ -87,3 +87,14 @@ mended in the committed circuit or bench.
      - PMOS supply switch M14 on the follower drains, off when en is low,
        with a 1.35 pF cap_cmim decoupling. 0.69 uA in the same case, and
        about 25 mV of drop at tt.
+   * - F11
+     - The loaded Q of T2 is 6.5 at tt (differential tank impedance of
+       480 ohm at 932 MHz, 143 MHz wide), against the plan's 2.5 to 3.
+     - The plan's gain estimate took 58 mS per pair half. The 200 um pair
+       gives 40 mS at 3.83 mA, so 21 dB needs about 240 ohm per half, and
+       with 6.3 nH per half that is a Q of 6.5. A Q of 3 would leave about
+       14 dB at tt.
+     - Kept, since every gain row holds at every locked corner with 2.8 dB
+       of margin and the rejection gains by it. The narrower tank makes
+       the crossings with bcs and wcs passives the cases to watch, and
+       they are not run yet.

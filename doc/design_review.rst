@@ -29,7 +29,10 @@ severity, the fix and the test or run in this project that covers it.
        26 to 30 dB for T2 of 6 to 8 nH.
      - serious, costs margin
      - Rejection budgeted as 20 log10(6.8 Q_L) plus the input term. T2 is
-       3.5 nH per winding, damped to a loaded Q near 3.
+       3.5 nH per winding with the damper Rd across dp and dn. The loaded Q
+       is 6.5 at tt, not the plan's 2.5 to 3, because the pair's gm is
+       40 mS per half rather than 58 mS (see the design notes, F11), and
+       the rejection is 37.8 dB at the worst corner.
      - ``ac.cmrr_db`` at every corner (row cmrr) and over 30 mismatch
        samples (row cmrr_mismatch), and the recorded uncoupled-coil
        comparison in ``doc/runs/ac_uncoupled.txt``.
@@ -44,9 +47,10 @@ severity, the fix and the test or run in this project that covers it.
      - The follower output sits near 0.26 V at ss_cold, so a sink with a
        Vdsat of 0.1 V leaves saturation in the troughs of a 0.18 V swing.
      - serious, costs P1dB margin
-     - Followers M7 and M8 at 180 um (gm/Id near 20 at tt), sinks M9 and
-       M10 at 600 um by 0.3 um (2 Id/gm of 0.08 V at ss_cold). The output
-       common mode is 0.48 V at ss_cold and 0.77 V at ff_cold.
+     - Followers M7 and M8 at 180 um (gm/Id of 15 at tt and 19 at
+       ss_cold), sinks M9 and M10 at 600 um by 0.3 um (2 Id/gm of 0.07 V
+       at ss_cold). The output common mode is 0.48 V at ss_cold and
+       0.77 V at ff_cold.
      - ``p1db`` at ss_cold, recorded in ``doc/runs/p1db_ss_cold.txt``, and
        at every corner in CI (row ip1db), with the sinks' lowest Vds in
        the step of the 1 dB point (``p1db.sink_vds_min_v``).

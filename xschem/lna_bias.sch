@@ -24,7 +24,7 @@ T {trim1 switch} 800 840 0 0 0.25 0.25 {layer=8}
 T {enable, pair reference} 1100 840 0 0 0.25 0.25 {layer=8}
 T {enable, sink reference} 1400 840 0 0 0.25 0.25 {layer=8}
 T {pmos mirrors} 180 910 0 0 0.4 0.4 {}
-T {mirror diode, Vsg under 0.6 V at ss_cold} 200 1140 0 0 0.25 0.25 {layer=8}
+T {mirror diode, about 0.6 V of Vsg at ss_cold} 200 1140 0 0 0.25 0.25 {layer=8}
 T {feeds the replica, 1:1} 500 1140 0 0 0.25 0.25 {layer=8}
 T {mirror off when disabled} 800 1140 0 0 0.25 0.25 {layer=8}
 T {sink mirror diode} 1100 1140 0 0 0.25 0.25 {layer=8}

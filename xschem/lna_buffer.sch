@@ -9,9 +9,9 @@ V {}
 S {}
 E {}
 T {followers and sinks} 180 10 0 0 0.4 0.4 {}
-T {follower, gm/Id near 20 at 1 mA} 200 240 0 0 0.25 0.25 {layer=8}
+T {follower, gm/Id of 15 at tt, 19 at ss_cold} 200 240 0 0 0.25 0.25 {layer=8}
 T {matched to M7} 500 240 0 0 0.25 0.25 {layer=8}
-T {sink, Vdsat near 0.08 V at ss_cold} 800 240 0 0 0.25 0.25 {layer=8}
+T {sink, 2 Id/gm of 0.07 V at ss_cold} 800 240 0 0 0.25 0.25 {layer=8}
 T {matched to M9} 1100 240 0 0 0.25 0.25 {layer=8}
 T {enable} 180 310 0 0 0.4 0.4 {}
 T {local en inverter} 200 540 0 0 0.25 0.25 {layer=8}

@@ -14,12 +14,12 @@ resonance} 200 240 0 0 0.25 0.25 {layer=8}
 T {coupling, matched to Cc1} 500 240 0 0 0.25 0.25 {layer=8}
 T {gate tuning, 1.8 x 9 nH per half in
 differential mode} 800 240 0 0 0.25 0.25 {layer=8}
-T {completes about 2 pF gate to source} 1100 240 0 0 0.25 0.25 {layer=8}
+T {completes about 1.7 pF gate to source} 1100 240 0 0 0.25 0.25 {layer=8}
 T {matched to Cg1} 1400 240 0 0 0.25 0.25 {layer=8}
 T {source degeneration, sets the 50 ohm real part} 1700 240 0 0 0.25 0.25 {layer=8}
 T {uncoupled, so common mode sees the full value} 2000 240 0 0 0.25 0.25 {layer=8}
 T {gate bias} 180 310 0 0 0.4 0.4 {}
-T {gate bias, about 5 kohm, tau under 120 ns} 200 540 0 0 0.25 0.25 {layer=8}
+T {gate bias, 3.5 kohm, settles by 0.9 us at ss_cold} 200 540 0 0 0.25 0.25 {layer=8}
 T {gate bias, matched to R1} 900 540 0 0 0.25 0.25 {layer=8}
 T {wire loads} 180 610 0 0 0.4 0.4 {}
 T {estimated wire load on a core net} 200 840 0 0 0.25 0.25 {layer=8}

@@ -12,7 +12,7 @@ T {load tank} 180 10 0 0 0.4 0.4 {}
 T {load, centre at vdd, 1.8 x 3.5 nH per half in
 differential mode} 200 240 0 0 0.25 0.25 {layer=8}
 T {differential tuning, common mode never sees it} 500 240 0 0 0.25 0.25 {layer=8}
-T {damper, loaded Q near 3, also sets the
+T {damper, loaded Q of 6.5 at tt, also sets the
 rejection} 800 240 0 0 0.25 0.25 {layer=8}
 T {wire loads} 180 310 0 0 0.4 0.4 {}
 T {estimated wire load on a core net} 200 540 0 0 0.25 0.25 {layer=8}
