@@ -94,9 +94,10 @@ def main():
             continue
         bound = " and ".join(f"{word} {row[key]:g}" for key, word in (("min", "at least"), ("max", "at most")) if key in row)
         bound += " (stretch)" * bool(row.get("stretch"))
-        at = {entry["where"]: float(entry["value"]) for entry in values.get(name, [])}
+        entries = values.get(name, [])
+        at = {entry["where"]: float(entry["value"]) for entry in entries}
         cells = [f"{at[corner]:.4g}" if corner in at else "" for corner in corners]
-        source = "schematic" if at else "not built"
+        source = ", ".join(sorted({entry["netlist"] for entry in entries})) or "not built"
         lines.append(f"| {name} | {bound} | " + " | ".join(cells) + f" | {row.get('unit', '')} | {source} |")
 
     samples = [float(entry["value"]) for entry in values.get("cmrr_mismatch", [])]
@@ -116,17 +117,20 @@ def main():
     lines += ["", "## 4. Absolute maximum input", "",
               f"The cascode's drain swings about vdd, so overdrive takes M3 past the kit's {KIT_VMAX:g} V. "
               "The following table gives, from the p1db sweep, the highest step that keeps M3 within it.", "",
-              "| corner | highest step within 1.5 V (dBm) | first step beyond (dBm) | highest M3 peak Vds in the sweep (V) |",
+              f"| corner | highest step within {KIT_VMAX:g} V (dBm) | first step beyond (dBm) | "
+              "highest M3 peak Vds in the sweep (V) |",
               "|---|---|---|---|"]
-    worst = None
+    limited = []
     for corner in corners:
         inside, beyond, peak = safe_input(corner)
         lines.append(f"| {corner} | {inside if inside is not None else 'none'} | "
                      f"{beyond if beyond is not None else 'none in sweep'} | {peak:.3f} |")
         if beyond is not None:
-            worst = inside if worst is None or (inside is not None and inside < worst) else worst
-    if worst is not None:
-        lines += ["", f"The absolute maximum input is therefore {worst:g} dBm of available power."]
+            limited.append(inside)
+    if None in limited:
+        lines += ["", "At least one corner passes the limit at the sweep's first step, so the rating lies below the sweep."]
+    elif limited:
+        lines += ["", f"The absolute maximum input is therefore {min(limited):g} dBm of available power."]
     else:
         lines += ["", "No step of the sweep takes M3 past the limit, so the sweep bounds the rating."]
 
