@@ -14,7 +14,7 @@ BENCH    ?= ac
 export PDK_ROOT ?= /opt/pdk
 export PDK      := ihp-sg13g2
 
-.PHONY: all deps netlist tt sim test check signoff records plots datasheet clean
+.PHONY: all deps netlist layout tt sim test check signoff records crossings plots datasheet clean
 
 all: netlist
 
@@ -36,30 +36,59 @@ build/xschem/%.spice: xschem/%.sch xschem/xschemrc xschem/xfmr.sym xschem/coil.s
 	tclsh scripts/netlist.tcl $< $@
 
 # --------------------------------------------------------------------------
+# Layout of lna_core, drawn by its Magic script
+# --------------------------------------------------------------------------
+
+MAGICRC    := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+PYTHON_EXE ?= python3
+
+.PHONY: layout-png
+
+layout: build/layout/lna_core.mag
+
+# The script exits 1 when drawing fails, but Magic carries on and exits 0
+# after an error in the script's own text, so the outputs are checked too.
+build/layout/lna_core.mag: layout/lna_core.tcl
+	@mkdir -p build/layout
+	rm -f build/layout/*.mag build/layout/*.gds
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/lna_core.tcl < /dev/null
+	test -s build/layout/lna_core.mag && test -s build/layout/lna_core.gds
+
+build/layout/lna_core.gds: build/layout/lna_core.mag
+
+# picture for the documents, with KLayout's Python module
+layout-png: build/layout/lna_core.gds
+	$(PYTHON_EXE) scripts/layout_png.py build/layout/lna_core.gds doc/plots/lna_core_layout.png
+
+# --------------------------------------------------------------------------
 # Benches
 # --------------------------------------------------------------------------
 
 # main job: every transistor bench at the typical corner, with the table
-tt: deps netlist
-	tclsh scripts/run_tt.tcl $(CONFIG)
+tt: deps netlist layout
+	tclsh scripts/run_tt.tcl $(CONFIG) $(CELLS)
 
 # one bench at one corner while designing
-sim: netlist
+sim: netlist layout
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 # runs recorded in doc/runs, outside CI
-records: deps netlist
-	tclsh scripts/record.tcl $(CONFIG)
+records: deps netlist layout
+	tclsh scripts/record.tcl
+
+# each block's shortest bench at the crossings of the corner ranges
+crossings: deps netlist layout
+	tclsh scripts/record.tcl crossings
 
 # --------------------------------------------------------------------------
 # Tests and sign-off
 # --------------------------------------------------------------------------
 
-test: deps netlist
+test: deps netlist layout
 	$(PYTHON) -m pytest -q tests
 
 # every configuration in signoff/, whole
-signoff: netlist
+signoff: netlist layout
 	@set -e; for config in $(CONFIGS); do signoff run $$config -j $(JOBS); done
 
 check: test signoff
@@ -68,7 +97,7 @@ clean:
 	rm -rf build
 
 # datasheet curves, from the sparam bench at the four corners
-plots: deps netlist
+plots: deps netlist layout
 	signoff sim $(CONFIG) sparam --corner tt,ss_hot,ss_cold,ff_cold
 	$(PYTHON) scripts/plots.py
 

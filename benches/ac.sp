@@ -1,6 +1,8 @@
 * ==========================================================================
-* ac.sp  differential gain, common-mode rejection, balance
+* ac.sp  differential gain, common-mode rejection, balance, supply ripple
 * ==========================================================================
+* A failed meas leaves its vector as it was, so each result starts at an
+* unreachable 1e30 and no figure is printed unless every one was replaced.
 
 .param en_start={vdd} t_en=0 code=2
 .include ../spice/ribtune.spice
@@ -24,15 +26,19 @@ if (idd_op > 6m) & (idd_op < 14m) & (vcas_op > vdd - 0.05) & (vcas_op < vdd + 0.
 end
 
 * differential drive
-save outp outn inp inn
+save outp outn inp inn vdd
 ac lin 151 0.5g 2g
 let vin = v(inp) - v(inn)
 let gdb = db((v(outp) - v(outn)) / vin)
+let dm_min = 1e30
 meas ac dm_min min gdb from=880meg to=920meg
+let dm_900 = 1e30
 meas ac dm_900 find gdb at=900meg
 let imb = db(v(outp) / v(outn))
+let dm_imb = 1e30
 meas ac dm_imb find imb at=900meg
 let dph = 180/pi*cph(v(outp) / v(outn))
+let dm_phase = 1e30
 meas ac dm_phase find dph at=900meg
 
 * common-mode drive through the same resistors
@@ -42,19 +48,46 @@ ac lin 151 0.5g 2g
 let vcm_in = (v(inp) + v(inn)) / 2
 let ccm = db(((v(outp) + v(outn)) / 2) / vcm_in)
 let cdm = db((v(outp) - v(outn)) / vcm_in)
+let cm_cm = 1e30
 meas ac cm_cm find ccm at=900meg
+let cm_dm = 1e30
 meas ac cm_dm find cdm at=900meg
 
+* supply ripple, both inputs quiet
+alter vcm ac=0
+alter vdd ac=1
+ac lin 151 0.5g 2g
+let sdm = db((v(outp) - v(outn)) / v(vdd))
+let scm = db(((v(outp) + v(outn)) / 2) / v(vdd))
+let sup_dm = 1e30
+meas ac sup_dm find sdm at=900meg
+let sup_cm = 1e30
+meas ac sup_cm find scm at=900meg
+
+set meas_ok = 1
+if (ac1.dm_min > 1e29) | (ac1.dm_900 > 1e29) | (ac1.dm_imb > 1e29) | (ac1.dm_phase > 1e29)
+  set meas_ok = 0
+end
+if (ac2.cm_cm > 1e29) | (ac2.cm_dm > 1e29) | (ac3.sup_dm > 1e29) | (ac3.sup_cm > 1e29)
+  set meas_ok = 0
+end
+
 if $bias_ok = 1
-  let cm_worst = max(ac2.cm_cm, ac2.cm_dm)
-  let cmrr = ac1.dm_900 - cm_worst
-  let perr = abs(ac1.dm_phase) - 180
-  let dm_min = ac1.dm_min
-  let dm_imb = ac1.dm_imb
-  echo "gain_min_db = $&dm_min"
-  echo "cmrr_db = $&cmrr"
-  echo "gain_imbalance_db = $&dm_imb"
-  echo "phase_error_deg = $&perr"
+  if $meas_ok = 1
+    let cm_worst = max(ac2.cm_cm, ac2.cm_dm)
+    let cmrr = ac1.dm_900 - cm_worst
+    let perr = abs(ac1.dm_phase) - 180
+    let dm_min = ac1.dm_min
+    let dm_imb = ac1.dm_imb
+    echo "gain_min_db = $&dm_min"
+    echo "cmrr_db = $&cmrr"
+    echo "gain_imbalance_db = $&dm_imb"
+    echo "phase_error_deg = $&perr"
+    echo "supply_dm_db = $&sup_dm"
+    echo "supply_cm_db = $&sup_cm"
+  else
+    echo "a measurement failed: no figure"
+  end
 else
   echo "bias outside its window: no figure"
 end

@@ -1,14 +1,14 @@
 * ==========================================================================
 * p1db.sp  stepped single tone from the settled bias
 * ==========================================================================
-* Available power from -40 dBm in 2 dB steps of 30 periods each. The tone
+* Available power from -30 dBm in 2 dB steps of 20 periods each. The tone
 * starts at a zero crossing and every step ends on one, so the amplitude
 * steps never jump the source voltage. The sinks' sources sit at vss, so
 * the output nodes are their Vds.
 
 .param en_start={vdd} t_en=0 code=2
-.param f0=900meg t0=5n n_per=30 n_steps=18
-.param p_start=-40 p_step=2
+.param f0=900meg t0=5n n_per=20 n_steps=13
+.param p_start=-30 p_step=2
 .param t_step={n_per/f0}
 .param t_end={t0 + n_steps*t_step}
 .include ../spice/ribtune.spice

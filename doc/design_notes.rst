@@ -69,8 +69,10 @@ mended in the committed circuit or bench.
      - The common mode then sees (1+k)L, a tank with no damper, since Rd
        sits across dp and dn only.
      - None needed in the product, whose common mode sees (1-k)L. The
-       function bench prints no gain when the gates are not settled, so
-       the planted fault fails function_tt rather than voiding it.
+       function bench prints no gain when the gates are not settled. The
+       planted fault is aimed at the gain row (the ac bench), because the
+       function bench on the extracted core is slow and the faulty tank
+       oscillates.
    * - F9
      - With trim code 0 at ss_cold the gates were 0.76 mV short of rg at
        0.9 us, against the function bench's 1 mV bound.
@@ -95,6 +97,81 @@ mended in the committed circuit or bench.
        with 6.3 nH per half that is a Q of 6.5. A Q of 3 would leave about
        14 dB at tt.
      - Kept, since every gain row holds at every locked corner with 2.8 dB
-       of margin and the rejection gains by it. The narrower tank makes
-       the crossings with bcs and wcs passives the cases to watch, and
-       they are not run yet.
+       of margin and the rejection gains by it. The narrower tank made
+       the crossings with bcs and wcs passives the cases to watch, and one
+       of them missed (F12).
+
+2. Failures met closing the corners
+-----------------------------------
+
+Each failure below was seen at a crossing of the corner ranges or in a
+recorded figure, and is mended in the committed circuit.
+
+.. list-table:: Design failures at the crossings
+   :header-rows: 1
+   :widths: 5 30 30 35
+
+   * - No.
+     - Failure
+     - Cause
+     - Fix
+   * - F12
+     - Gain of 14.6 dB at 880 MHz with ss devices at 85 C and 1.08 V,
+       bcs resistors and capacitors and metal_r = 1.32, against the
+       specification's 15 dB. The same crossing gave 15.8 dB in the
+       function bench.
+     - The tank peaked at 930 MHz at tt with a loaded Q of 6.5. The bcs
+       MIM moved the peak to 970 MHz, the bcs rppd lowered the damper, and
+       the hot winding at the highest metal resistance lowered T2's Q, so
+       880 MHz sat 3.5 dB below the peak.
+     - T2 raised to 5 nH per winding with Ct at 32 um square, so the tank
+       has more impedance at a lower loaded Q (559 ohm across dp and dn at
+       912 MHz, Q of 5.4 at tt). The worst gain at that crossing is now
+       18.2 dB with the extracted core (``doc/runs/crossings.txt``), and
+       the crossing is kept as the corner ss_hot_bcs with its own row,
+       gain_crossing.
+   * - F13
+     - Common-mode Rollett K of 0.33 near 8.4 GHz at ff_cold, with
+       common-mode Scc21 of 10 dB there (0.67 at 10 GHz before F12).
+     - Common mode sees (1-k)L at the drains, which resonates with the
+       drain, follower and wire capacitance near 8 GHz. The damper across
+       dp and dn carries no common-mode current, so only the winding
+       resistance damps that resonance.
+     - Rd split into two halves, Rd1 and Rd2, whose centre returns to vss
+       through an 18 um cap_cmim (Cm, about 0.5 pF). Differential current
+       never reaches Cm. At 8 GHz it puts a quarter of Rd across the
+       common mode, and at 900 MHz it is about 350 ohm in series, far above
+       the common-mode load. With the extracted core the lowest common-mode
+       K is 3.7 at ff_cold and 3.4 at the fast crossing with wcs passives
+       (``doc/runs/crossings.txt``), and the rejection is unchanged.
+
+3. Failures met drawing the core
+--------------------------------
+
+Each failure below was seen in the extraction or the LVS of the drawn
+core and is mended in ``layout/lna_core.tcl``.
+
+.. list-table:: Design failures in the layout
+   :header-rows: 1
+   :widths: 5 30 30 35
+
+   * - No.
+     - Failure
+     - Cause
+     - Fix
+   * - F14
+     - 52 fF from gp to x1p in the extraction, a Miller capacitance that
+       the schematic did not have.
+     - The gate ring that ties both ends of every finger runs beside the
+       unit's outer diffusion strips, about 1.26 fF along each strip, and
+       the input row first had its drains on those strips.
+     - The input row takes its sources on the outer strips and its drain
+       on the middle one. gp to x1p is now 5.7 fF, and the ring adds
+       about 52 fF from gate to source instead, small beside Cg1.
+   * - F15
+     - x1p shorted to sp in a rebuilt layout, and LVS failed.
+     - Magic's load reads a .mag left by an earlier run and the script
+       then drew over it.
+     - The script and the Makefile delete the old outputs before
+       drawing.
+

@@ -29,10 +29,10 @@ severity, the fix and the test or run in this project that covers it.
        26 to 30 dB for T2 of 6 to 8 nH.
      - serious, costs margin
      - Rejection budgeted as 20 log10(6.8 Q_L) plus the input term. T2 is
-       3.5 nH per winding with the damper Rd across dp and dn. The loaded Q
-       is 6.5 at tt, not the plan's 2.5 to 3, because the pair's gm is
-       40 mS per half rather than 58 mS (see the design notes, F11), and
-       the rejection is 37.8 dB at the worst corner.
+       5 nH per winding with the damper across dp and dn. The loaded Q is
+       5.4 at tt, not the plan's 2.5 to 3, because the pair's gm is 40 mS
+       per half rather than 58 mS (design notes, F11 and F12), and the
+       rejection is 35.6 dB at the worst corner with the extracted core.
      - ``ac.cmrr_db`` at every corner (row cmrr) and over 30 mismatch
        samples (row cmrr_mismatch), and the recorded uncoupled-coil
        comparison in ``doc/runs/ac_uncoupled.txt``.
@@ -41,8 +41,11 @@ severity, the fix and the test or run in this project that covers it.
        gain at 920 MHz near 11 to 15 dB at ss_hot with MIM wcs.
      - serious, blocks the gain row
      - Dropped. Damping is the rppd resistor Rd in lna_tank only.
-     - ``ac.gain_min_db`` at ss_hot with cap wcs (row gain). The crossings
-       with bcs and wcs passives are not yet run, see signoff/pending.
+     - ``ac.gain_min_db`` at ss_hot with cap wcs (row gain), and the
+       crossings with bcs and wcs passives (``doc/runs/crossings.txt``).
+       The crossing with bcs passives missed at first and is now the
+       corner ss_hot_bcs with its own row, gain_crossing (design notes,
+       F12).
    * - R3
      - The follower output sits near 0.26 V at ss_cold, so a sink with a
        Vdsat of 0.1 V leaves saturation in the troughs of a 0.18 V swing.
@@ -85,7 +88,10 @@ severity, the fix and the test or run in this project that covers it.
        ss devices with bcs passives were never run.
      - costs margin
      - Crossing table with both passive extremes and both metal_r ends.
-     - ``make crossings``, not yet run (listed in signoff/pending).
+     - ``make crossings``, recorded in ``doc/runs/crossings.txt`` with the
+       extracted core. The one miss is mended and kept as a row (design
+       notes, F12), and the crossings are described in
+       ``doc/crossings.rst``.
    * - R8
      - Overdrive past P1dB takes the cascode past the kit's 1.5 V.
      - costs reliability margin
@@ -99,8 +105,9 @@ severity, the fix and the test or run in this project that covers it.
      - serious once the core is drawn
      - Pair of 200 um per half in 5 um fingers with a cap_cmim across gate
        and source, 1.2 us transients at most.
-     - Bench run times at the schematic, ``doc/runs``. The extracted core
-       is not drawn yet (signoff/pending).
+     - The extracted core has 170 devices. Each bench's run time on one
+       core at tt and ss_cold with the extracted core is recorded in
+       ``doc/runs/run_times.txt``.
    * - R10
      - The replica carries no copy of Ls's DC resistance, so the pair runs
        a few percent below N times the replica current.
@@ -109,4 +116,54 @@ severity, the fix and the test or run in this project that covers it.
        At tt the pair runs at 3.83 mA, 3.7 percent below 40 times the
        replica's 99.4 uA, and 8 percent below at ss_hot (operating point
        of the ac bench).
-     - The core-alone row comes with the drawn core (signoff/pending).
+     - Row mirror of ``signoff/lna_core.toml`` (``core.mirror_error_pct``,
+       the extracted core alone), 3.7 percent at tt and 9.0 percent at
+       ss_hot against the specification's 15 percent.
+   * - R11
+     - The ac deck pushes the bench current into ibias and reads
+       ``v(xdut.vcas)``, which a behavioural model has neither of, so the
+       model could never run through it.
+     - serious, the model row can never be met
+     - Source, mixer load and gain measure shared by one include, the
+       model's deck terminating its unused pins and checking its own
+       operating point.
+     - The model bench, which comes with the model. Not built yet
+       (signoff/pending).
+   * - R12
+     - A cubic term from a DC sweep of the gate voltage, against a linear
+       term taken at the pins, reads IIP3 about 5 dB high.
+     - serious, a recorded figure right only by chance
+     - gm3 from a stepped tone at 900 MHz against the pin voltage, an
+       input resistance in the model, and the model's 1 dB point printed
+       beside the p1db bench's.
+     - The model bench and its tests, which come with the model. Not
+       built yet (signoff/pending).
+   * - R13
+     - No block bench carries the core's own drain capacitance and output
+       conductance, so the model's tank resonates about 15 MHz high.
+     - costs margin on the model row
+     - The tank block is loaded by the biased core with its gates at AC
+       ground.
+     - The model row at every corner, which comes with the model. Not
+       built yet (signoff/pending).
+   * - R14
+     - A 5 um finger of silicided poly has about 22 ohm of distributed
+       gate resistance, 0.6 ohm for a 40-finger half, and the
+       capacitance-only extraction leaves it out.
+     - minor
+     - Every finger is contacted at both ends. The resistance is stated
+       per half beside the extracted noise figure, with its cost of about
+       0.05 dB.
+     - The noise figure's margin at the worst corner (2.99 dB at ss_hot
+       against 4.5 dB), stated in the README beside the gate resistance.
+   * - R15
+     - 40 times the replica's current plus 15 percent is 9.2 mA for the
+       pair and 11.5 mA in all. p1db on a finger-split core already took
+       188 s at tt.
+     - minor
+     - 11.5 mA stated. p1db starts at -30 dBm with 20 periods a step and
+       still ends at -6 dBm, at least 3 dB past the 1 dB point at every
+       corner.
+     - ``doc/runs/run_times.txt``, each bench at tt and ss_cold on one
+       core with the extracted core.
+

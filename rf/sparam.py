@@ -1,5 +1,5 @@
 # ==========================================================================
-# sparam.py  differential match and stability from four-port S
+# sparam.py  match and stability of both modes from four-port S
 # ==========================================================================
 
 import argparse
@@ -19,7 +19,8 @@ from wrdata import DataError
 # ngspice ports 1 to 4 are inp, inn, outp, outn. se2gmm pairs adjacent
 # single-ended ports (0, 1) and (2, 3) with the first of each pair taken as
 # positive, and returns the modes as d1, d2, c1, c2. The ngspice order is
-# therefore used unchanged, and Sdd is the upper-left 2x2 block.
+# therefore used unchanged, Sdd is the upper-left 2x2 block and Scc the
+# lower-right one.
 Z0_SINGLE       = 50.0
 Z0_MODES        = (100.0, 100.0, 25.0, 25.0)
 
@@ -30,17 +31,27 @@ MIN_BAND_POINTS = 3
 EDGE_TOLERANCE  = 1e-7
 
 
-def differential(freq, single):
-    """Sdd (nf x 2 x 2) of a single-ended four-port in ngspice port order."""
+def mixed_mode(freq, single):
+    """Mixed-mode S (nf x 4 x 4, d1 d2 c1 c2) of a four-port in ngspice port order."""
     network = skrf.Network(frequency=skrf.Frequency.from_f(freq, unit="Hz"),
                            s=single, z0=Z0_SINGLE)
     network.se2gmm(p=2, z0_mm=np.array(Z0_MODES))
-    return network.s[:, 0:2, 0:2]
+    return network.s
 
 
-def rollett(sdd):
-    """Rollett K per point, infinite where Sdd12*Sdd21 is zero."""
-    s11, s12, s21, s22 = sdd[:, 0, 0], sdd[:, 0, 1], sdd[:, 1, 0], sdd[:, 1, 1]
+def differential(freq, single):
+    """Sdd (nf x 2 x 2) of a single-ended four-port in ngspice port order."""
+    return mixed_mode(freq, single)[:, 0:2, 0:2]
+
+
+def common(freq, single):
+    """Scc (nf x 2 x 2) of a single-ended four-port in ngspice port order."""
+    return mixed_mode(freq, single)[:, 2:4, 2:4]
+
+
+def rollett(block):
+    """Rollett K per point, infinite where S12*S21 is zero."""
+    s11, s12, s21, s22 = block[:, 0, 0], block[:, 0, 1], block[:, 1, 0], block[:, 1, 1]
     delta = s11 * s22 - s12 * s21
     loop = np.abs(s12 * s21)
     numerator = 1 - np.abs(s11) ** 2 - np.abs(s22) ** 2 + np.abs(delta) ** 2
@@ -48,12 +59,21 @@ def rollett(sdd):
         return np.where(loop > 0, numerator / (2 * loop), np.inf)
 
 
+def edwards_sinsky(block):
+    """Load-plane mu per point, infinite where its denominator is zero."""
+    s11, s12, s21, s22 = block[:, 0, 0], block[:, 0, 1], block[:, 1, 0], block[:, 1, 1]
+    delta = s11 * s22 - s12 * s21
+    denominator = np.abs(s22 - delta * np.conj(s11)) + np.abs(s12 * s21)
+    with np.errstate(divide="ignore", invalid="ignore"):
+        return np.where(denominator > 0, (1 - np.abs(s11) ** 2) / denominator, np.inf)
+
+
 def within(freq, low, high):
     return (freq >= low * (1 - EDGE_TOLERANCE)) & (freq <= high * (1 + EDGE_TOLERANCE))
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="Differential S11, K and Sdd21.")
+    parser = argparse.ArgumentParser(description="Differential S11, K, mu and Sdd21, common-mode K.")
     parser.add_argument("file")
     parser.add_argument("--band", type=float, nargs=2, required=True, metavar=("LOW", "HIGH"))
     parser.add_argument("--stability", type=float, nargs=2, required=True,
@@ -75,7 +95,9 @@ def main(argv=None):
         for column in range(4):
             single[:, row, column] = vectors[f"s_{row + 1}_{column + 1}"]
 
-    sdd = differential(freq, single)
+    modes = mixed_mode(freq, single)
+    sdd = modes[:, 0:2, 0:2]
+    scc = modes[:, 2:4, 2:4]
 
     # match across the band
     band = within(freq, *args.band)
@@ -93,13 +115,21 @@ def main(argv=None):
         raise DataError(
             f"{args.file} covers {freq[0]:g} to {freq[-1]:g} Hz, "
             f"stability needs {low:g} to {high:g} Hz")
-    k_min = np.min(rollett(sdd[within(freq, low, high)]))
+    stability = within(freq, low, high)
+    k_min = np.min(rollett(sdd[stability]))
     if not np.isfinite(k_min):
         raise DataError("Sdd12*Sdd21 is zero across the stability range, K is unbounded")
+    k_cm_min = np.min(rollett(scc[stability]))
+    if not np.isfinite(k_cm_min):
+        raise DataError("Scc12*Scc21 is zero across the stability range, common-mode K is unbounded")
+    # mu is finite wherever K is
+    mu_min = np.min(edwards_sinsky(sdd[stability]))
 
     # figures
     print(f"s11_max_db = {20 * math.log10(s11_max):.4f}")
     print(f"k_min = {k_min:.4f}")
+    print(f"k_cm_min = {k_cm_min:.4f}")
+    print(f"mu_min = {mu_min:.4f}")
     nearest = int(np.argmin(np.abs(freq - RECORD_FREQ)))
     gain = abs(sdd[nearest, 1, 0])
     if abs(freq[nearest] - RECORD_FREQ) > RECORD_WINDOW * RECORD_FREQ:

@@ -2,9 +2,11 @@
 * xfmr.spice  interwound 1:1 transformer, compact lumped model
 * ==========================================================================
 * Dots at p1 and s1. Differential drive (p1 to p2 and s1 to s2 in phase)
-* sees (1+k)L, common-mode drive sees (1-k)L.
+* sees (1+k)L, common-mode drive sees (1-k)L. dl and dr split the windings
+* for imbalance runs, the primary taking (1 + d/2) and the secondary
+* (1 - d/2) of L and R. Both are zero in the product.
 
-.subckt xfmr p1 p2 s1 s2 vss l=9.5n k=0.8 q=8 f0=900meg
+.subckt xfmr p1 p2 s1 s2 vss l=9.5n k=0.8 q=8 f0=900meg dl=0 dr=0
 
 * shunt parasitics, TopMetal2 over field oxide
 .param cox = {l*1.2e-5}
@@ -16,10 +18,10 @@
 .param rw = {6.2832*f0*l*(1-(f0/fr)**2)/q}
 
 * windings
-Lp   p1  pm   {l}
-Rp   pm  p2   {rw*metal_r}  tc1=3.8e-3
-Ls   s1  sm   {l}
-Rs   sm  s2   {rw*metal_r}  tc1=3.8e-3
+Lp   p1  pm   {l*(1+dl/2)}
+Rp   pm  p2   {rw*metal_r*(1+dr/2)}  tc1=3.8e-3
+Ls   s1  sm   {l*(1-dl/2)}
+Rs   sm  s2   {rw*metal_r*(1-dr/2)}  tc1=3.8e-3
 Kps  Lp  Ls   {k}
 
 * oxide and substrate

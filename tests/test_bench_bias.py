@@ -10,11 +10,12 @@ import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
-FOLDERS = ("benches", "spice", "signoff", "rf", "build/xschem")
+FOLDERS = ("benches", "spice", "signoff", "rf", "build/xschem", "build/layout")
 
 # small-signal benches, the file each writes for its reduction, and its figures
 BENCHES = {
-    "ac": (None, ("gain_min_db", "cmrr_db", "gain_imbalance_db", "phase_error_deg")),
+    "ac": (None, ("gain_min_db", "cmrr_db", "gain_imbalance_db", "phase_error_deg",
+                  "supply_dm_db", "supply_cm_db")),
     "noise": ("noise.txt", ("nf_db",)),
     "sparam": ("sparam.txt", ("s11_max_db", "k_min")),
 }
@@ -22,8 +23,9 @@ BENCHES = {
 
 @pytest.fixture
 def project(tmp_path):
-    if not (ROOT / "build/xschem/lna_core.spice").exists():
-        pytest.fail("netlists missing: run make netlist first")
+    for built in ("build/xschem/lna_core.spice", "build/layout/lna_core.mag"):
+        if not (ROOT / built).exists():
+            pytest.fail(f"{built} missing: run make netlist layout first")
     for folder in FOLDERS:
         shutil.copytree(ROOT / folder, tmp_path / folder)
     return tmp_path

@@ -21,12 +21,12 @@ T {uncoupled, so common mode sees the full value} 2000 240 0 0 0.25 0.25 {layer=
 T {gate bias} 180 310 0 0 0.4 0.4 {}
 T {gate bias, 3.5 kohm, settles by 0.9 us at ss_cold} 200 540 0 0 0.25 0.25 {layer=8}
 T {gate bias, matched to R1} 900 540 0 0 0.25 0.25 {layer=8}
-T {wire loads} 180 610 0 0 0.4 0.4 {}
-T {estimated wire load on a core net} 200 840 0 0 0.25 0.25 {layer=8}
-T {estimated wire load on a core net} 500 840 0 0 0.25 0.25 {layer=8}
-T {estimated wire load on a core net} 800 840 0 0 0.25 0.25 {layer=8}
-T {estimated wire load on a core net} 1100 840 0 0 0.25 0.25 {layer=8}
-T {estimated wire load on a core net} 1400 840 0 0 0.25 0.25 {layer=8}
+T {wire loads outside the drawn core} 180 610 0 0 0.4 0.4 {}
+T {estimated wire from the core's edge to T1 and Cg1} 200 840 0 0 0.25 0.25 {layer=8}
+T {estimated wire from the core's edge to T1 and Cg2} 500 840 0 0 0.25 0.25 {layer=8}
+T {estimated wire from the core's edge to L1 and Cg1} 800 840 0 0 0.25 0.25 {layer=8}
+T {estimated wire from the core's edge to L2 and Cg2} 1100 840 0 0 0.25 0.25 {layer=8}
+T {estimated wire from the core to R1, R2 and the bias} 1400 840 0 0 0.25 0.25 {layer=8}
 N 260 90 260 110 {lab=inp}
 N 260 170 260 190 {lab=a1}
 N 560 90 560 110 {lab=inn}
@@ -139,25 +139,25 @@ C {lab_pin.sym} 960 390 0 1 {name=l22 sig_type=std_logic lab=rg}
 C {lab_pin.sym} 960 490 0 1 {name=l23 sig_type=std_logic lab=gn}
 C {sg13g2_pr/cap_cpara.sym} 260 740 0 0 {name=W1
 model=cparasitic
-C=20f
+C=10f
 spiceprefix=X}
 C {lab_pin.sym} 260 690 0 1 {name=l24 sig_type=std_logic lab=gp}
 C {lab_pin.sym} 260 790 0 1 {name=l25 sig_type=std_logic lab=vss}
 C {sg13g2_pr/cap_cpara.sym} 560 740 0 0 {name=W2
 model=cparasitic
-C=20f
+C=10f
 spiceprefix=X}
 C {lab_pin.sym} 560 690 0 1 {name=l26 sig_type=std_logic lab=gn}
 C {lab_pin.sym} 560 790 0 1 {name=l27 sig_type=std_logic lab=vss}
 C {sg13g2_pr/cap_cpara.sym} 860 740 0 0 {name=W3
 model=cparasitic
-C=20f
+C=10f
 spiceprefix=X}
 C {lab_pin.sym} 860 690 0 1 {name=l28 sig_type=std_logic lab=sp}
 C {lab_pin.sym} 860 790 0 1 {name=l29 sig_type=std_logic lab=vss}
 C {sg13g2_pr/cap_cpara.sym} 1160 740 0 0 {name=W4
 model=cparasitic
-C=20f
+C=10f
 spiceprefix=X}
 C {lab_pin.sym} 1160 690 0 1 {name=l30 sig_type=std_logic lab=sn}
 C {lab_pin.sym} 1160 790 0 1 {name=l31 sig_type=std_logic lab=vss}

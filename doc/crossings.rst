@@ -1,0 +1,70 @@
+.. ==========================================================================
+.. crossings.rst  corner crossings run before the corners closed
+.. ==========================================================================
+
+ribtune corner crossings
+========================
+
+1. Runs
+-------
+
+The four locked corners tie the kit's resistor and capacitor corners to the
+devices. Before the corners were closed, each block's shortest bench was run
+once, outside CI, at the crossings that the specification's ranges allow.
+``make crossings`` runs them through ``crossings/crossings.toml``, which adds
+the crossings to the sign-off's own configuration, and writes
+``doc/runs/crossings.txt``. Every run simulates the extracted lna_core with
+the other blocks on their schematics.
+
+The crossings are listed in the following table.
+
+=============== ======= ======= ====== ======== =======
+corner          devices vdd (V) temp   res, cap metal_r
+=============== ======= ======= ====== ======== =======
+ff_hot_low      ff      1.08    85 C   typ      1.0
+ss_hot_bcs      ss      1.08    85 C   bcs      1.32
+ss_hot_bcs_mlo  ss      1.08    85 C   bcs      0.68
+ff_cold_wcs_mlo ff      1.32    -40 C  wcs      0.68
+ff_cold_wcs_mhi ff      1.32    -40 C  wcs      1.32
+ss_cold_high    ss      1.32    -40 C  wcs      1.32
+=============== ======= ======= ====== ======== =======
+
+Each block is judged by the bench that exercises it soonest, as the
+following table gives.
+
+================================== ======================== ==============================================
+block                              cells                    bench and what it shows
+================================== ======================== ==============================================
+1. input pair with gate tuning     lna_input, lna_core      sparam (match, K) and noise (noise figure)
+2. output tank                     lna_tank                 ac (gain across the band, rejection)
+3. source-follower buffer          lna_buffer               p1db (compression, sinks' lowest Vds)
+4. replica bias                    lna_bias                 function (start-up from en, settling, supply current)
+================================== ======================== ==============================================
+
+2. Results
+----------
+
+The worst figures at the crossings, from the run recorded in
+``doc/runs/crossings.txt``, are given in the following table with the
+specification's limits.
+
+================= ============ ============ ================
+figure            limit        worst        crossing
+================= ============ ============ ================
+function gain     at least 15  19.1 dB      ss_hot_bcs
+gain, 880-920 MHz at least 15  18.2 dB      ss_hot_bcs
+noise figure      at most 4.5  2.85 dB      ss_hot_bcs
+S11               at most -8   -13.8 dB     ss_hot_bcs
+rejection         at least 20  35.6 dB      ss_hot_bcs
+input P1dB        at least -25 -16.9 dBm    ff_cold_wcs_mlo
+Rollett K         above 1      122          ff_cold_wcs_mlo
+supply current    (tt only)    11.5 mA      ff_cold_wcs_mlo
+================= ============ ============ ================
+
+Every block works at every crossing. The first circuit's tank missed the
+gain row at ss_hot_bcs (14.6 dB at 880 MHz), and was mended as the design
+notes describe under F12. That crossing is now the corner ss_hot_bcs of
+``signoff/ribtune.toml``, where every row without its own corners is held,
+with the row gain_crossing naming it. The supply current row is the
+specification's at the typical corner only, and the highest crossing figure
+is given for reference.

@@ -1,0 +1,484 @@
+# ==========================================================================
+# lna_core.tcl  input pair, cascodes and replica, drawn in Magic
+# ==========================================================================
+
+# --------------------------------------------------------------------------
+# Geometry (um)
+# --------------------------------------------------------------------------
+
+set out_dir       build/layout
+set top           lna_core
+
+# devices
+set finger_w      5
+set finger_l      0.13
+set pitch         2.4
+set first_unit    4.2
+set cascode_y     9.4
+
+# outline of a generated unit with its gate ring
+set unit_half_w   1.0
+set ring_half_h   2.8
+set strip_end     2.47
+set outer_strip   0.51
+set replica_strip 0.255
+
+# gate tracks below the input row, Metal3
+set gate_hi       {-4.0 -3.6}
+set gate_lo       {-4.8 -4.4}
+set gate_end      50.4
+set gate_pin_x    14.0
+
+# Source and drain straps over each row, Metal4. Metal2 to Metal5 carry
+# 2 mA/um (IHP SG13G2 Process Specification Rev. 1.2, Section 2.15, rated
+# at 105 C, above the hot corner), so the 3.8 mA of a half needs 1.9 um.
+# Straps are drawn 2.2 um wide and feeders 2.4 um, and every change of
+# layer that carries a whole half has at least 12 vias of 0.4 mA.
+set strap_hi      {0.25 2.45}
+set strap_lo      {-2.45 -0.25}
+set strap_end     50.3
+set feeder_x      26.0
+set feeder_half   1.2
+
+# channel between the rows, Metal3
+set x1p_track     {3.3 3.7}
+set rg_track      {4.1 4.4}
+set rd_track      {4.8 5.1}
+set x1n_track     {5.5 5.9}
+set x1_end        50.6
+
+# above the cascode row, Metal3
+set vcas_track    {12.8 13.2}
+
+# guard ring, which is the cell outline
+set ring_w        0.46
+set ring_left     -54.46
+set ring_right    54.46
+set ring_bottom   -5.86
+set ring_top      14.06
+
+# --------------------------------------------------------------------------
+# Row pattern
+# --------------------------------------------------------------------------
+# Two-finger units are listed outward from the replica. A is M1 in the input
+# row and M3 in the cascode row, B is M2 and M4. The right side is the left
+# side mirrored with A and B exchanged, so A, B and the replica share one
+# centroid and the wiring of A is the mirror image of the wiring of B.
+
+set outward(left)  {A B B A A B B A A B B A A B B A A B B A}
+set outward(right) {B A A B B A A B B A A B B A A B B A A B}
+
+# The gate ring runs beside the outer strips, so the input row takes its
+# sources there and its drain in the middle. The ring then adds to the gate
+# to source capacitance and not to the Miller capacitance.
+
+#   row      centre      gate tie  A on the left takes  strap on
+set rows {
+    input    0           down      lo                   outer
+    cascode  $cascode_y  up        hi                   middle
+}
+
+# --------------------------------------------------------------------------
+# Shapes
+# --------------------------------------------------------------------------
+
+proc um {value} {
+    return [format %.3fum $value]
+}
+
+proc min {a b} { expr {$a < $b ? $a : $b} }
+proc max {a b} { expr {$a > $b ? $a : $b} }
+
+proc middle {range} {
+    return [expr {([lindex $range 0] + [lindex $range 1]) / 2.0}]
+}
+
+proc shift {range dy} {
+    return [list [expr {[lindex $range 0] + $dy}] [expr {[lindex $range 1] + $dy}]]
+}
+
+proc rect {layer x0 y0 x1 y1} {
+    box values [um $x0] [um $y0] [um $x1] [um $y1]
+    paint $layer
+}
+
+proc track {layer x0 x1 range} {
+    rect $layer $x0 [lindex $range 0] $x1 [lindex $range 1]
+}
+
+array set via_metals {
+    via1 {metal1 metal2}
+    via2 {metal2 metal3}
+    via3 {metal3 metal4}
+    via4 {metal4 metal5}
+}
+
+# a via area with both of its metals 0.05 beyond it on every side
+proc via {cut x0 y0 x1 y1} {
+    foreach metal $::via_metals($cut) {
+        rect $metal [expr {$x0 - 0.05}] [expr {$y0 - 0.05}] \
+                    [expr {$x1 + 0.05}] [expr {$y1 + 0.05}]
+    }
+    rect $cut $x0 $y0 $x1 $y1
+}
+
+proc small_via {cut x y} {
+    via $cut [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+}
+
+proc pin {name index layer x0 y0 x1 y1} {
+    rect $layer $x0 $y0 $x1 $y1
+    label $name c $layer
+    select clear
+    box values [um $x0] [um $y0] [um $x1] [um $y1]
+    select area label
+    port make $index
+    select clear
+}
+
+# --------------------------------------------------------------------------
+# Devices
+# --------------------------------------------------------------------------
+
+# one generated cell of each size, placed by getcell
+proc device {name fingers} {
+    box values 0 0 0 0
+    magic::gencell sg13g2::sg13_lv_nmos $name w $::finger_w l $::finger_l \
+        nf $fingers conn_gates 1 gate_ring 1 viagate 0 guard 0
+    set def [instance list celldef $name]
+    if {$def eq ""} {
+        error "the device generator gave no cell for $name"
+    }
+    delete
+    return $def
+}
+
+proc unit {def name x y} {
+    box values 0 0 0 0
+    getcell $def child 0 0 parent [um $x] [um $y]
+    identify $name
+}
+
+proc unit_x {side index} {
+    set sign [expr {$side eq "left" ? -1 : 1}]
+    return [expr {$sign * ($::first_unit + $index * $::pitch)}]
+}
+
+# --------------------------------------------------------------------------
+# Ties
+# --------------------------------------------------------------------------
+
+# gate ring to a Metal3 track, below the row or above it
+proc gate_tie {x row_y direction track} {
+    set sign      [expr {$direction eq "down" ? -1 : 1}]
+    set ring_edge [expr {$row_y + $sign * 2.7}]
+    set pad_end   [expr {$row_y + $sign * 3.2}]
+    set via_y     [expr {$row_y + $sign * 3.05}]
+    set track_y   [middle $track]
+
+    rect metal1 [expr {$x - 0.2}] [min $ring_edge $pad_end] \
+                [expr {$x + 0.2}] [max $ring_edge $pad_end]
+    small_via via1 $x $via_y
+    rect metal2 [expr {$x - 0.15}] [min [expr {$track_y - 0.15}] $via_y] \
+                [expr {$x + 0.15}] [max [expr {$track_y + 0.15}] $via_y]
+    small_via via2 $x $track_y
+}
+
+# source or drain strip to a Metal4 strap, through a Metal3 pad
+proc strap_tie {x strap} {
+    set y [middle $strap]
+    rect metal3 [expr {$x - 0.15}] [expr {$y - 0.45}] \
+                [expr {$x + 0.15}] [expr {$y + 0.45}]
+    small_via via2 $x [expr {$y - 0.25}]
+    small_via via3 $x [expr {$y + 0.25}]
+}
+
+# Metal2 from a strip of the input row up to y, or down to y from a strip
+# of the cascode row
+proc column_strip {x row y} {
+    if {$row eq "input"} {
+        set y0 [expr {$::strip_end - 0.07}]
+        set y1 [expr {$y + 0.15}]
+    } else {
+        set y0 [expr {$y - 0.15}]
+        set y1 [expr {$::cascode_y - $::strip_end + 0.07}]
+    }
+    rect metal2 [expr {$x - 0.1}] $y0 [expr {$x + 0.1}] $y1
+}
+
+# --------------------------------------------------------------------------
+# Rows
+# --------------------------------------------------------------------------
+
+proc row {unit name row_y gate_direction left_a strips} {
+    global outward
+
+    foreach side {left right} {
+        set index 0
+        foreach type $outward($side) {
+            set x [unit_x $side $index]
+            unit $unit ${name}_${type}_${side}_$index $x $row_y
+
+            # A on the left is mirrored by B on the right
+            set first [expr {($type eq "A") == ($side eq "left")}]
+            set strap [expr {($left_a eq "lo") == $first ? $::strap_lo : $::strap_hi}]
+            if {$strips eq "outer"} {
+                strap_tie [expr {$x - $::outer_strip}] [shift $strap $row_y]
+                strap_tie [expr {$x + $::outer_strip}] [shift $strap $row_y]
+            } else {
+                strap_tie $x [shift $strap $row_y]
+            }
+
+            if {$gate_direction eq "down"} {
+                set track [expr {$first ? $::gate_lo : $::gate_hi}]
+            } else {
+                set track $::vcas_track
+            }
+            gate_tie $x $row_y $gate_direction $track
+            incr index
+        }
+        unit $unit ${name}_dummy_$side [unit_x $side $index] $row_y
+    }
+}
+
+# middle strips of the input row and outer strips of the cascode row
+proc x1_columns {} {
+    global outward outer_strip
+
+    foreach side {left right} {
+        set index 0
+        foreach type $outward($side) {
+            set x [unit_x $side $index]
+            set y [middle [expr {$type eq "A" ? $::x1p_track : $::x1n_track}]]
+            foreach {strip row} [list $x input [expr {$x - $outer_strip}] cascode \
+                                      [expr {$x + $outer_strip}] cascode] {
+                column_strip $strip $row $y
+                small_via via2 $strip $y
+            }
+            incr index
+        }
+    }
+    track metal3 -$::x1_end $::x1_end $::x1p_track
+    track metal3 -$::x1_end $::x1_end $::x1n_track
+}
+
+# dummies at the row ends, every terminal on the guard ring
+proc dummies {} {
+    foreach side {left right} {
+        set x [unit_x $side [llength $::outward($side)]]
+        set ring_inner [expr {($side eq "left" ? -1 : 1) * ($::ring_right - $::ring_w)}]
+        foreach row_y [list 0 $::cascode_y] {
+            rect metal1 [expr {$x - $::unit_half_w}] [expr {$row_y - $::ring_half_h}] \
+                        [expr {$x + $::unit_half_w}] [expr {$row_y + $::ring_half_h}]
+            rect metal1 [min $x $ring_inner] [expr {$row_y - 0.5}] \
+                        [max $x $ring_inner] [expr {$row_y + 0.5}]
+        }
+    }
+}
+
+# --------------------------------------------------------------------------
+# Replica column
+# --------------------------------------------------------------------------
+
+proc replica_column {replica} {
+    global replica_strip strip_end cascode_y ring_left ring_bottom ring_w
+
+    unit $replica replica_input 0 0
+    unit $replica replica_cascode 0 $cascode_y
+
+    # r1, input drain to cascode source
+    rect metal2 [expr {-$replica_strip - 0.1}] [expr {$strip_end - 0.07}] \
+                [expr {-$replica_strip + 0.1}] [expr {$cascode_y - $strip_end + 0.07}]
+
+    # rg from the input gate ring, at its upper right corner
+    set y [middle $::rg_track]
+    rect metal1 0.55 2.64 0.85 3.0
+    small_via via1 0.7 2.85
+    rect metal2 0.55 2.7 0.85 [expr {$y + 0.15}]
+    small_via via2 0.7 $y
+    track metal3 $ring_left 0.85 $::rg_track
+
+    # rd from the cascode drain
+    set y [middle $::rd_track]
+    rect metal2 [expr {$replica_strip - 0.1}] [expr {$y - 0.15}] \
+                [expr {$replica_strip + 0.1}] [expr {$cascode_y - $strip_end + 0.07}]
+    small_via via2 $replica_strip $y
+    track metal3 $ring_left [expr {$replica_strip + 0.15}] $::rd_track
+
+    # cascode gate on vcas
+    gate_tie 0 $cascode_y up $::vcas_track
+
+    # input source to the guard ring
+    set y [expr {$ring_bottom + $ring_w / 2.0}]
+    rect metal2 [expr {$replica_strip - 0.1}] [expr {$y - 0.15}] \
+                [expr {$replica_strip + 0.1}] [expr {-$strip_end + 0.07}]
+    small_via via1 $replica_strip $y
+}
+
+# --------------------------------------------------------------------------
+# Pairs of routes
+# --------------------------------------------------------------------------
+
+# Two routes that swap tracks at x = 0. The one low on the left stays on
+# its layer through a vertical step, and the other crosses it on the
+# jumper layer.
+proc twist {layer jumper cut lo hi end step gap via_w} {
+    lassign $lo lo0 lo1
+    lassign $hi hi0 hi1
+    set gap_end [expr {$step + $gap}]
+    set via_in  [expr {$gap_end + 0.1}]
+    set via_out [expr {$via_in + $via_w}]
+    set reach   [expr {$via_out + 0.1}]
+
+    track $layer -$end $step $lo
+    rect  $layer -$step $lo0 $step $hi1
+    track $layer -$step $end $hi
+
+    track $layer -$end -$gap_end $hi
+    track $layer $gap_end $end $lo
+    rect  $jumper -$reach $lo0 $reach $hi1
+    via   $cut -$via_out [expr {$hi0 + 0.1}] -$via_in [expr {$hi1 - 0.1}]
+    via   $cut $via_in [expr {$lo0 + 0.1}] $via_out [expr {$lo1 - 0.1}]
+}
+
+proc pairs {} {
+    global strap_lo strap_hi strap_end cascode_y
+
+    # gp and gn
+    twist metal3 metal4 via3 $::gate_lo $::gate_hi $::gate_end 0.2 0.4 0.2
+
+    # sp and sn
+    twist metal4 metal5 via4 $strap_lo $strap_hi $strap_end 1.1 0.4 1.2
+
+    # dn and dp
+    twist metal4 metal5 via4 [shift $strap_lo $cascode_y] [shift $strap_hi $cascode_y] \
+        $strap_end 1.1 0.4 1.2
+}
+
+# feeders from the straps to the cell edges, and stubs to the gate pins
+proc feeders {} {
+    global feeder_x feeder_half strap_lo strap_hi cascode_y ring_bottom ring_top
+
+    set drain_strap [shift $strap_hi $cascode_y]
+    foreach sign {-1 1} {
+        set x0 [expr {$sign * $feeder_x - $feeder_half}]
+        set x1 [expr {$sign * $feeder_x + $feeder_half}]
+        rect metal5 $x0 $ring_bottom $x1 [lindex $strap_lo 1]
+        via  via4 [expr {$x0 + 0.1}] [expr {[lindex $strap_lo 0] + 0.1}] \
+                  [expr {$x1 - 0.1}] [expr {[lindex $strap_lo 1] - 0.1}]
+        rect metal5 $x0 [lindex $drain_strap 0] $x1 $ring_top
+        via  via4 [expr {$x0 + 0.1}] [expr {[lindex $drain_strap 0] + 0.1}] \
+                  [expr {$x1 - 0.1}] [expr {[lindex $drain_strap 1] - 0.1}]
+
+        set x [expr {$sign * $::gate_pin_x}]
+        rect metal3 [expr {$x - 0.3}] $ring_bottom [expr {$x + 0.3}] [lindex $::gate_lo 1]
+    }
+}
+
+# --------------------------------------------------------------------------
+# Guard ring and pins
+# --------------------------------------------------------------------------
+
+proc guard_ring {} {
+    global ring_w ring_left ring_right ring_bottom ring_top
+
+    set left_in   [expr {$ring_left + $ring_w}]
+    set right_in  [expr {$ring_right - $ring_w}]
+    set bottom_in [expr {$ring_bottom + $ring_w}]
+    set top_in    [expr {$ring_top - $ring_w}]
+    set sides [list \
+        [list $ring_left $ring_bottom $ring_right $bottom_in] \
+        [list $ring_left $top_in      $ring_right $ring_top] \
+        [list $ring_left $ring_bottom $left_in    $ring_top] \
+        [list $right_in  $ring_bottom $ring_right $ring_top]]
+    set inset [expr {($ring_w - 0.16) / 2.0}]
+    foreach side $sides {
+        lassign $side x0 y0 x1 y1
+        rect psd    $x0 $y0 $x1 $y1
+        rect metal1 $x0 $y0 $x1 $y1
+        rect psc    [expr {$x0 + $inset}] [expr {$y0 + $inset}] \
+                    [expr {$x1 - $inset}] [expr {$y1 - $inset}]
+    }
+}
+
+# in the schematic's order, each on its route at the cell edge
+proc pins {} {
+    global ring_left ring_bottom ring_top ring_w feeder_x feeder_half gate_pin_x
+
+    set bottom [expr {$ring_bottom + 0.6}]
+    set top    [expr {$ring_top - 0.6}]
+    set left   [expr {$ring_left + 0.6}]
+    set gate0  [expr {$gate_pin_x - 0.3}]
+    set gate1  [expr {$gate_pin_x + 0.3}]
+    set feed0  [expr {$feeder_x - $feeder_half}]
+    set feed1  [expr {$feeder_x + $feeder_half}]
+    lassign $::vcas_track vcas0 vcas1
+    lassign $::rg_track   rg0   rg1
+    lassign $::rd_track   rd0   rd1
+
+    pin gp   1  metal3 -$gate1     $ring_bottom -$gate0  $bottom
+    pin gn   2  metal3 $gate0      $ring_bottom $gate1   $bottom
+    pin sp   3  metal5 -$feed1     $ring_bottom -$feed0  $bottom
+    pin sn   4  metal5 $feed0      $ring_bottom $feed1   $bottom
+    pin dp   5  metal5 -$feed1     $top         -$feed0  $ring_top
+    pin dn   6  metal5 $feed0      $top         $feed1   $ring_top
+    pin vcas 7  metal3 $ring_left  $vcas0       $left    $vcas1
+    pin rg   8  metal3 $ring_left  $rg0         $left    $rg1
+    pin rd   9  metal3 $ring_left  $rd0         $left    $rd1
+    pin vss  10 metal1 $ring_left  -0.3         [expr {$ring_left + $ring_w}] 0.3
+}
+
+# --------------------------------------------------------------------------
+# Core
+# --------------------------------------------------------------------------
+
+proc draw_core {} {
+    global out_dir top rows cascode_y
+
+    # Magic's load reads a cell left by an earlier run and would draw over it
+    file mkdir $out_dir
+    cd $out_dir
+    file delete {*}[glob -nocomplain *.mag *.gds]
+    load $top -silent
+    catch {cellname delete "(UNNAMED)"}
+
+    set unit    [device unit 2]
+    set replica [device replica 1]
+
+    foreach {name centre gate_direction left_a strips} [subst $rows] {
+        row $unit $name $centre $gate_direction $left_a $strips
+    }
+    replica_column $replica
+    x1_columns
+    dummies
+    pairs
+    track metal3 $::ring_left $::x1_end $::vcas_track
+    feeders
+    guard_ring
+    pins
+
+    # checks
+    select top cell
+    set count [llength [instance list children]]
+    if {$count != 86} {
+        error "expected 84 units and 2 replica devices, found $count"
+    }
+    if {[port last] != 10} {
+        error "expected 10 ports, found [port last]"
+    }
+
+    # generated cells are written too
+    writeall force
+    gds write $top
+    foreach file [list $top.mag $top.gds] {
+        if {![file exists $file] || [file size $file] == 0} {
+            error "$file was not written"
+        }
+    }
+}
+
+if {[catch draw_core message]} {
+    puts stderr "lna_core.tcl: $message"
+    exit 1
+}
+quit -noprompt

@@ -33,44 +33,61 @@ rhigh resistors.
 ## 1. Results
 
 The table below gives the worst value of each row of the specification
-over the four locked corners, from `signoff run signoff/ribtune.toml` (the
-`make signoff` target) on 2026-12-23. Every figure comes from the
-schematic netlists, with transistors, the kit's passives, junction areas
-and estimated wire loads. lna_core is not drawn yet, so the rows that the
-specification states on the extracted core (noise figure, S11, K) are
-schematic figures until then.
+over the five corners of the sign-off (the four locked corners and the
+crossing ss_hot_bcs), from `signoff run signoff/ribtune.toml` (the
+`make signoff` target) on 2026-12-23. In that run lna_core is simulated
+from its extracted layout (capacitance only), and the other blocks from
+their schematic netlists with the kit's passives, junction areas and
+estimated wire loads for the wiring to the transformers and coils.
 
 | row | limit | worst | where | source |
 |---|---|---|---|---|
-| gain of a -40 dBm tone, enabled from rest (function_tt) | at least 15 dB | 21.09 dB | tt | schematic |
-| the same at every corner (function) | at least 15 dB | 18.38 dB | ss_hot | schematic |
-| differential gain, 880 to 920 MHz | at least 15 dB | 17.84 dB | ss_hot | schematic |
-| noise figure at 900 MHz | at most 4.5 dB | 3.03 dB | ss_hot | schematic |
-| differential S11, 880 to 920 MHz | at most -8 dB | -12.4 dB | ff_cold | schematic |
-| common-mode rejection at 900 MHz | at least 20 dB | 37.8 dB | ss_hot | schematic |
-| the same over 30 mismatch samples | at least 20 dB | 40.5 dB | tt | schematic |
-| input 1 dB compression | at least -25 dBm | -17.1 dBm | ss_cold | schematic |
-| Rollett K, 0.1 to 10 GHz | above 1 | 164 | ff_cold | schematic |
-| supply current | at most 12 mA | 9.98 mA | tt | schematic |
+| gain of a -40 dBm tone, enabled from rest (function_tt) | at least 15 dB | 23.37 dB | tt | extracted core |
+| the same at every corner (function) | at least 15 dB | 19.11 dB | ss_hot_bcs | extracted core |
+| differential gain, 880 to 920 MHz | at least 15 dB | 18.23 dB | ss_hot_bcs | extracted core |
+| noise figure at 900 MHz | at most 4.5 dB | 2.99 dB | ss_hot | extracted core |
+| differential S11, 880 to 920 MHz | at most -8 dB | -13.8 dB | ss_hot_bcs | extracted core |
+| common-mode rejection at 900 MHz | at least 20 dB | 35.6 dB | ss_hot_bcs | extracted core |
+| the same over 30 mismatch samples | at least 20 dB | 39.7 dB | tt | extracted core |
+| input 1 dB compression | at least -25 dBm | -17.7 dBm | ss_cold | extracted core |
+| Rollett K, 0.1 to 10 GHz | above 1 | 124 | ff_cold | extracted core |
+| supply current | at most 12 mA | 9.97 mA | tt | extracted core |
 | model against transistors, gain at 900 MHz | at most 1 dB | not built | | model |
-| stretch: noise figure at tt | at most 3.5 dB | 1.84 dB | tt | schematic |
-| stretch: common-mode rejection | at least 30 dB | 37.8 dB | ss_hot | schematic |
+| stretch: noise figure at tt | at most 3.5 dB | 1.81 dB | tt | extracted core |
+| stretch: common-mode rejection | at least 30 dB | 35.6 dB | ss_hot_bcs | extracted core |
 
 The sign-off ends SIGNOFF OPEN, because the Verilog-A model row and the
 parts listed in `signoff/pending` are not built yet. Only SIGNOFF PASS is
-signed off.
+signed off. The drawn core's own configuration,
+`signoff run signoff/lna_core.toml`, ends SIGNOFF PASS in the same session:
+zero DRC errors, an LVS match, and the core alone at 3.7 percent mirror
+error at tt and 9.0 percent at ss_hot against the specification's 15
+percent.
+
+The extraction leaves out the gate resistance. Each 5 um finger is
+contacted at both ends, about 22 ohm as a distributed gate, so each
+40-finger half carries about 0.6 ohm, which costs about 0.05 dB of noise
+figure. The worst noise figure of 2.99 dB leaves 1.5 dB to the limit.
 
 The transformer is what holds the rejection. The recorded run
 `doc/runs/ac_uncoupled.txt` replaces T1 and T2 by uncoupled coils of 1.8L
-at the same winding Q, and the rejection falls from 37.8 to 11.5 dB at
-ss_hot and from 40.8 to 14.2 dB at tt (against `doc/runs/ac_coupled.txt`),
-while the gain falls by about 2.6 dB for the lower Q of the longer spirals.
+at the same winding Q, and the rejection falls from 40.0 to 12.4 dB at tt
+and from 35.9 to 9.4 dB at ss_hot (against `doc/runs/ac_coupled.txt`),
+while the gain falls by about 3 dB for the lower Q of the longer spirals.
 
-The datasheet `doc/datasheet.md` gives every row at every corner, the
-recorded figures beside them, and the absolute maximum input of -12 dBm,
-above which M3's drain passes the kit's 1.5 V at ff_cold.
+Each block's shortest bench was also run at the crossings of the corner
+ranges (`make crossings`, `doc/crossings.rst`). One crossing missed the
+gain row with the first tank, and is now a corner of the sign-off with its
+own row. The datasheet `doc/datasheet.md` gives every row at every corner,
+the recorded figures beside them, and the absolute maximum input of
+-14 dBm, above which M3's drain passes the kit's 1.5 V at ff_cold.
 
 ![S-parameters at tt](doc/plots/sparam_tt.png)
+
+The drawn core, two common-centroid rows of 5 um fingers in one guard
+ring, is shown below (`make layout-png`).
+
+![lna_core layout](doc/plots/lna_core_layout.png)
 
 ## 2. Getting started
 
@@ -82,11 +99,13 @@ under `PDK_ROOT` (default `/opt/pdk`).
 | signoff | the project's sign-off (`signoff run`, `signoff sim`), and only SIGNOFF PASS is signed off |
 | ngspice 45 | every bench, with the kit's OSDI models |
 | xschem | netlisting the leaf schematics |
-| tclsh | run and netlist scripts |
-| Python 3 | S-parameter, noise and compression reduction (numpy, scikit-rf, matplotlib, pytest from `requirements.txt`) |
+| Magic | drawing lna_core with the kit's device generator, and its extraction |
+| KLayout, Netgen | DRC and LVS of the drawn core, run by signoff; KLayout's Python module for the layout picture |
+| tclsh | run, netlist and layout scripts |
+| Python 3 | S-parameter, noise and compression reduction (numpy, scikit-rf, matplotlib, pytest, at the versions pinned in `requirements.txt`) |
 
 Two commands do all the set-up on a fresh machine. Both install the Python
-packages and netlist the schematics first.
+packages, netlist the schematics and draw the core first.
 
 ```
 make tt       # main job: every transistor bench at tt, then the results table
@@ -94,8 +113,10 @@ make check    # the tests, then the whole sign-off (what .ci/run calls)
 ```
 
 Other targets are `make sim BENCH=ac CORNER=ss_hot` for one bench at one
-corner while designing, `make records` for the runs kept in `doc/runs`, and
-`make plots` for the curves in `doc/plots`.
+corner while designing, `make layout` for build/layout/lna_core.mag and
+.gds, `make records` for the runs kept in `doc/runs`, `make crossings` for
+the crossing runs alone, and `make plots` and `make layout-png` for the
+pictures in `doc/plots`.
 
 ## 3. Pins
 
@@ -122,12 +143,15 @@ fingers) and 20 fF of wire, and drives en and the trims through 1 kohm with
 | bench | analysis | figures |
 |---|---|---|
 | function | 1.2 us transient from rest, en at 10 ns, tone at 1 us | gain_db, idd_ma, idd_off_ua, settle_mv |
-| ac | AC, differential then common-mode drive | gain_min_db, cmrr_db, gain_imbalance_db, phase_error_deg |
+| ac | AC, differential, common-mode, then supply ripple drive | gain_min_db, cmrr_db, gain_imbalance_db, phase_error_deg, supply_dm_db, supply_cm_db |
 | noise | .noise at 900 MHz, source at 290 K | nf_db |
-| sparam | four-port .sp, 0.1 to 10 GHz, reduced with scikit-rf | s11_max_db, k_min, sdd21_900_db |
-| p1db | stepped tone from the settled bias, -40 dBm in 2 dB steps | ip1db_dbm, m3_vds_peak_v, sink_vds_min_v |
+| sparam | four-port .sp, 0.1 to 10 GHz, reduced with scikit-rf | s11_max_db, k_min, k_cm_min, mu_min, sdd21_900_db |
+| p1db | stepped tone from the settled bias, -30 to -6 dBm in 2 dB steps of 20 periods | ip1db_dbm, m3_vds_peak_v, sink_vds_min_v |
 | xfmr | AC on the passive models | q_900, k_900, srf_ghz |
 | ac_uncoupled | ac bench with T1 and T2 split into uncoupled coils | gain_min_db, cmrr_db |
+| ac_imbalance | ac bench with each transformer's windings 2 percent apart in L and 5 percent in R, both signs | cmrr, gain imbalance, phase error, gain and supply figures of each sign |
+| core | DC on the extracted lna_core alone (`signoff/lna_core.toml`) | mirror_error_pct |
+| netcap | extracted capacitance of gp and gn, sp and sn, dp and dn (`signoff/lna_core.toml`) | cap_*_ff, cap_*_diff_pct |
 
 Every small-signal bench prints its operating-point supply current and
 V(vcas), and writes no figure outside its window. The function bench
@@ -135,28 +159,45 @@ prints no gain unless both gates are within 1 mV of rg at 0.9 us. The
 compression point is taken on the output against the source voltage,
 never on the pin gain, and the sweep must reach 3 dB past it.
 
-The planted fault `tests/faults/t2_reversed_dots.patch` reverses T2's
-secondary. Differential current then sees (1-k)L and the tank is far off
-900 MHz, the common mode oscillates near 3.6 GHz, the gates never settle,
-and the sign-off shows function_tt failing.
+The sparam bench also prints the Rollett factor of the common-mode block
+(k_cm_min) and the Edwards-Sinsky mu of the differential block (mu_min),
+because differential K shows only differential stability. The lowest
+common-mode K is 3.7 at ff_cold with the extracted core. The ac bench's
+supply figures are the ripple on vdd that reaches the differential and
+the common-mode output. T2's centre sits at vdd, so the ripple reaches the
+output common mode almost unattenuated (-2.5 dB at tt), and the
+differential part, -47 dB at tt with the extracted core, comes from the
+core's asymmetry and, over the 30 mismatch samples
+(`doc/runs/ac_mismatch.txt`), from mismatch.
 
-The reduction scripts under `rf/` have their own tests under `tests/`,
-with known answers, both orders wherever a worst is picked, and missing or
-garbled input. `tests/test_bench_bias.py` shows that the ac, noise and
-sparam benches print no figure without the bench current, and
-`tests/test_kit_devices.py` that the kit's rhigh and the bench source make
-the expected thermal noise in .noise and that the schematic MOS devices
-carry junction capacitance (36 fF on M1's drain at tt).
+Two faults are planted, each a patch applied to a copy.
+`tests/faults/t2_reversed_dots.patch` reverses T2's secondary, so
+differential current sees (1-k)L, the tank tunes near 2.7 GHz, and the
+sign-off shows the gain row failing.
+`tests/faults/m1_finger_on_m2_drain.patch` takes the drain of one M1 unit
+of the drawn core to M2's drain, and `signoff/lna_core.toml` shows LVS
+failing.
+
+The reduction scripts under `rf/` and `scripts/netcap.py` have their own
+tests under `tests/`, with known answers, both orders wherever a worst is
+picked, and missing or garbled input. `tests/test_bench_bias.py` shows
+that the ac, noise and sparam benches print no figure without the bench
+current, `tests/test_kit_devices.py` that the kit's rhigh and the bench
+source make the expected thermal noise in .noise and that the schematic
+MOS devices carry junction capacitance (36 fF on M1's drain at tt), and
+`tests/test_netlist.py` that netlisting fails on a symbol that xschem
+cannot find.
 
 ## 5. Documents
 
 | file | contents |
 |---|---|
 | `doc/datasheet.md` | every row at every corner, recorded figures, absolute maximum input, written by `make datasheet` |
-| `doc/design_review.rst` | review findings R1 to R10 and the test or run covering each |
+| `doc/design_review.rst` | review findings R1 to R15 and the test or run covering each |
 | `doc/design_notes.rst` | design failures met, with cause and fix |
-| `doc/runs/` | recorded runs outside CI, written by `make records` |
-| `doc/plots/` | S-parameter curves at the four corners, written by `make plots` |
+| `doc/crossings.rst` | the crossings of the corner ranges, which bench stands for which block, and their results |
+| `doc/runs/` | recorded runs outside CI, written by `make records`, with each bench's run time in `run_times.txt` |
+| `doc/plots/` | S-parameter curves at the four corners (`make plots`) and the layout of lna_core (`make layout-png`) |
 | `signoff/pending` | every row, part and fault not met or not built yet |
 
 ## 6. References
