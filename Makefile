@@ -14,7 +14,7 @@ BENCH    ?= ac
 export PDK_ROOT ?= /opt/pdk
 export PDK      := ihp-sg13g2
 
-.PHONY: all deps netlist layout tt sim test check signoff records crossings plots datasheet clean
+.PHONY: all deps netlist layout model tt sim test check signoff records crossings plots datasheet clean
 
 all: netlist
 
@@ -61,34 +61,46 @@ layout-png: build/layout/lna_core.gds
 	$(PYTHON_EXE) scripts/layout_png.py build/layout/lna_core.gds doc/plots/lna_core_layout.png
 
 # --------------------------------------------------------------------------
+# Model
+# --------------------------------------------------------------------------
+
+MODEL := build/model/ribtune.osdi
+
+model: $(MODEL)
+
+$(MODEL): model/ribtune.va
+	@mkdir -p build/model
+	openvaf $< -o $@
+
+# --------------------------------------------------------------------------
 # Benches
 # --------------------------------------------------------------------------
 
 # main job: every transistor bench at the typical corner, with the table
-tt: deps netlist layout
+tt: deps netlist layout model
 	tclsh scripts/run_tt.tcl $(CONFIG) $(CELLS)
 
 # one bench at one corner while designing
-sim: netlist layout
+sim: netlist layout model
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 # runs recorded in doc/runs, outside CI
-records: deps netlist layout
+records: deps netlist layout model
 	tclsh scripts/record.tcl
 
 # each block's shortest bench at the crossings of the corner ranges
-crossings: deps netlist layout
+crossings: deps netlist layout model
 	tclsh scripts/record.tcl crossings
 
 # --------------------------------------------------------------------------
 # Tests and sign-off
 # --------------------------------------------------------------------------
 
-test: deps netlist layout
+test: deps netlist layout model
 	$(PYTHON) -m pytest -q tests
 
 # every configuration in signoff/, whole
-signoff: netlist layout
+signoff: netlist layout model
 	@set -e; for config in $(CONFIGS); do signoff run $$config -j $(JOBS); done
 
 check: test signoff
@@ -96,11 +108,11 @@ check: test signoff
 clean:
 	rm -rf build
 
-# datasheet curves, from the sparam bench at the four corners
-plots: deps netlist layout
-	signoff sim $(CONFIG) sparam --corner tt,ss_hot,ss_cold,ff_cold
+# datasheet curves at the four locked corners
+plots: deps netlist layout model
+	signoff sim $(CONFIG) sparam p1db curves curves_uncoupled --corner tt,ss_hot,ss_cold,ff_cold
 	$(PYTHON) scripts/plots.py
 
-# datasheet tables, from the last sign-off run
+# datasheet, from the last sign-off of both configurations and doc/runs
 datasheet:
 	$(PYTHON) scripts/datasheet.py

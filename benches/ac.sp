@@ -32,8 +32,7 @@ let vin = v(inp) - v(inn)
 let gdb = db((v(outp) - v(outn)) / vin)
 let dm_min = 1e30
 meas ac dm_min min gdb from=880meg to=920meg
-let dm_900 = 1e30
-meas ac dm_900 find gdb at=900meg
+.include gain.spice
 let imb = db(v(outp) / v(outn))
 let dm_imb = 1e30
 meas ac dm_imb find imb at=900meg

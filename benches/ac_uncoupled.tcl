@@ -9,6 +9,19 @@ set header  $env(SIGNOFF_HEADER)
 set netlist $env(SIGNOFF_NETLIST)
 set root    [file normalize [file join [file dirname [info script]] ..]]
 
+# the ac bench by default, or another deck of benches/ and its figures
+set bench   ac.sp
+set figures {gain_min_db cmrr_db}
+if {[llength $argv]} {
+    set bench   [lindex $argv 0]
+    set figures [lrange $argv 1 end]
+}
+if {![llength $figures] || ![file exists [file join $root benches $bench]]} {
+    puts stderr "usage: tclsh benches/ac_uncoupled.tcl ?DECK FIGURE ...?, with DECK in benches/"
+    exit 2
+}
+set deckname [file rootname $bench]
+
 # netlist with the transformers split
 set in [open $netlist]
 set text [read $in]
@@ -30,30 +43,30 @@ if {$split != 2} {
     exit 2
 }
 
-# deck: the ac bench around the altered netlist
-set deck [open [file join $dir ac_uncoupled.sp] w]
-puts $deck "* ac bench, uncoupled coils"
+# deck: the bench around the altered netlist
+set deck [open [file join $dir ${deckname}_uncoupled.sp] w]
+puts $deck "* $deckname bench, uncoupled coils"
 puts $deck ".include $header"
 puts $deck ".include [file join $dir uncoupled.spice]"
-puts $deck ".include [file join $root benches ac.sp]"
+puts $deck ".include [file join $root benches $bench]"
 close $deck
 
 cd $dir
-if {[catch {exec ngspice -b ac_uncoupled.sp 2>@1} log]} {
+if {[catch {exec ngspice -b ${deckname}_uncoupled.sp 2>@1} log]} {
     puts stderr $log
     exit 2
 }
-set fh [open [file join $dir ac_uncoupled.log] w]
+set fh [open [file join $dir ${deckname}_uncoupled.log] w]
 puts $fh $log
 close $fh
-set found 0
+set found {}
 foreach line [split $log "\n"] {
-    if {[regexp {^(gain_min_db|cmrr_db) = (\S+)$} $line -> name value]} {
-        puts "$name = $value"
-        incr found
+    if {[regexp {^(\w+) = (\S+)$} $line -> figure value] && $figure in $figures} {
+        puts "$figure = $value"
+        lappend found $figure
     }
 }
-if {$found != 2} {
-    puts stderr "ac bench printed no figures, see [file join $dir ac_uncoupled.log]"
+if {[lsort -unique $found] ne [lsort -unique $figures]} {
+    puts stderr "$deckname bench printed [llength $found] of its figures ([join $figures {, }]), see [file join $dir ${deckname}_uncoupled.log]"
     exit 2
 }

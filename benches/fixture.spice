@@ -18,8 +18,5 @@ Rtr0   tr0_s  trim0  1k
 * device under test
 Xdut   inp inn outp outn ibias en trim1 trim0 vdd 0  ribtune
 
-* mixer gate load, one sg13_lv_nmos per side plus wire
-XMLp   0      outp   0  0  sg13_lv_nmos w=40u l=0.13u ng=8
-XMLn   0      outn   0  0  sg13_lv_nmos w=40u l=0.13u ng=8
-CLp    outp   0      20f
-CLn    outn   0      20f
+* mixer gate load
+.include load.spice

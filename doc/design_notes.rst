@@ -175,3 +175,35 @@ core and is mended in ``layout/lna_core.tcl``.
      - The script and the Makefile delete the old outputs before
        drawing.
 
+4. Failures met building the model
+----------------------------------
+
+Each failure below was seen in the model bench and is mended in
+``benches/model.tcl`` or ``rf/model_fit.py``.
+
+.. list-table:: Design failures in the model
+   :header-rows: 1
+   :widths: 5 30 30 35
+
+   * - No.
+     - Failure
+     - Cause
+     - Fix
+   * - F16
+     - The fitted tank missed the transistors' impedance at 900 MHz by up
+       to 0.44 dB, and at ss_hot it failed the fit's own 5 percent misfit
+       bound.
+     - The tank peak moves from 870 to 958 MHz over the corners, and a
+       fit centred on the peak weighted points far from the band.
+     - The R, L, C fit runs over 877.5 to 922.5 MHz, where it misses the
+       impedance by 0.01 dB or less.
+   * - F17
+     - The model's 1 dB point lay 14 to 23 dB above the p1db bench's.
+     - The input block compresses by only 0.2 percent at -12 dBm. The
+       amplifier compresses at the drains and followers, which the model
+       has no term for.
+     - None in the model, whose specification names a cubic term only.
+       gm3 is fitted over -32 to -12 dBm, below where fifth-order terms
+       show, and the datasheet states that the model's IIP3 covers the
+       input pair alone.
+

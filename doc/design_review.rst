@@ -127,8 +127,11 @@ severity, the fix and the test or run in this project that covers it.
      - Source, mixer load and gain measure shared by one include, the
        model's deck terminating its unused pins and checking its own
        operating point.
-     - The model bench, which comes with the model. Not built yet
-       (signoff/pending).
+     - The model bench (row model at every corner), whose transistor run
+       keeps the ac bench's bias window and whose model deck terminates
+       ibias, en and the trims and checks the outputs' common mode, and
+       ``tests/test_model_bench.py``. The model fault (input sources
+       crossed in the top) fails the row.
    * - R12
      - A cubic term from a DC sweep of the gate voltage, against a linear
        term taken at the pins, reads IIP3 about 5 dB high.
@@ -136,16 +139,21 @@ severity, the fix and the test or run in this project that covers it.
      - gm3 from a stepped tone at 900 MHz against the pin voltage, an
        input resistance in the model, and the model's 1 dB point printed
        beside the p1db bench's.
-     - The model bench and its tests, which come with the model. Not
-       built yet (signoff/pending).
+     - The model bench's ``iip3_dbm`` and ``model_ip1db_dbm`` beside
+       ``p1db.ip1db_dbm`` in the datasheet, and ``tests/test_model_va.py``,
+       which holds the compiled model's IIP3 to its cubic term. The model's
+       1 dB point lies 14 to 23 dB above the transistors', because they
+       compress at the drains and followers, so the model's IIP3 covers
+       the input pair only.
    * - R13
      - No block bench carries the core's own drain capacitance and output
        conductance, so the model's tank resonates about 15 MHz high.
      - costs margin on the model row
      - The tank block is loaded by the biased core with its gates at AC
        ground.
-     - The model row at every corner, which comes with the model. Not
-       built yet (signoff/pending).
+     - The model row at every corner, 0.10 to 0.34 dB. The tank block
+       carries the biased core, and its fit runs over 877.5 to 922.5 MHz
+       (design notes, F16).
    * - R14
      - A 5 um finger of silicided poly has about 22 ohm of distributed
        gate resistance, 0.6 ohm for a 40-finger half, and the

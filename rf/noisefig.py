@@ -18,6 +18,11 @@ FREQ_WINDOW    = 0.005
 ROUNDING_SLACK = 1e-6
 
 
+def noise_factor(density, rsource):
+    """Noise factor of a density referred to the source voltage."""
+    return np.asarray(density) ** 2 / (4 * BOLTZMANN * T0 * rsource)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Spot noise figure.")
     parser.add_argument("file")
@@ -41,7 +46,7 @@ def main(argv=None):
 
     if density[nearest] <= 0:
         raise DataError(f"{args.file}: density {density[nearest]:g} V/sqrt(Hz) is not positive")
-    factor = density[nearest] ** 2 / (4 * BOLTZMANN * T0 * args.rsource)
+    factor = noise_factor(density[nearest], args.rsource)
     if factor < 1 - ROUNDING_SLACK:
         raise DataError(
             f"{args.file}: density {density[nearest]:.4e} V/sqrt(Hz) is below the "

@@ -10,7 +10,7 @@ import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
-FOLDERS = ("benches", "spice", "signoff", "rf", "build/xschem", "build/layout")
+FOLDERS = ("benches", "spice", "signoff", "rf", "build/xschem", "build/layout", "build/model")
 
 # small-signal benches, the file each writes for its reduction, and its figures
 BENCHES = {
@@ -23,9 +23,9 @@ BENCHES = {
 
 @pytest.fixture
 def project(tmp_path):
-    for built in ("build/xschem/lna_core.spice", "build/layout/lna_core.mag"):
+    for built in ("build/xschem/lna_core.spice", "build/layout/lna_core.mag", "build/model/ribtune.osdi"):
         if not (ROOT / built).exists():
-            pytest.fail(f"{built} missing: run make netlist layout first")
+            pytest.fail(f"{built} missing: run make netlist layout model first")
     for folder in FOLDERS:
         shutil.copytree(ROOT / folder, tmp_path / folder)
     return tmp_path

@@ -1,0 +1,48 @@
+* ==========================================================================
+* model_buffer.sp  block 3: followers into the mixer load
+* ==========================================================================
+* The deck sets v_drain, the drains' operating point from block 2, before
+* including this file.
+
+.param code=2
+
+* supply, bench current, enable and trims
+Vdd    vdd    0      {vdd}
+Ib     0      ibias  dc 100u
+Ren    vdd    en     1k
+Vtr1   tr1_s  0      {vdd*floor(code/2)}
+Rtr1   tr1_s  trim1  1k
+Vtr0   tr0_s  0      {vdd*(code-2*floor(code/2))}
+Rtr0   tr0_s  trim0  1k
+
+* blocks
+Xbuf   dp dn outp outn vbn en vdd 0                  lna_buffer
+Xbias  ibias en trim1 trim0 rg rd vcas vbn vdd 0     lna_bias
+.include load.spice
+
+* drains driven at their operating point
+Vdp    dp     0      dc {v_drain} ac 0.5
+Vdn    dn     0      dc {v_drain} ac -0.5
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+
+* operating point window
+op
+let vout_cm = (v(outp) + v(outn)) / 2
+print vout_cm
+if (vout_cm < 0.3) | (vout_cm > 1.0)
+  echo "outputs outside their window: no block result"
+  quit
+end
+wrdata buffer_op.txt vout_cm
+
+* follower gain
+ac lin 1 900meg 900meg
+let vdrain = v(dp) - v(dn)
+let vout = v(outp) - v(outn)
+wrdata buffer_ac.txt vdrain vout
+.endc
+.end

@@ -1,0 +1,77 @@
+* ==========================================================================
+* model_input.sp  block 1: input network, core and bias, drains at vdd
+* ==========================================================================
+* Drains are held at vdd by 0 V sources, so their currents are the core's
+* short-circuit output. The stepped tone follows p1db.sp, with fewer and
+* smaller steps set by the deck (f0, t0, n_per, n_steps, p_start, p_step),
+* and starts from the operating point.
+
+.param code=2
+.param t_step={n_per/f0}
+.param t_end={t0 + n_steps*t_step}
+
+* supply, bench current, enable and trims
+Vdd    vdd    0      {vdd}
+Ib     0      ibias  dc 100u
+Ren    vdd    en     1k
+Vtr1   tr1_s  0      {vdd*floor(code/2)}
+Rtr1   tr1_s  trim1  1k
+Vtr0   tr0_s  0      {vdd*(code-2*floor(code/2))}
+Rtr0   tr0_s  trim0  1k
+
+* blocks
+Xin    inp inn gp gn sp sn rg 0                      lna_input
+Xcore  gp gn sp sn dp dn vcas rg rd 0                lna_core
+Xbias  ibias en trim1 trim0 rg rd vcas vbn vdd 0     lna_bias
+
+* drains held at vdd
+Vdp    vdd    dp     0
+Vdn    vdd    dn     0
+
+.include source.spice
+Vsig   sig    tone   dc 0 ac 1
+Vcm    cm     0      dc 0 ac 0
+Btone  tone   0      v = (time >= t0) * sqrt(800*pow(10, (p_start + p_step*floor((time - t0)/t_step))/10 - 3)) * sin(2*pi*f0*(time - t0))
+
+.option method=gear reltol=1e-4
+.tran 10p {t_end} 0 20p
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+
+* operating point window, as the core bench's
+op
+let idp_ma = 1000*i(vdp)
+let idn_ma = 1000*i(vdn)
+print idp_ma idn_ma
+if (idp_ma < 2) | (idp_ma > 6) | (idn_ma < 2) | (idn_ma > 6)
+  echo "drain currents outside their window: no block result"
+  quit
+end
+
+* differential drive
+ac lin 1 900meg 900meg
+let vpin = v(inp) - v(inn)
+let ipin = ((v(inp_s) - v(inp)) - (v(inn_s) - v(inn))) / 100
+let idrain = (i(vdp) - i(vdn)) / 2
+wrdata input_dm.txt vpin ipin idrain
+
+* common-mode drive
+alter vsig ac=0
+alter vcm ac=1
+ac lin 1 900meg 900meg
+let vpin_cm = (v(inp) + v(inn)) / 2
+let idrain_cm = (i(vdp) + i(vdn)) / 2
+wrdata input_cm.txt vpin_cm idrain_cm
+
+* stepped tone, the ac drives quiet
+alter vcm ac=0
+run
+let vsrc = v(sig)
+let vpin = v(inp) - v(inn)
+let idrain = (i(vdp) - i(vdn)) / 2
+wrdata input_tone.txt vsrc vpin idrain
+.endc
+.end

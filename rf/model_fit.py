@@ -1,0 +1,376 @@
+# ==========================================================================
+# model_fit.py  Verilog-A model parameters and figures from block runs
+# ==========================================================================
+
+import argparse
+import math
+
+import numpy as np
+
+import wrdata
+from compress import COMPRESSION_DB, LEVEL_TOLERANCE_DB, SWEEP_PAST_POINT_DB, available_dbm, one_db_point
+from noisefig import BOLTZMANN, T0
+from tone import phasor
+from wrdata import DataError
+
+# --------------------------------------------------------------------------
+# Limits
+# --------------------------------------------------------------------------
+
+FREQ_WINDOW        = 0.005
+TANK_SPAN          = 0.025
+MIN_TANK_POINTS    = 5
+# Beyond these the fitted form does not describe the block, and the model
+# built on it would only look right.
+TANK_TOLERANCE     = 0.05
+CUBIC_TOLERANCE    = 1e-3
+GM1_AGREEMENT      = 0.02
+# An IM3 product this close to the empty bins beside it is numerical noise.
+MIN_IM3_ABOVE_DB   = 20.0
+# Whole periods of every tone in the window, to this fraction of a period.
+PERIOD_TOLERANCE   = 1e-6
+# Frequencies carry nine significant digits, so range edges get this slack.
+EDGE_TOLERANCE     = 1e-7
+
+
+# --------------------------------------------------------------------------
+# Fits
+# --------------------------------------------------------------------------
+
+def nearest(freq, values, target, path):
+    """Value at the point nearest to target, which must lie within the window."""
+    index = int(np.argmin(np.abs(np.asarray(freq) - target)))
+    if abs(freq[index] - target) > FREQ_WINDOW * target:
+        raise DataError(f"{path}: nearest point {freq[index]:g} Hz is more than "
+                        f"{FREQ_WINDOW:.1%} from {target:g} Hz")
+    return values[index]
+
+
+def matched_resistance(impedance, rsource):
+    """Resistance that takes the same share of the source voltage as impedance."""
+    share = abs(impedance / (impedance + rsource))
+    if impedance.real <= 0 or not 0 < share < 1:
+        raise DataError(f"input impedance {impedance.real:.4g}{impedance.imag:+.4g}j ohm "
+                        "is not a passive load")
+    return rsource * share / (1 - share)
+
+
+def parallel_rlc(freq, impedance, center):
+    """R, L, C of Y = 1/R + jwC + 1/(jwL), least squares over the given points.
+
+    The frequency is scaled to center, so both columns of the imaginary part
+    are of order one.
+    """
+    freq = np.asarray(freq, dtype=float)
+    admittance = 1 / np.asarray(impedance)
+    scaled = freq / center
+    conductance = np.mean(admittance.real)
+    columns = np.column_stack([scaled, -1 / scaled])
+    (capacitive, inductive), *_ = np.linalg.lstsq(columns, admittance.imag, rcond=None)
+    omega = 2 * math.pi * center
+    if conductance <= 0 or capacitive <= 0 or inductive <= 0:
+        raise DataError(f"tank fit gives G = {conductance:.4g} S, wC = {capacitive:.4g} S, "
+                        f"1/wL = {inductive:.4g} S at {center:g} Hz, not a parallel RLC")
+    return 1 / conductance, 1 / (inductive * omega), capacitive / omega
+
+
+def rlc_impedance(freq, resistance, inductance, capacitance):
+    omega = 2 * math.pi * np.asarray(freq, dtype=float)
+    return 1 / (1 / resistance + 1j * omega * capacitance + 1 / (1j * omega * inductance))
+
+
+def cubic(amplitudes, currents):
+    """gm1 and gm3 of i1 = gm1 a - (3/4) gm3 a^3, and the largest relative residual."""
+    amplitudes = np.asarray(amplitudes, dtype=float)
+    currents = np.asarray(currents, dtype=float)
+    if len(amplitudes) < 3:
+        raise DataError(f"{len(amplitudes)} amplitude steps, at least 3 needed for the cubic fit")
+    columns = np.column_stack([amplitudes, -0.75 * amplitudes ** 3])
+    (gm1, gm3), *_ = np.linalg.lstsq(columns, currents, rcond=None)
+    residual = np.max(np.abs(columns @ np.array([gm1, gm3]) - currents) / currents)
+    return gm1, gm3, residual
+
+
+def pin_to_dbm(amplitude, rin, rsource):
+    """Available power per tone that puts amplitude across rin."""
+    return available_dbm(amplitude * (rin + rsource) / rin, rsource)
+
+
+def cubic_points(gm1, gm3, rin, rsource):
+    """Textbook IIP3 and 1 dB point of the cubic, in available power."""
+    if gm3 <= 0:
+        raise DataError(f"gm3 = {gm3:.4g} A/V^3 does not compress, the cubic has no intercept")
+    intercept = math.sqrt(4 * gm1 / (3 * gm3))
+    compression = intercept * math.sqrt(1 - 10 ** (-COMPRESSION_DB / 20))
+    return pin_to_dbm(intercept, rin, rsource), pin_to_dbm(compression, rin, rsource)
+
+
+# --------------------------------------------------------------------------
+# Block reductions
+# --------------------------------------------------------------------------
+
+def read_ac(path, names):
+    freq, vectors = wrdata.read(path, names=names, min_rows=1, scale="frequency")
+    for name in names:
+        if not np.iscomplexobj(vectors[name]):
+            raise DataError(f"{path}: {name} is real, an ac vector is expected")
+    return freq, vectors
+
+
+def read_tran(path, names):
+    time, vectors = wrdata.read(path, names=names, scale="time")
+    for name in names:
+        if np.iscomplexobj(vectors[name]):
+            raise DataError(f"{path}: {name} is complex, a transient vector is expected")
+    return time, vectors
+
+
+def stepped(time, vectors, args, names):
+    """Per-step levels and phasors of a stepped tone, as p1db.sp steps it."""
+    if not 0 <= args.settle < args.periods:
+        raise DataError(f"--settle {args.settle} must be below --periods {args.periods}")
+    if args.steps < 2 or args.step_db <= 0 or args.rsource <= 0 or args.freq <= 0:
+        raise DataError("--steps must be at least 2, --step-db, --rsource and --freq positive")
+    if args.t0 < time[0]:
+        raise DataError(f"--t0 {args.t0:.6e} s is before the first sample {time[0]:.6e} s")
+    step_time = args.periods / args.freq
+    measured = args.periods - args.settle
+    levels, phasors = [], []
+    for step in range(args.steps):
+        end = args.t0 + (step + 1) * step_time
+        found = {name: phasor(time, vectors[name], args.freq, measured, end) for name in names}
+        if min(abs(value) for value in found.values()) == 0:
+            raise DataError(f"step {step}: no tone in {', '.join(names)}")
+        level = available_dbm(abs(found["vsrc"]), args.rsource)
+        nominal = args.start_dbm + step * args.step_db
+        if abs(level - nominal) > LEVEL_TOLERANCE_DB:
+            raise DataError(f"step {step}: source delivers {level:.2f} dBm, the sweep asks for "
+                            f"{nominal:.2f} dBm (check --t0, --start-dbm, --step-db, --rsource)")
+        levels.append(level)
+        phasors.append(found)
+    return levels, phasors
+
+
+def reduce_input(args):
+    """Block 1: rin, gm1, gmc at the frequency, gm3 from the stepped tone."""
+    freq, dm = read_ac(args.dm, ("vpin", "ipin", "idrain"))
+    vpin = nearest(freq, dm["vpin"], args.freq, args.dm)
+    ipin = nearest(freq, dm["ipin"], args.freq, args.dm)
+    idrain = nearest(freq, dm["idrain"], args.freq, args.dm)
+    freq, cm = read_ac(args.cm, ("vpin_cm", "idrain_cm"))
+    vpin_cm = nearest(freq, cm["vpin_cm"], args.freq, args.cm)
+    idrain_cm = nearest(freq, cm["idrain_cm"], args.freq, args.cm)
+    if 0 in (vpin, ipin, vpin_cm):
+        raise DataError("no drive at the pins")
+
+    rin = matched_resistance(vpin / ipin, args.rsource)
+    gm1 = abs(idrain / vpin)
+    gmc = abs(idrain_cm / vpin_cm)
+
+    # cubic term against the pin voltage
+    time, vectors = read_tran(args.tone, ("vsrc", "vpin", "idrain"))
+    levels, phasors = stepped(time, vectors, args, ("vsrc", "vpin", "idrain"))
+    amplitudes = [abs(step["vpin"]) for step in phasors]
+    currents = [abs(step["idrain"]) for step in phasors]
+    for level, amplitude, current in zip(levels, amplitudes, currents):
+        print(f"step {level:6.1f} dBm  pin {amplitude * 1e3:8.3f} mV  gm {current / amplitude * 1e3:.5f} mS")
+    gm1_tone, gm3, residual = cubic(amplitudes, currents)
+    if residual > CUBIC_TOLERANCE:
+        raise DataError(f"cubic fit leaves a residual of {residual:.2e}, above {CUBIC_TOLERANCE:g}: "
+                        "steps too large for a cubic")
+    if abs(gm1_tone / gm1 - 1) > GM1_AGREEMENT:
+        raise DataError(f"gm1 of the stepped tone, {gm1_tone * 1e3:.4f} mS, is more than "
+                        f"{GM1_AGREEMENT:.0%} from the ac value, {gm1 * 1e3:.4f} mS")
+    iip3, ip1db = cubic_points(gm1, gm3, rin, args.rsource)
+
+    print(f"rin = {rin:.6e}")
+    print(f"gm1 = {gm1:.6e}")
+    print(f"gm3 = {gm3:.6e}")
+    print(f"gmc = {gmc:.6e}")
+    print(f"gm1_tone = {gm1_tone:.6e}")
+    print(f"cubic_iip3_dbm = {iip3:.4f}")
+    print(f"cubic_ip1db_dbm = {ip1db:.4f}")
+
+
+def reduce_tank(args):
+    """Block 2: parallel R, L, C over the band, series Rc, Lc at the frequency."""
+    _, op = wrdata.read(args.op, names=("vdrain",), min_rows=1)
+    freq, dm = read_ac(args.dm, ("zdm",))
+    if len(freq) < MIN_TANK_POINTS:
+        raise DataError(f"{args.dm}: {len(freq)} points, at least {MIN_TANK_POINTS} needed")
+    peak = int(np.argmax(np.abs(dm["zdm"])))
+    if peak in (0, len(freq) - 1):
+        raise DataError(f"{args.dm}: impedance peaks at the sweep's edge, {freq[peak]:g} Hz")
+
+    # The peak moves from about 870 to 960 MHz over the corners, and a fit
+    # around it misses the impedance at 900 MHz by up to 0.45 dB, so the
+    # points are taken around the frequency of interest.
+    around = np.abs(freq - args.freq) <= TANK_SPAN * args.freq * (1 + EDGE_TOLERANCE)
+    if np.count_nonzero(around) < MIN_TANK_POINTS:
+        raise DataError(f"{args.dm}: {np.count_nonzero(around)} points within {TANK_SPAN:.1%} "
+                        f"of {args.freq:g} Hz, at least {MIN_TANK_POINTS} needed")
+    rt, lt, ct = parallel_rlc(freq[around], dm["zdm"][around], args.freq)
+    misfit = np.max(np.abs(rlc_impedance(freq[around], rt, lt, ct) / dm["zdm"][around] - 1))
+    if misfit > TANK_TOLERANCE:
+        raise DataError(f"parallel RLC misses the impedance by {misfit:.1%} in the band")
+    zdm = nearest(freq, dm["zdm"], args.freq, args.dm)
+    error_db = 20 * math.log10(abs(rlc_impedance(args.freq, rt, lt, ct)) / abs(zdm))
+    peak_hz = freq[peak]
+
+    freq, cm = read_ac(args.cm, ("zcm",))
+    zcm = nearest(freq, cm["zcm"], args.freq, args.cm)
+    if zcm.real <= 0 or zcm.imag <= 0:
+        raise DataError(f"common-mode load {zcm.real:.4g}{zcm.imag:+.4g}j ohm at {args.freq:g} Hz "
+                        "is not a resistance in series with an inductance")
+
+    print(f"rt = {rt:.6e}")
+    print(f"lt = {lt:.6e}")
+    print(f"ct = {ct:.6e}")
+    print(f"rc = {zcm.real:.6e}")
+    print(f"lc = {zcm.imag / (2 * math.pi * args.freq):.6e}")
+    print(f"tank_peak_hz = {peak_hz:.6e}")
+    print(f"v_drain = {op['vdrain'][0]:.6e}")
+    print(f"tank_error_db = {error_db:.4f}")
+
+
+def reduce_buffer(args):
+    """Block 3: follower gain at the frequency and the output common mode."""
+    _, op = wrdata.read(args.op, names=("vout_cm",), min_rows=1)
+    freq, ac = read_ac(args.ac, ("vdrain", "vout"))
+    vdrain = nearest(freq, ac["vdrain"], args.freq, args.ac)
+    vout = nearest(freq, ac["vout"], args.freq, args.ac)
+    if vdrain == 0:
+        raise DataError(f"{args.ac}: no drive at the follower inputs")
+    print(f"af = {abs(vout / vdrain):.6e}")
+    print(f"vocm = {op['vout_cm'][0]:.6e}")
+
+
+def reduce_noise(args):
+    """Input-referred white noise voltage of the whole amplifier at its pins."""
+    freq, vectors = wrdata.read(args.noise, names=("inoise_spectrum",), min_rows=1, scale="frequency")
+    density = nearest(freq, vectors["inoise_spectrum"], args.freq, args.noise)
+    freq, ac = read_ac(args.ac, ("vpin", "vsrc"))
+    share = abs(nearest(freq, ac["vpin"], args.freq, args.ac) / nearest(freq, ac["vsrc"], args.freq, args.ac))
+    own = density ** 2 - 4 * BOLTZMANN * T0 * args.rsource
+    if density <= 0 or own <= 0 or share == 0:
+        raise DataError(f"density {density:.4e} V/sqrt(Hz) is not above the {args.rsource:g} ohm "
+                        "source's own noise")
+    print(f"vn = {math.sqrt(own) * share:.6e}")
+
+
+# --------------------------------------------------------------------------
+# Model figures
+# --------------------------------------------------------------------------
+
+def two_tone(args):
+    """IIP3 from the last window of a two-tone transient on the model."""
+    time, vectors = read_tran(args.file, ("vsrc", "vout"))
+    low, high = sorted(args.tones)
+    # A cubic makes no fifth-order products, so their bins hold the floor.
+    tones = {"low": low, "high": high, "im3_low": 2 * low - high, "im3_high": 2 * high - low,
+             "empty_low": 3 * low - 2 * high, "empty_high": 3 * high - 2 * low}
+    found = {}
+    for name, freq in tones.items():
+        periods = freq * args.window
+        if abs(periods - round(periods)) > PERIOD_TOLERANCE * periods or freq <= 0:
+            raise DataError(f"{args.window:g} s is not a whole number of periods at {freq:g} Hz")
+        found[name] = abs(phasor(time, vectors["vout"], freq, round(periods)))
+    points = []
+    for side in ("low", "high"):
+        vsrc = abs(phasor(time, vectors["vsrc"], tones[side], round(tones[side] * args.window)))
+        if vsrc == 0 or found[side] == 0 or found[f"im3_{side}"] == 0:
+            raise DataError(f"no tone or no IM3 product at the {side} side")
+        level = available_dbm(vsrc, args.rsource)
+        if abs(level - args.level_dbm) > LEVEL_TOLERANCE_DB:
+            raise DataError(f"{side} tone at {level:.2f} dBm, the run asks for {args.level_dbm:.2f} dBm")
+        floor = max(found["empty_low"], found["empty_high"])
+        above = 20 * math.log10(found[f"im3_{side}"] / floor) if floor > 0 else math.inf
+        if above < MIN_IM3_ABOVE_DB:
+            raise DataError(f"IM3 at the {side} side is {above:.1f} dB above the empty bins, "
+                            f"at least {MIN_IM3_ABOVE_DB:g} dB needed")
+        points.append(level + 10 * math.log10(found[side] / found[f"im3_{side}"]))
+        print(f"{side} tone {level:.2f} dBm  IM3 {20 * math.log10(found[f'im3_{side}'] / found[side]):.2f} dBc  "
+              f"{above:.1f} dB above the empty bins")
+    print(f"iip3_dbm = {sum(points) / 2:.4f}")
+
+
+def compression(args):
+    """1 dB point of a stepped tone on the model, output against source."""
+    time, vectors = read_tran(args.file, ("vsrc", "vout"))
+    levels, phasors = stepped(time, vectors, args, ("vsrc", "vout"))
+    gains = [20 * math.log10(abs(step["vout"]) / abs(step["vsrc"])) for step in phasors]
+    index, point = one_db_point(levels, gains)
+    for level, gain in zip(levels, gains):
+        print(f"step {level:6.1f} dBm  gain {gain:.3f} dB")
+    if index is None:
+        raise DataError(f"gain never falls {COMPRESSION_DB:g} dB below {gains[0]:.2f} dB "
+                        f"up to {levels[-1]:.2f} dBm")
+    if levels[-1] < point + SWEEP_PAST_POINT_DB:
+        raise DataError(f"sweep ends at {levels[-1]:.2f} dBm, short of {SWEEP_PAST_POINT_DB:g} dB "
+                        f"past the 1 dB point at {point:.2f} dBm")
+    print(f"model_ip1db_dbm = {point:.4f}")
+
+
+# --------------------------------------------------------------------------
+# Command line
+# --------------------------------------------------------------------------
+
+def sweep_options(parser):
+    parser.add_argument("--freq", type=float, required=True)
+    parser.add_argument("--t0", type=float, required=True)
+    parser.add_argument("--periods", type=int, required=True)
+    parser.add_argument("--settle", type=int, required=True)
+    parser.add_argument("--start-dbm", type=float, required=True)
+    parser.add_argument("--step-db", type=float, required=True)
+    parser.add_argument("--steps", type=int, required=True)
+    parser.add_argument("--rsource", type=float, default=100.0)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Parameters and figures of the Verilog-A model.")
+    commands = parser.add_subparsers(dest="command", required=True)
+
+    command = commands.add_parser("input", help="block 1: rin, gm1, gmc and gm3")
+    command.add_argument("dm")
+    command.add_argument("cm")
+    command.add_argument("tone")
+    sweep_options(command)
+
+    command = commands.add_parser("tank", help="block 2: rt, lt, ct, rc, lc and the drains' bias")
+    command.add_argument("op")
+    command.add_argument("dm")
+    command.add_argument("cm")
+    command.add_argument("--freq", type=float, required=True)
+
+    command = commands.add_parser("buffer", help="block 3: af and vocm")
+    command.add_argument("op")
+    command.add_argument("ac")
+    command.add_argument("--freq", type=float, required=True)
+
+    command = commands.add_parser("noise", help="whole amplifier: vn")
+    command.add_argument("noise")
+    command.add_argument("ac")
+    command.add_argument("--freq", type=float, required=True)
+    command.add_argument("--rsource", type=float, default=100.0)
+
+    command = commands.add_parser("iip3", help="model: two-tone IIP3")
+    command.add_argument("file")
+    command.add_argument("--tones", type=float, nargs=2, required=True)
+    command.add_argument("--window", type=float, required=True)
+    command.add_argument("--level-dbm", type=float, required=True)
+    command.add_argument("--rsource", type=float, default=100.0)
+
+    command = commands.add_parser("compress", help="model: 1 dB compression point")
+    command.add_argument("file")
+    sweep_options(command)
+
+    args = parser.parse_args(argv)
+    if getattr(args, "freq", 1.0) <= 0 or getattr(args, "rsource", 1.0) <= 0:
+        raise DataError("--freq and --rsource must be positive")
+    {"input": reduce_input, "tank": reduce_tank, "buffer": reduce_buffer, "noise": reduce_noise,
+     "iip3": two_tone, "compress": compression}[args.command](args)
+    return 0
+
+
+if __name__ == "__main__":
+    wrdata.run(main)

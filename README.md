@@ -52,17 +52,25 @@ estimated wire loads for the wiring to the transformers and coils.
 | input 1 dB compression | at least -25 dBm | -17.7 dBm | ss_cold | extracted core |
 | Rollett K, 0.1 to 10 GHz | above 1 | 124 | ff_cold | extracted core |
 | supply current | at most 12 mA | 9.97 mA | tt | extracted core |
-| model against transistors, gain at 900 MHz | at most 1 dB | not built | | model |
+| model against transistors, gain at 900 MHz | at most 1 dB | 0.34 dB | ff_cold | model against extracted core |
 | stretch: noise figure at tt | at most 3.5 dB | 1.81 dB | tt | extracted core |
 | stretch: common-mode rejection | at least 30 dB | 35.6 dB | ss_hot_bcs | extracted core |
 
-The sign-off ends SIGNOFF OPEN, because the Verilog-A model row and the
-parts listed in `signoff/pending` are not built yet. Only SIGNOFF PASS is
-signed off. The drawn core's own configuration,
-`signoff run signoff/lna_core.toml`, ends SIGNOFF PASS in the same session:
-zero DRC errors, an LVS match, and the core alone at 3.7 percent mirror
-error at tt and 9.0 percent at ss_hot against the specification's 15
-percent.
+The sign-off ends SIGNOFF PASS, with `signoff/pending` empty. The drawn
+core's own configuration, `signoff run signoff/lna_core.toml`, ends
+SIGNOFF PASS in the same session: zero DRC errors, an LVS match, and the
+core alone at 3.7 percent mirror error at tt and 9.0 percent at ss_hot
+against the specification's 15 percent.
+
+The Verilog-A model `model/ribtune.va` takes its parameters from block
+benches at each corner and agrees with the transistors on gain at 900 MHz
+within 0.10 to 0.34 dB. Two-tone IIP3 is recorded on the model only, from
++9.8 dBm at ss_hot_bcs to +15.4 dBm at tt. The model's 1 dB point lies
+13.6 to 22.8 dB above the transistors' (-13 to -18 dBm from the p1db bench),
+because the transistors compress at the drains and the followers, which
+the model's cubic input term does not contain. The model's IIP3 covers
+the input pair's cubic term only, so it is optimistic for the whole
+amplifier.
 
 The extraction leaves out the gate resistance. Each 5 um finger is
 contacted at both ends, about 22 ohm as a distributed gate, so each
@@ -76,13 +84,14 @@ and from 35.9 to 9.4 dB at ss_hot (against `doc/runs/ac_coupled.txt`),
 while the gain falls by about 3 dB for the lower Q of the longer spirals.
 
 Each block's shortest bench was also run at the crossings of the corner
-ranges (`make crossings`, `doc/crossings.rst`). One crossing missed the
+ranges (`make crossings`, `doc/crossings.rst`, record
+`doc/runs/crossings.txt`). One crossing missed the
 gain row with the first tank, and is now a corner of the sign-off with its
 own row. The datasheet `doc/datasheet.md` gives every row at every corner,
 the recorded figures beside them, and the absolute maximum input of
 -14 dBm, above which M3's drain passes the kit's 1.5 V at ff_cold.
 
-![S-parameters at tt](doc/plots/sparam_tt.png)
+![Gain and match at the locked corners](doc/plots/gain_s11.png)
 
 The drawn core, two common-centroid rows of 5 um fingers in one guard
 ring, is shown below (`make layout-png`).
@@ -99,10 +108,11 @@ under `PDK_ROOT` (default `/opt/pdk`).
 | signoff | the project's sign-off (`signoff run`, `signoff sim`), and only SIGNOFF PASS is signed off |
 | ngspice 45 | every bench, with the kit's OSDI models |
 | xschem | netlisting the leaf schematics |
+| OpenVAF | compiling the Verilog-A model for ngspice |
 | Magic | drawing lna_core with the kit's device generator, and its extraction |
 | KLayout, Netgen | DRC and LVS of the drawn core, run by signoff; KLayout's Python module for the layout picture |
 | tclsh | run, netlist and layout scripts |
-| Python 3 | S-parameter, noise and compression reduction (numpy, scikit-rf, matplotlib, pytest, at the versions pinned in `requirements.txt`) |
+| Python 3 | S-parameter, noise and compression reduction and the model's fits (numpy, scikit-rf, matplotlib, pytest, at the versions pinned in `requirements.txt`) |
 
 Two commands do all the set-up on a fresh machine. Both install the Python
 packages, netlist the schematics and draw the core first.
@@ -114,7 +124,7 @@ make check    # the tests, then the whole sign-off (what .ci/run calls)
 
 Other targets are `make sim BENCH=ac CORNER=ss_hot` for one bench at one
 corner while designing, `make layout` for build/layout/lna_core.mag and
-.gds, `make records` for the runs kept in `doc/runs`, `make crossings` for
+.gds, `make model` for build/model/ribtune.osdi, `make records` for the runs kept in `doc/runs`, `make crossings` for
 the crossing runs alone, and `make plots` and `make layout-png` for the
 pictures in `doc/plots`.
 
@@ -150,6 +160,8 @@ fingers) and 20 fF of wire, and drives en and the trims through 1 kohm with
 | xfmr | AC on the passive models | q_900, k_900, srf_ghz |
 | ac_uncoupled | ac bench with T1 and T2 split into uncoupled coils | gain_min_db, cmrr_db |
 | ac_imbalance | ac bench with each transformer's windings 2 percent apart in L and 5 percent in R, both signs | cmrr, gain imbalance, phase error, gain and supply figures of each sign |
+| model | command bench `benches/model.tcl`: block benches at the run's corner, fit, then the transistors and the model through one source, load and gain measure | gain_error_db, gain_transistor_db, gain_model_db, model_cmrr_db, iip3_dbm, model_ip1db_dbm, model_nf_db, transistor_nf_db, fit_* |
+| curves, curves_uncoupled | AC and .noise sweeps for `make plots`, with transformers and with uncoupled coils | curve_points |
 | core | DC on the extracted lna_core alone (`signoff/lna_core.toml`) | mirror_error_pct |
 | netcap | extracted capacitance of gp and gn, sp and sn, dp and dn (`signoff/lna_core.toml`) | cap_*_ff, cap_*_diff_pct |
 
@@ -170,16 +182,34 @@ differential part, -47 dB at tt with the extracted core, comes from the
 core's asymmetry and, over the 30 mismatch samples
 (`doc/runs/ac_mismatch.txt`), from mismatch.
 
-Two faults are planted, each a patch applied to a copy.
+The model `model/ribtune.va` is compiled by `make model` with OpenVAF. It
+has an input resistance rin across the pins, an input-referred white noise
+voltage vn, a differential transconductance gm1 v - gm3 v^3 into a parallel
+R, L, C tank, a follower gain af, and a common-mode path gmc into Rc in
+series with Lc. The model bench fits rin, gm1 and gmc at 900 MHz on the
+input network with the core and bias (drains held at vdd), gm3 from a
+stepped tone against the pin voltage, the tank from its impedance across
+877.5 to 922.5 MHz with the buffer and the biased core as its load, af on
+the buffer into the mixer load, and vn from .noise of the whole amplifier.
+It composes those blocks in its own decks, never through
+`spice/ribtune.spice`, so a slip in the top moves the transistor gain and
+not the model's.
+
+Three faults are planted, each a patch applied to a copy.
 `tests/faults/t2_reversed_dots.patch` reverses T2's secondary, so
 differential current sees (1-k)L, the tank tunes near 2.7 GHz, and the
 sign-off shows the gain row failing.
+`tests/faults/input_sources_crossed.patch` swaps sp and sn on the top's
+lna_input instance, so each gate's Cg and coil land on the other half's
+source. The blocks are unchanged, the whole amplifier's gain moves by 2 to
+17 dB, and the sign-off shows the model row failing.
 `tests/faults/m1_finger_on_m2_drain.patch` takes the drain of one M1 unit
 of the drawn core to M2's drain, and `signoff/lna_core.toml` shows LVS
 failing.
 
-The reduction scripts under `rf/` and `scripts/netcap.py` have their own
-tests under `tests/`, with known answers, both orders wherever a worst is
+The reduction and fitting scripts under `rf/` and `scripts/netcap.py` have
+their own tests under `tests/`, the model's gain and IIP3 are held to their
+formulas on the compiled model, with known answers, both orders wherever a worst is
 picked, and missing or garbled input. `tests/test_bench_bias.py` shows
 that the ac, noise and sparam benches print no figure without the bench
 current, `tests/test_kit_devices.py` that the kit's rhigh and the bench
@@ -192,12 +222,12 @@ cannot find.
 
 | file | contents |
 |---|---|
-| `doc/datasheet.md` | every row at every corner, recorded figures, absolute maximum input, written by `make datasheet` |
+| `doc/datasheet.md` | pins, conditions, every row at every corner with its source, corners, crossings, recorded figures, absolute maximum input, stability and start-up, curves, written by `make datasheet` |
 | `doc/design_review.rst` | review findings R1 to R15 and the test or run covering each |
 | `doc/design_notes.rst` | design failures met, with cause and fix |
 | `doc/crossings.rst` | the crossings of the corner ranges, which bench stands for which block, and their results |
 | `doc/runs/` | recorded runs outside CI, written by `make records`, with each bench's run time in `run_times.txt` |
-| `doc/plots/` | S-parameter curves at the four corners (`make plots`) and the layout of lna_core (`make layout-png`) |
+| `doc/plots/` | gain and S11, noise figure, compression and rejection at the four locked corners (`make plots`), and the layout of lna_core (`make layout-png`) |
 | `signoff/pending` | every row, part and fault not met or not built yet |
 
 ## 6. References
