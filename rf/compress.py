@@ -33,9 +33,8 @@ def one_db_point(levels, gains):
     return None, None
 
 
-def main(argv=None):
-    parser = argparse.ArgumentParser(description="Input 1 dB compression point.")
-    parser.add_argument("file")
+def sweep_options(parser):
+    """Command-line options of a stepped single-tone sweep."""
     parser.add_argument("--freq", type=float, required=True)
     parser.add_argument("--t0", type=float, required=True)
     parser.add_argument("--periods", type=int, required=True)
@@ -44,6 +43,12 @@ def main(argv=None):
     parser.add_argument("--step-db", type=float, required=True)
     parser.add_argument("--steps", type=int, required=True)
     parser.add_argument("--rsource", type=float, default=100.0)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Input 1 dB compression point.")
+    parser.add_argument("file")
+    sweep_options(parser)
     args = parser.parse_args(argv)
 
     if not 0 <= args.settle < args.periods:

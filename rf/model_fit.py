@@ -8,7 +8,8 @@ import math
 import numpy as np
 
 import wrdata
-from compress import COMPRESSION_DB, LEVEL_TOLERANCE_DB, SWEEP_PAST_POINT_DB, available_dbm, one_db_point
+from compress import (COMPRESSION_DB, LEVEL_TOLERANCE_DB, SWEEP_PAST_POINT_DB, available_dbm, one_db_point,
+                      sweep_options)
 from noisefig import BOLTZMANN, T0
 from tone import phasor
 from wrdata import DataError
@@ -314,17 +315,6 @@ def compression(args):
 # --------------------------------------------------------------------------
 # Command line
 # --------------------------------------------------------------------------
-
-def sweep_options(parser):
-    parser.add_argument("--freq", type=float, required=True)
-    parser.add_argument("--t0", type=float, required=True)
-    parser.add_argument("--periods", type=int, required=True)
-    parser.add_argument("--settle", type=int, required=True)
-    parser.add_argument("--start-dbm", type=float, required=True)
-    parser.add_argument("--step-db", type=float, required=True)
-    parser.add_argument("--steps", type=int, required=True)
-    parser.add_argument("--rsource", type=float, default=100.0)
-
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Parameters and figures of the Verilog-A model.")
