@@ -329,27 +329,26 @@ def main():
     ])
 
     lines += ["", "### 7.4 Model", ""]
-    if (RUN / "spec/model").is_dir():
-        model = (("gain_transistor_db", "dB", "gain at 900 MHz, transistors"),
-                 ("gain_model_db", "dB", "gain at 900 MHz, model"),
-                 ("model_cmrr_db", "dB", "common-mode rejection, model"),
-                 ("iip3_dbm", "dBm", "two-tone IIP3 at 899 and 901 MHz, model only"),
-                 ("model_ip1db_dbm", "dBm", "input 1 dB compression, model"),
-                 ("model_nf_db", "dB", "noise figure from the model's vn"),
-                 ("transistor_nf_db", "dB", "noise figure, transistors"))
-        lines += ["The model bench of the sign-off prints the figures in the following table beside the row model. "
-                  "The model's 1 dB point beside the p1db bench's shows how far its cubic term can be trusted.", ""]
-        lines += table(["figure"] + corners + ["unit", "meaning"],
-                       [[f"model.{name}"] + [number(printed("model", corner, name)) for corner in corners] + [unit, meaning]
-                        for name, unit, meaning in model]
-                       + [["p1db.ip1db_dbm"] + [number(printed("p1db", corner, "ip1db_dbm")) for corner in corners]
-                          + ["dBm", "input 1 dB compression, transistors"]])
-        gaps = [printed("model", corner, "model_ip1db_dbm") - printed("p1db", corner, "ip1db_dbm") for corner in corners]
-        lines += ["", f"The model's 1 dB point lies {min(gaps):.1f} to {max(gaps):.1f} dB above the transistors'. The "
-                  "transistors compress at the drains and the followers, which the model's cubic input term does not "
-                  "contain, so the model's IIP3 covers the input pair alone and is optimistic for the whole amplifier."]
-    else:
-        lines += ["The model is not built yet, so no model figure is recorded."]
+    if not (RUN / "spec/model").is_dir():
+        fail(f"{RUN / 'spec/model'} missing: the sign-off ran no model bench")
+    model = (("gain_transistor_db", "dB", "gain at 900 MHz, transistors"),
+             ("gain_model_db", "dB", "gain at 900 MHz, model"),
+             ("model_cmrr_db", "dB", "common-mode rejection, model"),
+             ("iip3_dbm", "dBm", "two-tone IIP3 at 899 and 901 MHz, model only"),
+             ("model_ip1db_dbm", "dBm", "input 1 dB compression, model"),
+             ("model_nf_db", "dB", "noise figure from the model's vn"),
+             ("transistor_nf_db", "dB", "noise figure, transistors"))
+    lines += ["The model bench of the sign-off prints the figures in the following table beside the row model. "
+              "The model's 1 dB point beside the p1db bench's shows how far its cubic term can be trusted.", ""]
+    lines += table(["figure"] + corners + ["unit", "meaning"],
+                   [[f"model.{name}"] + [number(printed("model", corner, name)) for corner in corners] + [unit, meaning]
+                    for name, unit, meaning in model]
+                   + [["p1db.ip1db_dbm"] + [number(printed("p1db", corner, "ip1db_dbm")) for corner in corners]
+                      + ["dBm", "input 1 dB compression, transistors"]])
+    gaps = [printed("model", corner, "model_ip1db_dbm") - printed("p1db", corner, "ip1db_dbm") for corner in corners]
+    lines += ["", f"The model's 1 dB point lies {min(gaps):.1f} to {max(gaps):.1f} dB above the transistors'. The "
+              "transistors compress at the drains and the followers, which the model's cubic input term does not "
+              "contain, so the model's IIP3 covers the input pair alone and is optimistic for the whole amplifier."]
 
     netcap = record("netcap")["netcap"]["tt"]
     lines += ["", "### 7.5 Drawn core", "",
