@@ -81,7 +81,7 @@ The transformer is what holds the rejection. The recorded run
 `doc/runs/ac_uncoupled.txt` replaces T1 and T2 by uncoupled coils of 1.8L
 at the same winding Q, and the rejection falls from 40.0 to 12.4 dB at tt
 and from 35.9 to 9.4 dB at ss_hot (against `doc/runs/ac_coupled.txt`),
-while the gain falls by about 3 dB for the lower Q of the longer spirals.
+while the gain falls by 1.1 to 3.8 dB for the lower Q of the longer spirals.
 
 Each block's shortest bench was also run at the crossings of the corner
 ranges (`make crossings`, `doc/crossings.rst`, record
@@ -135,10 +135,10 @@ The pins of the `ribtune` subcircuit are listed in the following table.
 | pin | direction | description |
 |---|---|---|
 | inp, inn | input | RF input from a 100 ohm differential source, AC-coupled inside |
-| outp, outn | output | follower outputs into the mixer's gates, DC-coupled, common mode 0.48 V at ss_cold to 0.77 V at ff_cold |
-| ibias | input | 100 uA pushed in by the microcontroller's bias source, pin at 0.44 V at tt and 0.50 V at ss_cold |
-| en | input | 1 enables, 0 leaves under 1 uA from vdd (0.69 uA at ff, 85 C, 1.08 V) |
-| trim1, trim0 | input | codes 0 to 3 give 74.9, 87.3, 99.4 and 111.6 uA in the replica and 2.98, 3.41, 3.83 and 4.25 mA per pair half at tt, with code 2 nominal |
+| outp, outn | output | follower outputs into the mixer's gates, DC-coupled, common mode 0.48 V at ss_cold to 0.77 V at ff_cold (model.fit_vocm_v in the sign-off) |
+| ibias | input | 100 uA pushed in by the microcontroller's bias source |
+| en | input | 1 enables, 0 leaves under 1 uA from vdd (0.68 uA at ff, 85 C, 1.08 V, function bench in `doc/runs/crossings.txt`) |
+| trim1, trim0 | input | pair current 0.75, 0.875, 1.0 and 1.125 of nominal for codes 0 to 3, set by the ratio of the trim legs, with code 2 nominal |
 | vdd, vss | supply | 1.2 V nominal, 1.08 to 1.32 V |
 
 ## 4. Verification
