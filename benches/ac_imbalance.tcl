@@ -6,6 +6,7 @@ set dir     $env(SIGNOFF_DIR)
 set header  $env(SIGNOFF_HEADER)
 set netlist $env(SIGNOFF_NETLIST)
 set root    [file normalize [file join [file dirname [info script]] ..]]
+source [file join $root benches command.tcl]
 
 # sign, L split, R split
 set runs {
@@ -52,25 +53,21 @@ foreach run $runs {
     puts $deck ".include [file join $root benches ac.sp]"
     close $deck
 
-    cd $dir
-    set status [catch {exec ngspice -b $name.sp 2>@1} log]
-    set fh [open [file join $dir $name.log] w]
-    puts $fh $log
-    close $fh
+    lassign [ngspice_run $dir $name] status log
     if {$status} {
         puts stderr $log
         exit 2
     }
 
     # figures, renamed for the sign
-    foreach figure $figures {
-        set lines [regexp -all -inline -line "^$figure = (\\S+)$" $log]
-        if {[llength $lines] != 2 || ![string is double -strict [lindex $lines 1]]} {
-            puts stderr "no single figure $figure from the $sign run, see [file join $dir $name.log]"
-            exit 2
-        }
+    set printed [single_numbers $log $figures missing]
+    if {$missing ne ""} {
+        puts stderr "no single figure $missing from the $sign run, see [file join $dir $name.log]"
+        exit 2
+    }
+    dict for {figure value} $printed {
         regsub {_(db|deg)$} $figure "_${sign}_\\1" renamed
-        lappend results $renamed [lindex $lines 1]
+        lappend results $renamed $value
     }
 }
 

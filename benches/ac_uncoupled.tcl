@@ -8,6 +8,7 @@ set dir     $env(SIGNOFF_DIR)
 set header  $env(SIGNOFF_HEADER)
 set netlist $env(SIGNOFF_NETLIST)
 set root    [file normalize [file join [file dirname [info script]] ..]]
+source [file join $root benches command.tcl]
 
 # the ac bench by default, or another deck of benches/ and its figures
 set bench   ac.sp
@@ -51,22 +52,16 @@ puts $deck ".include [file join $dir uncoupled.spice]"
 puts $deck ".include [file join $root benches $bench]"
 close $deck
 
-cd $dir
-if {[catch {exec ngspice -b ${deckname}_uncoupled.sp 2>@1} log]} {
+lassign [ngspice_run $dir ${deckname}_uncoupled] status log
+if {$status} {
     puts stderr $log
     exit 2
 }
-set fh [open [file join $dir ${deckname}_uncoupled.log] w]
-puts $fh $log
-close $fh
-set found {}
-foreach line [split $log "\n"] {
-    if {[regexp {^(\w+) = (\S+)$} $line -> figure value] && $figure in $figures} {
-        puts "$figure = $value"
-        lappend found $figure
-    }
-}
-if {[lsort -unique $found] ne [lsort -unique $figures]} {
-    puts stderr "$deckname bench printed [llength $found] of its figures ([join $figures {, }]), see [file join $dir ${deckname}_uncoupled.log]"
+set printed [single_numbers $log $figures missing]
+if {$missing ne ""} {
+    puts stderr "$deckname bench printed no single number for $missing, see [file join $dir ${deckname}_uncoupled.log]"
     exit 2
+}
+dict for {figure value} $printed {
+    puts "$figure = $value"
 }

@@ -7,6 +7,7 @@ set header  $env(SIGNOFF_HEADER)
 set netlist $env(SIGNOFF_NETLIST)
 set corner  $env(SIGNOFF_CORNER)
 set root    [file normalize [file join [file dirname [info script]] ..]]
+source [file join $root benches command.tcl]
 
 # --------------------------------------------------------------------------
 # Tones
@@ -63,11 +64,7 @@ proc simulate {name lines deck outputs} {
     puts $fh ".include [file join $root benches $deck]"
     close $fh
 
-    cd $dir
-    set status [catch {exec ngspice -b $name.sp 2>@1} log]
-    set fh [open [file join $dir $name.log] w]
-    puts $fh $log
-    close $fh
+    lassign [ngspice_run $dir $name] status log
     if {$status} {
         fail "$name.sp failed, see [file join $dir $name.log]"
     }
@@ -98,13 +95,9 @@ proc reduce {label names script arguments} {
 
 # name = value lines of a log, each name once and a number
 proc figures {text names label} {
-    set found {}
-    foreach name $names {
-        set lines [regexp -all -inline -line "^$name = (\\S+)\$" $text]
-        if {[llength $lines] != 2 || ![string is double -strict [lindex $lines 1]]} {
-            fail "$label printed no single number for $name"
-        }
-        dict set found $name [lindex $lines 1]
+    set found [single_numbers $text $names missing]
+    if {$missing ne ""} {
+        fail "$label printed no single number for $missing"
     }
     return $found
 }
