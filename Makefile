@@ -6,13 +6,19 @@ CELLS    := lna_core lna_input lna_tank lna_buffer lna_bias
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 CONFIG   := signoff/ribtune.toml
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-PYTHON   ?= python3
 JOBS     ?= $(shell nproc)
 CORNER   ?= tt
 BENCH    ?= ac
 
 export PDK_ROOT ?= /opt/pdk
 export PDK      := ihp-sg13g2
+
+# Python packages live in a virtual environment, because Debian's python3
+# refuses installs outside one. Its bin leads PATH, so the python3 of
+# signoff's post commands and of the command benches is this one too.
+VENV     := build/venv
+PYTHON   := $(VENV)/bin/python3
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
 .PHONY: all deps netlist layout model tt sim test check signoff records crossings plots datasheet clean
 
@@ -22,8 +28,12 @@ all: netlist
 # Set-up
 # --------------------------------------------------------------------------
 
-deps:
+deps: $(VENV)/installed
+
+$(VENV)/installed: requirements.txt
+	python3 -m venv $(VENV)
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
+	touch $@
 
 # --------------------------------------------------------------------------
 # Netlists from xschem
@@ -81,7 +91,7 @@ tt: deps netlist layout model
 	tclsh scripts/run_tt.tcl $(CONFIG) $(CELLS)
 
 # one bench at one corner while designing
-sim: netlist layout model
+sim: deps netlist layout model
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 # runs recorded in doc/runs, outside CI
@@ -100,7 +110,7 @@ test: deps netlist layout model
 	$(PYTHON) -m pytest -q tests
 
 # every configuration in signoff/, whole
-signoff: netlist layout model
+signoff: deps netlist layout model
 	@set -e; for config in $(CONFIGS); do signoff run $$config -j $(JOBS); done
 
 check: test signoff
@@ -108,11 +118,11 @@ check: test signoff
 clean:
 	rm -rf build
 
-# datasheet curves at the four locked corners
+# datasheet curves at the locked corners
 plots: deps netlist layout model
-	signoff sim $(CONFIG) sparam p1db curves curves_uncoupled --corner tt,ss_hot,ss_cold,ff_cold
+	signoff sim $(CONFIG) sparam sparam_low p1db curves curves_uncoupled --corner tt,ss_hot,ss_cold,ff_cold,ss_hot_bcs
 	$(PYTHON) scripts/plots.py
 
 # datasheet, from the last sign-off of both configurations and doc/runs
-datasheet:
+datasheet: deps
 	$(PYTHON) scripts/datasheet.py
