@@ -1,16 +1,18 @@
 * ==========================================================================
-* ac.sp  differential gain, common-mode rejection, balance, supply ripple
+* ac.sp  gain, rejection, balance and supply ripple in both gain modes
 * ==========================================================================
 * A failed meas leaves its vector as it was, so each result starts at an
 * unreachable 1e30 and no figure is printed unless every one was replaced.
+* High gain runs first, then alterparam and reset bring up low gain.
 
-.param en_start={vdd} t_en=0 code=2
+.param en_start={vdd} t_en=0 code=2 low=0
 .include ../spice/ribtune.spice
 .include fixture.spice
 .include source.spice
 
 Vsig   sig    0      dc 0 ac 1
 Vcm    cm     0      dc 0 ac 0
+Vlg    lg_s   0      {vdd*low}
 
 .control
 set num_threads=1
@@ -63,11 +65,47 @@ meas ac sup_dm find sdm at=900meg
 let sup_cm = 1e30
 meas ac sup_cm find scm at=900meg
 
+* low gain, with its own bias window
+alterparam low = 1
+reset
+op
+let idd_low = -i(vdd)
+let vcas_low = v(xdut.vcas)
+let steer_low = v(xdut.steer)
+print idd_low vcas_low steer_low
+if (idd_low < 6m) | (idd_low > 14m) | (vcas_low < vdd - 0.05) | (vcas_low > vdd + 0.01) | (steer_low < vdd - 0.05)
+  set bias_ok = 0
+end
+
+* low gain, differential drive
+save outp outn inp inn
+ac lin 151 0.5g 2g
+let vin = v(inp) - v(inn)
+let gdb = db((v(outp) - v(outn)) / vin)
+let low_min = 1e30
+meas ac low_min min gdb from=880meg to=920meg
+.include gain.spice
+
+* low gain, common-mode drive
+alter vsig ac=0
+alter vcm ac=1
+ac lin 151 0.5g 2g
+let vcm_in = (v(inp) + v(inn)) / 2
+let ccm = db(((v(outp) + v(outn)) / 2) / vcm_in)
+let cdm = db((v(outp) - v(outn)) / vcm_in)
+let cm_cm = 1e30
+meas ac cm_cm find ccm at=900meg
+let cm_dm = 1e30
+meas ac cm_dm find cdm at=900meg
+
 set meas_ok = 1
 if (ac1.dm_min > 1e29) | (ac1.dm_900 > 1e29) | (ac1.dm_imb > 1e29) | (ac1.dm_phase > 1e29)
   set meas_ok = 0
 end
 if (ac2.cm_cm > 1e29) | (ac2.cm_dm > 1e29) | (ac3.sup_dm > 1e29) | (ac3.sup_cm > 1e29)
+  set meas_ok = 0
+end
+if (ac4.low_min > 1e29) | (ac4.dm_900 > 1e29) | (ac5.cm_cm > 1e29) | (ac5.cm_dm > 1e29)
   set meas_ok = 0
 end
 
@@ -78,12 +116,21 @@ if $bias_ok = 1
     let perr = abs(ac1.dm_phase) - 180
     let dm_min = ac1.dm_min
     let dm_imb = ac1.dm_imb
+    let sup_dm = ac3.sup_dm
+    let sup_cm = ac3.sup_cm
+    let step = ac1.dm_900 - ac4.dm_900
+    let cm_worst_low = max(ac5.cm_cm, ac5.cm_dm)
+    let cmrr_low = ac4.dm_900 - cm_worst_low
+    let low_min = ac4.low_min
     echo "gain_min_db = $&dm_min"
     echo "cmrr_db = $&cmrr"
     echo "gain_imbalance_db = $&dm_imb"
     echo "phase_error_deg = $&perr"
     echo "supply_dm_db = $&sup_dm"
     echo "supply_cm_db = $&sup_cm"
+    echo "gain_step_db = $&step"
+    echo "cmrr_low_db = $&cmrr_low"
+    echo "gain_low_min_db = $&low_min"
   else
     echo "a measurement failed: no figure"
   end

@@ -15,7 +15,7 @@ Iref   vdd    bias   dc 100u
 Vrep   bias   rd     0
 
 * device under test, each source returned through its Ls
-Xdut   bias bias sp sn dp dn vdd bias rd 0  lna_core
+Xdut   bias bias sp sn dp dn vdd 0 bias rd vdd 0  lna_core
 Xlsp   sp     0      0   coil l=2.5n
 Xlsn   sn     0      0   coil l=2.5n
 

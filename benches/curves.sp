@@ -2,13 +2,14 @@
 * curves.sp  gain, rejection and noise curves for the datasheet
 * ==========================================================================
 
-.param en_start={vdd} t_en=0 code=2
+.param en_start={vdd} t_en=0 code=2 low=0
 .include ../spice/ribtune.spice
 .include fixture.spice
 .include source.spice
 
 Vsig   sig    0      dc 0 ac 1
 Vcm    cm     0      dc 0 ac 0
+Vlg    lg_s   0      {vdd*low}
 
 .control
 set num_threads=1
@@ -50,5 +51,13 @@ let cm_in = (v(inp) + v(inn)) / 2
 let cm_cm = ((v(outp) + v(outn)) / 2) / cm_in
 let cm_dm = (v(outp) - v(outn)) / cm_in
 wrdata curves_cm.txt cm_cm cm_dm
+
+* low gain, differential drive
+alterparam low = 1
+reset
+save outp outn inp inn
+ac lin 301 0.5g 2g
+let low_gain = (v(outp) - v(outn)) / (v(inp) - v(inn))
+wrdata curves_low.txt low_gain
 .endc
 .end

@@ -13,6 +13,7 @@
 
 Vsig   sig    0      dc 0 sin(0 {a_src} {f0} {t_tone})
 Vcm    cm     0      dc 0
+Vlg    lg_s   0      dc 0
 
 .option method=gear reltol=1e-4
 .tran 20p 1.2u 0 50p

@@ -10,10 +10,11 @@
 .param t_step={n_per/f0}
 .param t_end={t0 + n_steps*t_step}
 
-* supply, bench current, enable and trims
+* supply, bench current, enable, high gain and trims
 Vdd    vdd    0      {vdd}
 Ib     0      ibias  dc 100u
 Ren    vdd    en     1k
+Rlg    0      low_gain  1k
 Vtr1   tr1_s  0      {vdd*floor(code/2)}
 Rtr1   tr1_s  trim1  1k
 Vtr0   tr0_s  0      {vdd*(code-2*floor(code/2))}
@@ -21,8 +22,8 @@ Rtr0   tr0_s  trim0  1k
 
 * blocks
 Xin    inp inn gp gn sp sn rg 0                      lna_input
-Xcore  gp gn sp sn dp dn vcas rg rd 0                lna_core
-Xbias  ibias en trim1 trim0 rg rd vcas vbn vdd 0     lna_bias
+Xcore  gp gn sp sn dp dn vcas steer rg rd vdd 0     lna_core
+Xbias  ibias en low_gain trim1 trim0 rg rd vcas steer vbn vdd 0  lna_bias
 
 * drains held at vdd
 Vdp    vdd    dp     0

@@ -8,10 +8,11 @@
 
 .param code=2
 
-* supply, bench current, enable and trims
+* supply, bench current, enable, high gain and trims
 Vdd    vdd    0      {vdd}
 Ib     0      ibias  dc 100u
 Ren    vdd    en     1k
+Rlg    0      low_gain  1k
 Vtr1   tr1_s  0      {vdd*floor(code/2)}
 Rtr1   tr1_s  trim1  1k
 Vtr0   tr0_s  0      {vdd*(code-2*floor(code/2))}
@@ -19,10 +20,10 @@ Rtr0   tr0_s  trim0  1k
 
 * blocks
 Xin    inp inn gp gn sp sn rg 0                      lna_input
-Xcore  gp gn sp sn dp dn vcas rg rd 0                lna_core
+Xcore  gp gn sp sn dp dn vcas steer rg rd vdd 0     lna_core
 Xtank  dp dn vdd 0                                   lna_tank
 Xbuf   dp dn outp outn vbn en vdd 0                  lna_buffer
-Xbias  ibias en trim1 trim0 rg rd vcas vbn vdd 0     lna_bias
+Xbias  ibias en low_gain trim1 trim0 rg rd vcas steer vbn vdd 0  lna_bias
 .include load.spice
 
 * gates at AC ground, input pins at rest

@@ -11,6 +11,7 @@
 
 Vsig   sig    0      dc 0 ac 1
 Vcm    cm     0      dc 0 ac 0
+Vlg    lg_s   0      dc 0
 
 .control
 set num_threads=1

@@ -1,7 +1,8 @@
 * ==========================================================================
-* noise.sp  noise figure at 900 MHz, 100 ohm source at 290 K
+* noise_deck.spice  noise figure at 900 MHz, 100 ohm source at 290 K
 * ==========================================================================
-* Default solver on purpose, because KLU breaks .noise.
+* Default solver on purpose, because KLU breaks .noise. The deck that
+* includes this file sets the gain mode, low.
 
 .param en_start={vdd} t_en=0 code=2
 .include ../spice/ribtune.spice
@@ -10,6 +11,7 @@
 
 Vsig   sig    0      dc 0 ac 1
 Vcm    cm     0      dc 0
+Vlg    lg_s   0      {vdd*low}
 
 .control
 set num_threads=1
@@ -35,4 +37,3 @@ else
   echo "bias outside its window: no figure"
 end
 .endc
-.end

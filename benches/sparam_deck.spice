@@ -1,8 +1,9 @@
 * ==========================================================================
-* sparam.sp  four-port S-parameters, 0.1 to 10 GHz
+* sparam_deck.spice  four-port S-parameters, 0.1 to 10 GHz
 * ==========================================================================
 * Ports 1 and 2 at inp and inn give the input its DC path. Ports 3 and 4
 * sit behind ideal DC blocks, with the mixer load left on the outputs.
+* The deck that includes this file sets the gain mode, low.
 
 .param en_start={vdd} t_en=0 code=2
 .include ../spice/ribtune.spice
@@ -14,6 +15,7 @@ Cblk3  outp   p3     1
 Cblk4  outn   p4     1
 V3     p3     0      dc 0 ac 1 portnum 3 z0 50
 V4     p4     0      dc 0 ac 1 portnum 4 z0 50
+Vlg    lg_s   0      {vdd*low}
 
 .control
 set num_threads=1
@@ -37,4 +39,3 @@ else
   echo "bias outside its window: no figure"
 end
 .endc
-.end

@@ -1,5 +1,5 @@
 # ==========================================================================
-# lna_core.tcl  input pair, cascodes and replica, drawn in Magic
+# lna_core.tcl  input pair, cascodes, steering and replica, in Magic
 # ==========================================================================
 
 # --------------------------------------------------------------------------
@@ -47,15 +47,43 @@ set rd_track      {4.8 5.1}
 set x1n_track     {5.5 5.9}
 set x1_end        50.6
 
+# In low gain each steering cascode takes about 2.85 mA from its x1 track,
+# more than a Metal3 track carries, so Metal4 buses over the channel carry
+# it to the risers.
+set x1p_bus       {2.69 4.49}
+set x1n_bus       {4.91 6.71}
+
 # above the cascode row, Metal3
 set vcas_track    {12.8 13.2}
+set steer_track   {13.45 13.85}
+
+# Steering cascodes, MG1 left of the replica and MG2 right, above the
+# cascode row. Sources (x1) are the even strips counted from the centre,
+# drains (vdd) the odd ones. The straps and risers follow the rule above,
+# and each strip tie has two pairs of vias, because an inner strip carries
+# two fingers' share (0.41 mA).
+set mg_finger_w   20
+set mg_fingers    14
+set mg_x          4.26
+set mg_y          24.8
+set mg_half_h     10.3
+set mg_pitch      0.51
+set mg_strips     7
+set mg_source     {18.7 20.9}
+set mg_source_end 3.4
+set mg_drain      {28.7 30.9}
+set mg_drain_end  8.32
+set riser_x       5.6
+
+# vdd stub from the drain strap to the top edge, for both halves (5.7 mA)
+set vdd_half      1.7
 
 # guard ring, which is the cell outline
 set ring_w        0.46
 set ring_left     -54.46
 set ring_right    54.46
 set ring_bottom   -5.86
-set ring_top      14.06
+set ring_top      36.46
 
 # --------------------------------------------------------------------------
 # Row pattern
@@ -141,9 +169,9 @@ proc pin {name index layer x0 y0 x1 y1} {
 # --------------------------------------------------------------------------
 
 # one generated cell of each size, placed by getcell
-proc device {name fingers} {
+proc device {name fingers width} {
     box values 0 0 0 0
-    magic::gencell sg13g2::sg13_lv_nmos $name w $::finger_w l $::finger_l \
+    magic::gencell sg13g2::sg13_lv_nmos $name w $width l $::finger_l \
         nf $fingers conn_gates 1 gate_ring 1 viagate 0 guard 0
     set def [instance list celldef $name]
     if {$def eq ""} {
@@ -169,11 +197,14 @@ proc unit_x {side index} {
 # --------------------------------------------------------------------------
 
 # gate ring to a Metal3 track, below the row or above it
-proc gate_tie {x row_y direction track} {
+proc gate_tie {x row_y direction track {half_h ""}} {
+    if {$half_h eq ""} {
+        set half_h $::ring_half_h
+    }
     set sign      [expr {$direction eq "down" ? -1 : 1}]
-    set ring_edge [expr {$row_y + $sign * 2.7}]
-    set pad_end   [expr {$row_y + $sign * 3.2}]
-    set via_y     [expr {$row_y + $sign * 3.05}]
+    set ring_edge [expr {$row_y + $sign * ($half_h - 0.1)}]
+    set pad_end   [expr {$row_y + $sign * ($half_h + 0.4)}]
+    set via_y     [expr {$row_y + $sign * ($half_h + 0.25)}]
     set track_y   [middle $track]
 
     rect metal1 [expr {$x - 0.2}] [min $ring_edge $pad_end] \
@@ -184,13 +215,23 @@ proc gate_tie {x row_y direction track} {
     small_via via2 $x $track_y
 }
 
-# source or drain strip to a Metal4 strap, through a Metal3 pad
-proc strap_tie {x strap} {
-    set y [middle $strap]
-    rect metal3 [expr {$x - 0.15}] [expr {$y - 0.45}] \
-                [expr {$x + 0.15}] [expr {$y + 0.45}]
-    small_via via2 $x [expr {$y - 0.25}]
-    small_via via3 $x [expr {$y + 0.25}]
+# source or drain strip to a Metal4 strap, through a Metal3 pad with one
+# or more pairs of vias
+proc strap_tie {x strap {pairs 1}} {
+    set y    [middle $strap]
+    set half [expr {0.45 * $pairs}]
+    set last [expr {0.25 + 0.45 * ($pairs - 1)}]
+    rect metal3 [expr {$x - 0.15}] [expr {$y - $half}] \
+                [expr {$x + 0.15}] [expr {$y + $half}]
+    for {set pair 0} {$pair < $pairs} {incr pair} {
+        set offset [expr {0.25 + 0.45 * $pair}]
+        small_via via2 $x [expr {$y - $offset}]
+        small_via via3 $x [expr {$y + $offset}]
+    }
+
+    # Metal2 joins the via2 pads, whose gaps would be notches on the strip
+    rect metal2 [expr {$x - 0.15}] [expr {$y - $last - 0.15}] \
+                [expr {$x + 0.15}] [expr {$y - 0.1}]
 }
 
 # Metal2 from a strip of the input row up to y, or down to y from a strip
@@ -241,11 +282,13 @@ proc row {unit name row_y gate_direction left_a strips} {
     }
 }
 
-# middle strips of the input row and outer strips of the cascode row
+# middle strips of the input row and outer strips of the cascode row, and
+# each track to its bus halfway to the next unit inward
 proc x1_columns {} {
-    global outward outer_strip
+    global outward outer_strip pitch
 
     foreach side {left right} {
+        set inward [expr {$side eq "left" ? $pitch / 2.0 : -$pitch / 2.0}]
         set index 0
         foreach type $outward($side) {
             set x [unit_x $side $index]
@@ -255,11 +298,14 @@ proc x1_columns {} {
                 column_strip $strip $row $y
                 small_via via2 $strip $y
             }
+            small_via via3 [expr {$x + $inward}] $y
             incr index
         }
     }
     track metal3 -$::x1_end $::x1_end $::x1p_track
     track metal3 -$::x1_end $::x1_end $::x1n_track
+    track metal4 -$::x1_end $::x1_end $::x1p_bus
+    track metal4 -$::x1_end $::x1_end $::x1n_bus
 }
 
 # dummies at the row ends, every terminal on the guard ring
@@ -313,6 +359,45 @@ proc replica_column {replica} {
     rect metal2 [expr {$replica_strip - 0.1}] [expr {$y - 0.15}] \
                 [expr {$replica_strip + 0.1}] [expr {-$strip_end + 0.07}]
     small_via via1 $replica_strip $y
+}
+
+# --------------------------------------------------------------------------
+# Steering cascodes
+# --------------------------------------------------------------------------
+
+# MG1 on x1p and MG2 on x1n, each drawn as the mirror image of the other.
+# Each source strap rises on Metal5 from its bus, 1.5 um clear of the drain
+# twist's jumper. The jumper is dp on both sides, so a riser beside it
+# would couple to dp alone.
+proc steering {device} {
+    global mg_x mg_y mg_pitch mg_strips mg_source mg_drain riser_x feeder_half
+
+    foreach name {MG1 MG2} sign {-1 1} bus [list $::x1p_bus $::x1n_bus] {
+        set centre [expr {$sign * $mg_x}]
+        unit $device $name $centre $mg_y
+
+        for {set strip -$mg_strips} {$strip <= $mg_strips} {incr strip} {
+            set strap [expr {$strip % 2 == 0 ? $mg_source : $mg_drain}]
+            strap_tie [expr {$centre + $strip * $mg_pitch}] $strap 2
+        }
+        track metal4 [expr {$centre - $::mg_source_end}] \
+                     [expr {$centre + $::mg_source_end}] $mg_source
+
+        set x0 [expr {$sign * $riser_x - $feeder_half}]
+        set x1 [expr {$sign * $riser_x + $feeder_half}]
+        rect metal5 $x0 [lindex $bus 0] $x1 [lindex $mg_source 1]
+        foreach strap [list $bus $mg_source] {
+            via via4 [expr {$x0 + 0.1}] [expr {[lindex $strap 0] + 0.1}] \
+                     [expr {$x1 - 0.1}] [expr {[lindex $strap 1] - 0.1}]
+        }
+
+        gate_tie $centre $mg_y down $::steer_track $::mg_half_h
+    }
+
+    # one drain strap for both, and its stub to the vdd pin
+    track metal4 -$::mg_drain_end $::mg_drain_end $mg_drain
+    rect metal4 -$::vdd_half [lindex $mg_drain 0] $::vdd_half $::ring_top
+    track metal3 $::ring_left [expr {$mg_x + 0.15}] $::steer_track
 }
 
 # --------------------------------------------------------------------------
@@ -404,6 +489,7 @@ proc guard_ring {} {
 # in the schematic's order, each on its route at the cell edge
 proc pins {} {
     global ring_left ring_bottom ring_top ring_w feeder_x feeder_half gate_pin_x
+    global vdd_half
 
     set bottom [expr {$ring_bottom + 0.6}]
     set top    [expr {$ring_top - 0.6}]
@@ -412,20 +498,23 @@ proc pins {} {
     set gate1  [expr {$gate_pin_x + 0.3}]
     set feed0  [expr {$feeder_x - $feeder_half}]
     set feed1  [expr {$feeder_x + $feeder_half}]
-    lassign $::vcas_track vcas0 vcas1
-    lassign $::rg_track   rg0   rg1
-    lassign $::rd_track   rd0   rd1
+    lassign $::vcas_track  vcas0  vcas1
+    lassign $::steer_track steer0 steer1
+    lassign $::rg_track    rg0    rg1
+    lassign $::rd_track    rd0    rd1
 
-    pin gp   1  metal3 -$gate1     $ring_bottom -$gate0  $bottom
-    pin gn   2  metal3 $gate0      $ring_bottom $gate1   $bottom
-    pin sp   3  metal5 -$feed1     $ring_bottom -$feed0  $bottom
-    pin sn   4  metal5 $feed0      $ring_bottom $feed1   $bottom
-    pin dp   5  metal5 -$feed1     $top         -$feed0  $ring_top
-    pin dn   6  metal5 $feed0      $top         $feed1   $ring_top
-    pin vcas 7  metal3 $ring_left  $vcas0       $left    $vcas1
-    pin rg   8  metal3 $ring_left  $rg0         $left    $rg1
-    pin rd   9  metal3 $ring_left  $rd0         $left    $rd1
-    pin vss  10 metal1 $ring_left  -0.3         [expr {$ring_left + $ring_w}] 0.3
+    pin gp    1  metal3 -$gate1     $ring_bottom -$gate0  $bottom
+    pin gn    2  metal3 $gate0      $ring_bottom $gate1   $bottom
+    pin sp    3  metal5 -$feed1     $ring_bottom -$feed0  $bottom
+    pin sn    4  metal5 $feed0      $ring_bottom $feed1   $bottom
+    pin dp    5  metal5 -$feed1     $top         -$feed0  $ring_top
+    pin dn    6  metal5 $feed0      $top         $feed1   $ring_top
+    pin vcas  7  metal3 $ring_left  $vcas0       $left    $vcas1
+    pin steer 8  metal3 $ring_left  $steer0      $left    $steer1
+    pin rg    9  metal3 $ring_left  $rg0         $left    $rg1
+    pin rd    10 metal3 $ring_left  $rd0         $left    $rd1
+    pin vdd   11 metal4 -$vdd_half  $top         $vdd_half $ring_top
+    pin vss   12 metal1 $ring_left  -0.3         [expr {$ring_left + $ring_w}] 0.3
 }
 
 # --------------------------------------------------------------------------
@@ -442,14 +531,16 @@ proc draw_core {} {
     load $top -silent
     catch {cellname delete "(UNNAMED)"}
 
-    set unit    [device unit 2]
-    set replica [device replica 1]
+    set unit     [device unit 2 $::finger_w]
+    set replica  [device replica 1 $::finger_w]
+    set steering [device steering $::mg_fingers $::mg_finger_w]
 
     foreach {name centre gate_direction left_a strips} [subst $rows] {
         row $unit $name $centre $gate_direction $left_a $strips
     }
     replica_column $replica
     x1_columns
+    steering $steering
     dummies
     pairs
     track metal3 $::ring_left $::x1_end $::vcas_track
@@ -460,11 +551,11 @@ proc draw_core {} {
     # checks
     select top cell
     set count [llength [instance list children]]
-    if {$count != 86} {
-        error "expected 84 units and 2 replica devices, found $count"
+    if {$count != 88} {
+        error "expected 84 units, 2 replica and 2 steering devices, found $count"
     }
-    if {[port last] != 10} {
-        error "expected 10 ports, found [port last]"
+    if {[port last] != 12} {
+        error "expected 12 ports, found [port last]"
     }
 
     # generated cells are written too

@@ -18,9 +18,9 @@ from compress import COMPRESSION_DB, one_db_point
 from noisefig import noise_factor
 from wrdata import DataError
 
-BENCHES = ("sparam", "p1db", "curves", "curves_uncoupled")
+BENCHES = ("sparam", "sparam_low", "p1db", "curves", "curves_uncoupled")
 RUNS    = Path("build/signoff/ribtune.sim." + "+".join(BENCHES)) / "spec"
-CORNERS = ("tt", "ss_hot", "ss_cold", "ff_cold")
+CORNERS = ("tt", "ss_hot", "ss_cold", "ff_cold", "ss_hot_bcs")
 NAMES   = [f"S_{row}_{column}" for row in range(1, 5) for column in range(1, 5)]
 STEP    = re.compile(r"^step\s+(\S+) dBm\s+gain (\S+) dB")
 OUT     = Path("doc/plots")
@@ -35,8 +35,8 @@ def folder(bench, corner):
     return path
 
 
-def sdd11(corner):
-    freq, vectors = wrdata.read(folder("sparam", corner) / "sparam.txt", NAMES, scale="frequency")
+def sdd11(corner, bench="sparam"):
+    freq, vectors = wrdata.read(folder(bench, corner) / "sparam.txt", NAMES, scale="frequency")
     single = np.stack([vectors[name.lower()] for name in NAMES], axis=1).reshape(-1, 4, 4)
     return freq, sparam.differential(freq, single)[:, 0, 0]
 
@@ -93,6 +93,25 @@ def main():
     top.legend(fontsize=8)
     top.set_title("ribtune gain and match", fontsize=10)
     save(figure, "gain_s11.png")
+
+    # both gain modes
+    figure, (top, bottom) = plt.subplots(2, 1, figsize=(5.5, 5.0), dpi=90, sharex=True)
+    for corner in CORNERS:
+        freq, gain = curve("curves", corner, "curves_dm.txt", "dm_gain")
+        line, = top.plot(freq / 1e9, db(gain), label=corner)
+        freq, gain = curve("curves", corner, "curves_low.txt", "low_gain")
+        top.plot(freq / 1e9, db(gain), color=line.get_color(), linestyle="--")
+        for bench, style in (("sparam", "-"), ("sparam_low", "--")):
+            freq, match = sdd11(corner, bench)
+            keep = (freq >= 0.5e9) & (freq <= 2e9)
+            bottom.plot(freq[keep] / 1e9, db(match[keep]), color=line.get_color(), linestyle=style)
+    dress(top, "", "differential gain (dB)")
+    dress(bottom, "frequency (GHz)", "Sdd11 (dB)")
+    bottom.axhline(-8, color="0.3", linewidth=0.8, linestyle=":")
+    bottom.set_xlim(0.5, 2.0)
+    top.legend(fontsize=8, title="solid: high gain, dashed: low gain", title_fontsize=7)
+    top.set_title("ribtune gain and match in both gain modes", fontsize=10)
+    save(figure, "gain_modes.png")
 
     # noise figure across the band
     figure, axis = plt.subplots(figsize=(5.5, 3.4), dpi=90)

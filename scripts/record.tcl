@@ -9,18 +9,22 @@ set crossings {ff_hot_low ss_hot_bcs ss_hot_bcs_mlo ff_cold_wcs_mlo ff_cold_wcs_
 set runs [list \
     {p1db_ss_cold           signoff/ribtune.toml   p1db          {{--corner ss_cold}}} \
     {function_ss_cold_code0 signoff/ribtune.toml   function      {{--corner ss_cold --at code=0}}} \
-    {ac_uncoupled           signoff/ribtune.toml   ac_uncoupled  {{--corner tt,ss_hot,ss_cold,ff_cold}}} \
-    {ac_coupled             signoff/ribtune.toml   ac            {{--corner tt,ss_hot,ss_cold,ff_cold --samples 0}}} \
+    {ac_uncoupled           signoff/ribtune.toml   ac_uncoupled  {{--corner tt,ss_hot,ss_cold,ff_cold,ss_hot_bcs}}} \
+    {ac_coupled             signoff/ribtune.toml   ac            {{--corner tt,ss_hot,ss_cold,ff_cold,ss_hot_bcs --samples 0}}} \
     {ac_mismatch            signoff/ribtune.toml   ac            {{--corner tt --samples 30}}} \
-    {ac_imbalance           signoff/ribtune.toml   ac_imbalance  {{--corner tt,ss_hot,ss_cold,ff_cold}}} \
-    {xfmr                   signoff/ribtune.toml   xfmr          {{--corner tt} {--corner ss_hot} {--corner ss_cold} {--corner ff_cold}}} \
+    {ac_imbalance           signoff/ribtune.toml   ac_imbalance  {{--corner tt,ss_hot,ss_cold,ff_cold,ss_hot_bcs}}} \
+    {xfmr                   signoff/ribtune.toml   xfmr          {{--corner tt} {--corner ss_hot} {--corner ss_cold} {--corner ff_cold} {--corner ss_hot_bcs}}} \
     {netcap                 signoff/lna_core.toml  netcap        {{--corner tt}}} \
+    {noise_low_schematic    signoff/ribtune.toml   noise_low     {{--corner ss_hot_bcs --schematic --samples 0}}} \
+    {absmax                 signoff/ribtune.toml   absmax        {{--corner tt,ss_hot,ss_cold,ff_cold,ss_hot_bcs --samples 0 -j 2}}} \
+    {absmax_low             signoff/ribtune.toml   absmax_low    {{--corner tt,ss_hot,ss_cold,ff_cold,ss_hot_bcs --samples 0 -j 2}}} \
+    {absmax_off             signoff/ribtune.toml   absmax_off    {{--corner ss_cold,ff_cold,ss_hot,ss_hot_bcs --samples 0 -j 2}}} \
     [list crossings         crossings/crossings.toml {function ac noise sparam p1db} \
         [list [list --corner [join $crossings ,] --samples 0 -j 4]]] \
 ]
 
 # benches timed one run at a time on one core, at tt and ss_cold
-set timed {function ac noise sparam p1db}
+set timed {function ac noise noise_low sparam sparam_low p1db p1db_low switch}
 
 proc command_output {command} {
     set status [catch {exec {*}$command 2>@1} output]

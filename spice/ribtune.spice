@@ -2,11 +2,11 @@
 * ribtune.spice  whole LNA, composed from the leaf netlists
 * ==========================================================================
 
-.subckt ribtune inp inn outp outn ibias en trim1 trim0 vdd vss
+.subckt ribtune inp inn outp outn ibias en low_gain trim1 trim0 vdd vss
 
 * block 1, input network and core
 Xin   inp inn gp gn sp sn rg vss                     lna_input
-Xcore gp gn sp sn dp dn vcas rg rd vss               lna_core
+Xcore gp gn sp sn dp dn vcas steer rg rd vdd vss    lna_core
 
 * block 2, load tank
 Xtank dp dn vdd vss                                  lna_tank
@@ -14,7 +14,7 @@ Xtank dp dn vdd vss                                  lna_tank
 * block 3, followers into the mixer
 Xbuf  dp dn outp outn vbn en vdd vss                 lna_buffer
 
-* block 4, replica bias, enable and trims
-Xbias ibias en trim1 trim0 rg rd vcas vbn vdd vss    lna_bias
+* block 4, replica bias, enable, trims and gain step
+Xbias ibias en low_gain trim1 trim0 rg rd vcas steer vbn vdd vss  lna_bias
 
 .ends ribtune

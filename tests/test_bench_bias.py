@@ -15,9 +15,11 @@ FOLDERS = ("benches", "spice", "signoff", "rf", "build/xschem", "build/layout", 
 # small-signal benches, the file each writes for its reduction, and its figures
 BENCHES = {
     "ac": (None, ("gain_min_db", "cmrr_db", "gain_imbalance_db", "phase_error_deg",
-                  "supply_dm_db", "supply_cm_db")),
+                  "supply_dm_db", "supply_cm_db", "gain_step_db", "cmrr_low_db")),
     "noise": ("noise.txt", ("nf_db",)),
+    "noise_low": ("noise.txt", ("nf_db",)),
     "sparam": ("sparam.txt", ("s11_max_db", "k_min")),
+    "sparam_low": ("sparam.txt", ("s11_max_db", "k_min")),
 }
 
 

@@ -44,6 +44,14 @@ T {rg decoupling, small so the bench current
 settles it} 200 2040 0 0 0.25 0.25 {layer=8}
 T {cascode gate AC ground} 500 2040 0 0 0.25 0.25 {layer=8}
 T {sink gate decoupling} 800 2040 0 0 0.25 0.25 {layer=8}
+T {gain step driver} 180 2110 0 0 0.4 0.4 {}
+T {nand, en} 200 2340 0 0 0.25 0.25 {layer=8}
+T {nand, low_gain} 500 2340 0 0 0.25 0.25 {layer=8}
+T {nand stack, en} 800 2340 0 0 0.25 0.25 {layer=8}
+T {nand stack, low_gain} 1100 2340 0 0 0.25 0.25 {layer=8}
+T {steer pull-up, settles Cs in 20 ns} 1400 2340 0 0 0.25 0.25 {layer=8}
+T {steer pull-down} 1700 2340 0 0 0.25 0.25 {layer=8}
+T {steer decoupling, 5.4 pF against MG's gate} 2000 2340 0 0 0.25 0.25 {layer=8}
 N 280 170 280 190 {lab=enb}
 N 220 140 240 140 {lab=en}
 N 280 90 280 110 {lab=vdd}
@@ -150,16 +158,44 @@ N 560 1890 560 1910 {lab=vcas}
 N 560 1970 560 1990 {lab=vss}
 N 860 1890 860 1910 {lab=vbn}
 N 860 1970 860 1990 {lab=vss}
+N 280 2190 280 2210 {lab=vdd}
+N 220 2240 240 2240 {lab=en}
+N 280 2270 280 2290 {lab=stn}
+N 280 2240 340 2240 {lab=vdd}
+N 580 2190 580 2210 {lab=vdd}
+N 520 2240 540 2240 {lab=low_gain}
+N 580 2270 580 2290 {lab=stn}
+N 580 2240 640 2240 {lab=vdd}
+N 880 2190 880 2210 {lab=stn}
+N 820 2240 840 2240 {lab=en}
+N 880 2270 880 2290 {lab=sx}
+N 880 2240 940 2240 {lab=vss}
+N 1180 2190 1180 2210 {lab=sx}
+N 1120 2240 1140 2240 {lab=low_gain}
+N 1180 2270 1180 2290 {lab=vss}
+N 1180 2240 1240 2240 {lab=vss}
+N 1480 2190 1480 2210 {lab=vdd}
+N 1420 2240 1440 2240 {lab=stn}
+N 1480 2270 1480 2290 {lab=steer}
+N 1480 2240 1540 2240 {lab=vdd}
+N 1780 2190 1780 2210 {lab=steer}
+N 1720 2240 1740 2240 {lab=stn}
+N 1780 2270 1780 2290 {lab=vss}
+N 1780 2240 1840 2240 {lab=vss}
+N 2060 2190 2060 2210 {lab=steer}
+N 2060 2270 2060 2290 {lab=vss}
 C {ipin.sym} 20 20 0 0 {name=p_ibias lab=ibias}
 C {ipin.sym} 20 60 0 0 {name=p_en lab=en}
-C {ipin.sym} 20 100 0 0 {name=p_trim1 lab=trim1}
-C {ipin.sym} 20 140 0 0 {name=p_trim0 lab=trim0}
+C {ipin.sym} 20 100 0 0 {name=p_low_gain lab=low_gain}
+C {ipin.sym} 20 140 0 0 {name=p_trim1 lab=trim1}
+C {ipin.sym} 20 180 0 0 {name=p_trim0 lab=trim0}
 C {opin.sym} 2100 20 0 0 {name=p_rg lab=rg}
 C {iopin.sym} 2100 60 0 0 {name=p_rd lab=rd}
 C {opin.sym} 2100 100 0 0 {name=p_vcas lab=vcas}
-C {opin.sym} 2100 140 0 0 {name=p_vbn lab=vbn}
-C {iopin.sym} 2100 180 0 0 {name=p_vdd lab=vdd}
-C {iopin.sym} 2100 220 0 0 {name=p_vss lab=vss}
+C {opin.sym} 2100 140 0 0 {name=p_steer lab=steer}
+C {opin.sym} 2100 180 0 0 {name=p_vbn lab=vbn}
+C {iopin.sym} 2100 220 0 0 {name=p_vdd lab=vdd}
+C {iopin.sym} 2100 260 0 0 {name=p_vss lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 260 140 0 0 {name=MI1
 l=0.13u
 w=1u
@@ -459,3 +495,77 @@ m=1
 spiceprefix=X}
 C {lab_pin.sym} 860 1890 0 1 {name=l105 sig_type=std_logic lab=vbn}
 C {lab_pin.sym} 860 1990 0 1 {name=l106 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 260 2240 0 0 {name=MN1
+l=0.13u
+w=1u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X}
+C {lab_pin.sym} 280 2190 0 1 {name=l107 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 220 2240 0 0 {name=l108 sig_type=std_logic lab=en}
+C {lab_pin.sym} 280 2290 0 1 {name=l109 sig_type=std_logic lab=stn}
+C {lab_pin.sym} 340 2240 0 1 {name=l110 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 560 2240 0 0 {name=MN2
+l=0.13u
+w=1u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X}
+C {lab_pin.sym} 580 2190 0 1 {name=l111 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 520 2240 0 0 {name=l112 sig_type=std_logic lab=low_gain}
+C {lab_pin.sym} 580 2290 0 1 {name=l113 sig_type=std_logic lab=stn}
+C {lab_pin.sym} 640 2240 0 1 {name=l114 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 860 2240 0 0 {name=MN3
+l=0.13u
+w=1u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X}
+C {lab_pin.sym} 880 2190 0 1 {name=l115 sig_type=std_logic lab=stn}
+C {lab_pin.sym} 820 2240 0 0 {name=l116 sig_type=std_logic lab=en}
+C {lab_pin.sym} 880 2290 0 1 {name=l117 sig_type=std_logic lab=sx}
+C {lab_pin.sym} 940 2240 0 1 {name=l118 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1160 2240 0 0 {name=MN4
+l=0.13u
+w=1u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X}
+C {lab_pin.sym} 1180 2190 0 1 {name=l119 sig_type=std_logic lab=sx}
+C {lab_pin.sym} 1120 2240 0 0 {name=l120 sig_type=std_logic lab=low_gain}
+C {lab_pin.sym} 1180 2290 0 1 {name=l121 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1240 2240 0 1 {name=l122 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1460 2240 0 0 {name=MN5
+l=0.13u
+w=8u
+ng=2
+m=1
+model=sg13_lv_pmos
+spiceprefix=X}
+C {lab_pin.sym} 1480 2190 0 1 {name=l123 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1420 2240 0 0 {name=l124 sig_type=std_logic lab=stn}
+C {lab_pin.sym} 1480 2290 0 1 {name=l125 sig_type=std_logic lab=steer}
+C {lab_pin.sym} 1540 2240 0 1 {name=l126 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1760 2240 0 0 {name=MN6
+l=0.13u
+w=4u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X}
+C {lab_pin.sym} 1780 2190 0 1 {name=l127 sig_type=std_logic lab=steer}
+C {lab_pin.sym} 1720 2240 0 0 {name=l128 sig_type=std_logic lab=stn}
+C {lab_pin.sym} 1780 2290 0 1 {name=l129 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1840 2240 0 1 {name=l130 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 2060 2240 0 0 {name=Cs
+model=cap_cmim
+w=60e-6
+l=60e-6
+m=1
+spiceprefix=X}
+C {lab_pin.sym} 2060 2190 0 1 {name=l131 sig_type=std_logic lab=steer}
+C {lab_pin.sym} 2060 2290 0 1 {name=l132 sig_type=std_logic lab=vss}

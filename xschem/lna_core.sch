@@ -17,6 +17,9 @@ T {cascode, matched to M3} 500 540 0 0 0.25 0.25 {layer=8}
 T {bias replica} 180 610 0 0 0.4 0.4 {}
 T {replica input, one finger of M1 (1:40)} 200 840 0 0 0.25 0.25 {layer=8}
 T {replica cascode, one finger of M3} 500 840 0 0 0.25 0.25 {layer=8}
+T {gain step} 180 910 0 0 0.4 0.4 {}
+T {steering cascode, 1.4 x M3 sets an 11.6 dB step at tt} 200 1140 0 0 0.25 0.25 {layer=8}
+T {matched to MG1, 20 um fingers, no signal on the gate} 500 1140 0 0 0.25 0.25 {layer=8}
 N 280 90 280 110 {lab=x1p}
 N 220 140 240 140 {lab=gp}
 N 280 170 280 190 {lab=sp}
@@ -41,6 +44,14 @@ N 580 690 580 710 {lab=rd}
 N 520 740 540 740 {lab=vcas}
 N 580 770 580 790 {lab=r1}
 N 580 740 640 740 {lab=vss}
+N 280 990 280 1010 {lab=vdd}
+N 220 1040 240 1040 {lab=steer}
+N 280 1070 280 1090 {lab=x1p}
+N 280 1040 340 1040 {lab=vss}
+N 580 990 580 1010 {lab=vdd}
+N 520 1040 540 1040 {lab=steer}
+N 580 1070 580 1090 {lab=x1n}
+N 580 1040 640 1040 {lab=vss}
 C {ipin.sym} 20 20 0 0 {name=p_gp lab=gp}
 C {ipin.sym} 20 60 0 0 {name=p_gn lab=gn}
 C {iopin.sym} 900 20 0 0 {name=p_sp lab=sp}
@@ -48,9 +59,11 @@ C {iopin.sym} 900 60 0 0 {name=p_sn lab=sn}
 C {opin.sym} 900 100 0 0 {name=p_dp lab=dp}
 C {opin.sym} 900 140 0 0 {name=p_dn lab=dn}
 C {ipin.sym} 20 100 0 0 {name=p_vcas lab=vcas}
-C {ipin.sym} 20 140 0 0 {name=p_rg lab=rg}
+C {ipin.sym} 20 140 0 0 {name=p_steer lab=steer}
+C {ipin.sym} 20 180 0 0 {name=p_rg lab=rg}
 C {iopin.sym} 900 180 0 0 {name=p_rd lab=rd}
-C {iopin.sym} 900 220 0 0 {name=p_vss lab=vss}
+C {iopin.sym} 900 220 0 0 {name=p_vdd lab=vdd}
+C {iopin.sym} 900 260 0 0 {name=p_vss lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 260 140 0 0 {name=M1
 l=0.13u
 w=200u
@@ -117,3 +130,25 @@ C {lab_pin.sym} 580 690 0 1 {name=l21 sig_type=std_logic lab=rd}
 C {lab_pin.sym} 520 740 0 0 {name=l22 sig_type=std_logic lab=vcas}
 C {lab_pin.sym} 580 790 0 1 {name=l23 sig_type=std_logic lab=r1}
 C {lab_pin.sym} 640 740 0 1 {name=l24 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 260 1040 0 0 {name=MG1
+l=0.13u
+w=280u
+ng=14
+m=1
+model=sg13_lv_nmos
+spiceprefix=X}
+C {lab_pin.sym} 280 990 0 1 {name=l25 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 220 1040 0 0 {name=l26 sig_type=std_logic lab=steer}
+C {lab_pin.sym} 280 1090 0 1 {name=l27 sig_type=std_logic lab=x1p}
+C {lab_pin.sym} 340 1040 0 1 {name=l28 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 560 1040 0 0 {name=MG2
+l=0.13u
+w=280u
+ng=14
+m=1
+model=sg13_lv_nmos
+spiceprefix=X}
+C {lab_pin.sym} 580 990 0 1 {name=l29 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 520 1040 0 0 {name=l30 sig_type=std_logic lab=steer}
+C {lab_pin.sym} 580 1090 0 1 {name=l31 sig_type=std_logic lab=x1n}
+C {lab_pin.sym} 640 1040 0 1 {name=l32 sig_type=std_logic lab=vss}

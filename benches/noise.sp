@@ -1,0 +1,7 @@
+* ==========================================================================
+* noise.sp  noise figure at 900 MHz in high gain
+* ==========================================================================
+
+.param low=0
+.include noise_deck.spice
+.end

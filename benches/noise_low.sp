@@ -1,0 +1,7 @@
+* ==========================================================================
+* noise_low.sp  noise figure at 900 MHz in low gain
+* ==========================================================================
+
+.param low=1
+.include noise_deck.spice
+.end

@@ -1,0 +1,7 @@
+* ==========================================================================
+* p1db.sp  input compression in high gain
+* ==========================================================================
+
+.param low=0 p_start=-30
+.include p1db_deck.spice
+.end

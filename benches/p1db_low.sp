@@ -1,0 +1,7 @@
+* ==========================================================================
+* p1db_low.sp  input compression in low gain
+* ==========================================================================
+
+.param low=1 p_start=-16
+.include p1db_deck.spice
+.end
