@@ -9,7 +9,7 @@ from pathlib import Path
 import numpy as np
 
 import wrdata
-from compress import LEVEL_TOLERANCE_DB, available_dbm, sweep_options
+from compress import LEVEL_TOLERANCE_DB, available_dbm, check_sweep, sweep_options
 from tone import phasor
 from wrdata import DataError
 
@@ -175,11 +175,7 @@ def main(argv=None):
     parser.add_argument("--ground", action="append", default=[])
     sweep_options(parser)
     args = parser.parse_args(argv)
-
-    if not 0 <= args.settle < args.periods:
-        raise DataError(f"--settle {args.settle} must be below --periods {args.periods}")
-    if args.steps < 2 or args.step_db <= 0 or args.rsource <= 0 or args.freq <= 0:
-        raise DataError("--steps must be at least 2, --step-db, --rsource and --freq positive")
+    check_sweep(args)
 
     ground = {net.lower() for net in args.ground}
     devices = device_columns(args.top, args.block, ground)

@@ -45,16 +45,20 @@ def sweep_options(parser):
     parser.add_argument("--rsource", type=float, default=100.0)
 
 
+def check_sweep(args):
+    """Refuse sweep options that describe no usable sweep."""
+    if not 0 <= args.settle < args.periods:
+        raise DataError(f"--settle {args.settle} must be below --periods {args.periods}")
+    if args.steps < 2 or args.step_db <= 0 or args.rsource <= 0 or args.freq <= 0:
+        raise DataError("--steps must be at least 2, --step-db, --rsource and --freq positive")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Input 1 dB compression point.")
     parser.add_argument("file")
     sweep_options(parser)
     args = parser.parse_args(argv)
-
-    if not 0 <= args.settle < args.periods:
-        raise DataError(f"--settle {args.settle} must be below --periods {args.periods}")
-    if args.steps < 2 or args.step_db <= 0 or args.rsource <= 0 or args.freq <= 0:
-        raise DataError("--steps must be at least 2, --step-db, --rsource and --freq positive")
+    check_sweep(args)
 
     time, vectors = wrdata.read(args.file, names=COLUMNS, scale="time")
     if args.t0 < time[0]:
