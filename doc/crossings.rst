@@ -8,8 +8,8 @@ ribtune corner crossings
 1. Runs
 -------
 
-The four locked corners tie the kit's resistor and capacitor corners to the
-devices. Before the corners were closed, each block's shortest bench was run
+The first four locked corners tie the kit's resistor and capacitor corners
+to the devices. Before the corners were closed, each block's shortest bench was run
 once, outside CI, at the crossings that the specification's ranges allow.
 ``make crossings`` runs them through ``crossings/crossings.toml``, which adds
 the crossings to the sign-off's own configuration, and writes
@@ -52,19 +52,22 @@ specification's limits.
 figure            limit        worst        crossing
 ================= ============ ============ ================
 function gain     at least 15  19.1 dB      ss_hot_bcs
-gain, 880-920 MHz at least 15  18.2 dB      ss_hot_bcs
-noise figure      at most 4.5  2.85 dB      ss_hot_bcs
-S11               at most -8   -13.8 dB     ss_hot_bcs
-rejection         at least 20  35.6 dB      ss_hot_bcs
-input P1dB        at least -25 -16.9 dBm    ff_cold_wcs_mlo
-Rollett K         above 1      122          ff_cold_wcs_mlo
+gain, 880-920 MHz at least 15  18.3 dB      ss_hot_bcs
+noise figure      at most 4.5  2.87 dB      ss_hot_bcs
+S11               at most -8   -14.0 dB     ss_hot_bcs
+rejection         at least 20  35.7 dB      ss_hot_bcs
+gain step         10 to 14     10.8 dB      ss_hot_bcs
+low-gain CMRR     at least 20  34.3 dB      ss_hot_bcs
+input P1dB        at least -25 -16.8 dBm    ff_cold_wcs_mlo
+Rollett K         above 1      123          ff_cold_wcs_mlo
 supply current    (tt only)    11.5 mA      ff_cold_wcs_mlo
 ================= ============ ============ ================
 
 Every block works at every crossing. The first circuit's tank missed the
 gain row at ss_hot_bcs (14.6 dB at 880 MHz), and was mended as the design
-notes describe under F12. That crossing is now the corner ss_hot_bcs of
-``signoff/ribtune.toml``, where every row without its own corners is held,
-with the row gain_crossing naming it. The supply current row is the
-specification's at the typical corner only, and the highest crossing figure
-is given for reference.
+notes describe under F12. That crossing is now the specification's locked
+corner ss_hot_bcs, where every row without its own corners is held. The ac
+bench gives the gain step and the low-gain rejection beside its high-gain
+figures, and the step stays within 10.8 to 11.4 dB over the crossings. The
+supply current row is the specification's at the typical corner only, and
+the highest crossing figure is given for reference.

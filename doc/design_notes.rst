@@ -128,8 +128,8 @@ recorded figure, and is mended in the committed circuit.
        has more impedance at a lower loaded Q (559 ohm across dp and dn at
        912 MHz, Q of 5.4 at tt). The worst gain at that crossing is now
        18.2 dB with the extracted core (``doc/runs/crossings.txt``), and
-       the crossing is kept as the corner ss_hot_bcs with its own row,
-       gain_crossing.
+       the crossing is kept as the corner ss_hot_bcs, now one of the
+       specification's locked corners, where the row gain holds.
    * - F13
      - Common-mode Rollett K of 0.33 near 8.4 GHz at ff_cold, with
        common-mode Scc21 of 10 dB there (0.67 at 10 GHz before F12).
@@ -207,3 +207,43 @@ Each failure below was seen in the model bench and is mended in
        show, and the datasheet states that the model's IIP3 covers the
        input pair alone.
 
+
+5. Failures met building the gain step
+--------------------------------------
+
+Each failure below was seen while the steering cascodes MG1 and MG2 were
+added to lna_core and drawn, and is mended in the committed schematic or
+layout script.
+
+.. list-table:: Design failures in the gain step
+   :header-rows: 1
+   :widths: 5 30 30 35
+
+   * - No.
+     - Failure
+     - Cause
+     - Fix
+   * - F18
+     - With MG1 and MG2 at 460 um (2.3 times M3) the ac bench gave a step
+       of 14.7 dB at tt on the schematic, above the specification's 14 dB.
+     - The sizing estimate put the tank's share of the pair current at
+       0.18 to 0.2 for a 1:3 split and read that as a step of 12.6 to
+       13.1 dB, but a share of 0.18 is a step of 14.7 dB. MG also takes
+       more than its width ratio, because its drain sits at vdd while M3
+       drives the tank.
+     - MG sized from an ac sweep at tt over 240 to 300 um (10.7 to
+       12.0 dB). 280 um in 14 fingers of 20 um (1.4 times M3) gives
+       11.6 dB at tt on the schematic and 11.5 dB with the extracted core.
+   * - F19
+     - 60 Metal2 spacing errors (M2.b) at MG's source and drain ties in
+       the first drawing of the steering row.
+     - Each 20 um strip takes two via2 pads 0.45 um apart on a 0.2 um
+       Metal2 strip, which left 0.15 um notches between them.
+     - The strap tie fills Metal2 across its via2 pads.
+   * - F20
+     - dp read 0.9 fF above dn in the extraction (0.83 percent, against
+       0.06 percent before the steering row).
+     - The Metal5 risers that carry x1p and x1n up to MG's sources ran
+       0.4 um beside the drain twist's jumper, which is dp on both sides.
+     - The risers moved to 1.5 um from the jumper. dp and dn now agree
+       within 0.015 percent.

@@ -11,8 +11,11 @@ ribtune design review
 The plan was reviewed before any design work by readers who had only the
 requirements and the plan. Each finding below has a failing case worked
 through by hand calculation, and the plan was fixed before the circuit was
-drawn. No requirement was eased. The table gives the failing case, its
+drawn. No requirement was eased. The gain step was reviewed the same way
+before it was built (R16 to R20). The table gives the failing case, its
 severity, the fix and the test or run in this project that covers it.
+Figures named below come from ``signoff run signoff/ribtune.toml`` with
+the extracted core unless a record is named.
 
 .. list-table:: Review findings
    :header-rows: 1
@@ -44,7 +47,7 @@ severity, the fix and the test or run in this project that covers it.
      - ``ac.gain_min_db`` at ss_hot with cap wcs (row gain), and the
        crossings with bcs and wcs passives (``doc/runs/crossings.txt``).
        The crossing with bcs passives missed at first and is now the
-       corner ss_hot_bcs with its own row, gain_crossing (design notes,
+       locked corner ss_hot_bcs, where the row gain holds (design notes,
        F12).
    * - R3
      - The follower output sits near 0.26 V at ss_cold, so a sink with a
@@ -174,4 +177,57 @@ severity, the fix and the test or run in this project that covers it.
        corner.
      - ``doc/runs/run_times.txt``, each bench at tt and ss_cold on one
        core with the extracted core.
-
+   * - R16
+     - The low-gain noise figure at the slow hot corners reaches 9.5 to
+       10.4 dB with a step near 13 dB, because the noise after the split
+       is referred through the lost gain and the split adds partition
+       noise of its own.
+     - serious, the row as first drafted fails
+     - The step is aimed near 11 dB (MG at 280 um, design notes, F18),
+       and the row nf_low holds the noise figure to 12 dB.
+     - ``noise_low.nf_db`` at every corner (row nf_low), 8.36 dB worst at
+       ss_hot. Before the core was redrawn, noise_low ran on the schematic
+       at ss_hot_bcs and gave 7.92 dB (record
+       ``doc/runs/noise_low_schematic.txt``).
+   * - R17
+     - M3 drives the tank while MG drives vdd, so the width ratio alone
+       does not set the step, and a model block fitted with shorted
+       drains misses the low-gain gain by 0.7 to 1.0 dB.
+     - costs margin on the step window and the model row
+     - MG sized from an ac run at tt, not from the width ratio (design
+       notes, F18). The model's low-gain mode is still to be built.
+     - ``ac.gain_step_db`` at every corner (row gain_step), 10.55 dB at
+       ss_hot to 11.63 dB. The model's low-gain mode is listed in
+       ``signoff/pending`` (model_low_gain).
+   * - R18
+     - x1 rises in low gain, so the pair carries more current than the
+       replica sets, and the supply current rises with it.
+     - costs margin on the 12 mA limit
+     - Row idd_low at tt from the switch bench's transient. The supply
+       rises from 9.97 mA to 10.36 mA at tt, 4 percent rather than the
+       9 to 13 percent first estimated, so the mirror row's full
+       15 percent on the 7.7 mA pair would still leave the low-gain
+       supply near 11.6 mA.
+     - ``switch.idd_low_ma`` at tt (row idd_low), 10.36 mA, with
+       ``switch.idd_high_ma`` of 9.98 mA beside it.
+   * - R19
+     - An undecoupled steer follows x1's common mode through MG's gate
+       capacitance, so the common mode bypasses the split and the
+       low-gain rejection falls.
+     - costs margin on cmrr_low
+     - steer is decoupled to vss by a 60 um square cap_cmim (5.4 pF) in
+       lna_bias, driven by an 8 um PMOS and a 4 um NMOS that settle it
+       within the switch bench's 20 ns. The model's own low-gain
+       rejection comes with its low-gain mode.
+     - ``ac.cmrr_low_db`` at every corner (row cmrr_low), 34.25 dB worst
+       at ss_hot_bcs, and ``switch.settle_ns`` (row switch), 15.6 ns
+       worst at ss_hot and ss_cold.
+   * - R20
+     - The core had no vdd pin for MG's drains and no steer pin.
+     - minor
+     - lna_core's pins are gp gn sp sn dp dn vcas steer rg rd vdd vss,
+       and the core-alone bench holds steer at vss.
+     - LVS of the redrawn core in ``signoff/lna_core.toml`` (match), and
+       the row mirror on the core alone, 3.7 percent at tt. The planted
+       fault ``tests/faults/steering_drains_on_tank.patch`` joins MG's
+       drains to dp and dn and fails row gain_step.

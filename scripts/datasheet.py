@@ -17,7 +17,9 @@ CONFIG   = Path("signoff/ribtune.toml")
 CROSSING = Path("crossings/crossings.toml")
 OUT      = Path("doc/datasheet.md")
 KIT_VMAX = 1.5
-STEP     = re.compile(r"^step\s+(\S+) dBm .* M3 vds peak (\S+) V")
+PAST     = re.compile(r"^step\s+(\S+) dBm\s+largest (\S+) V\s+(.+?)\s+\(past ")
+HEADING  = re.compile(r"^(\w+) (\w+) reduction:$")
+ABSMAX   = (("absmax", "high gain"), ("absmax_low", "low gain"), ("absmax_off", "disabled, en low"))
 VALUE    = re.compile(r"^(\w+) = (\S+)$")
 RECORD   = re.compile(r"^(\w+) (\w+): (\w+=.*)$")
 PLAIN    = re.compile(r"^(.*): simulated from the SPICE netlist, with no layout extracted$")
@@ -97,17 +99,32 @@ def figure(table, bench, corner, name):
         fail(f"no {bench}.{name} at {corner} in the records")
 
 
-def safe_input(corner):
-    """Highest p1db step whose M3 peak Vds stays within the kit's 1.5 V."""
-    log = RUN / "spec/p1db" / corner / "post.log"
-    if not log.exists():
-        fail(f"{log} missing")
-    steps = [(float(match[1]), float(match[2])) for match in map(STEP.match, log.read_text().splitlines()) if match]
-    if not steps:
-        fail(f"{log} has no step lines")
-    inside = [level for level, peak in steps if peak <= KIT_VMAX]
-    beyond = [level for level, peak in steps if peak > KIT_VMAX]
-    return (max(inside) if inside else None), (min(beyond) if beyond else None), max(peak for _, peak in steps)
+def absolute_maximum(name, corners):
+    """Highest safe step of an absmax record at each corner, with the first device past the limit."""
+    path = RECORDS / f"{name}.txt"
+    figures = record(name)
+    text = path.read_text().splitlines()
+    if any(line.startswith("Exit status: non-zero") for line in text):
+        fail(f"{path}: a run of the record failed, run make records again")
+    commands = [line.removeprefix("Command: ") for line in text if line.startswith("Command: ")]
+
+    past, corner = {}, None
+    for line in text:
+        heading = HEADING.match(line)
+        if heading:
+            corner = heading[2] if heading[1] == name else None
+        elif corner and (match := PAST.match(line)):
+            past[corner] = (float(match[1]), match[3])
+
+    found = {}
+    for corner in corners:
+        level = figure(figures, name, corner, "absmax_dbm")
+        if corner not in past:
+            fail(f"{path}: the {corner} reduction has no step past {KIT_VMAX:g} V")
+        if past[corner][0] <= level:
+            fail(f"{path}: at {corner} the step past {KIT_VMAX:g} V lies at or below absmax_dbm")
+        found[corner] = (level, *past[corner])
+    return found, commands
 
 
 def netlists(report, config):
@@ -184,7 +201,8 @@ def main():
         "transformer T2, whose centre sits at vdd. Both transformers have k = 0.8, so a differential signal "
         "sees (1+k)L and a common-mode signal (1-k)L, which detunes the tanks for supply and substrate noise. "
         "NMOS source followers drive the mixer's gates, and a replica of one pair finger sets the pair's bias "
-        "from the bench current.",
+        "from the bench current. A switched gain step takes about 11 dB off the gain for strong signals "
+        "(Section 8).",
         "",
         f"{', '.join(extracted) or 'No cell'} {'is' if len(extracted) == 1 else 'are'} simulated from the "
         "extracted layout (capacitance only), and "
@@ -202,6 +220,7 @@ def main():
         ["outp, outn", "output", "source-follower outputs into the mixer's gates, DC-coupled"],
         ["ibias", "input", "100 uA pushed in by the microcontroller's bias source"],
         ["en", "input", "1 enables, 0 switches the amplifier off"],
+        ["low_gain", "input", "1 selects the low-gain mode, 0 the high-gain mode"],
         ["trim1, trim0", "input", "pair current 0.75, 0.875, 1.0 and 1.125 of nominal for codes 0 to 3, code 2 nominal"],
         ["vdd, vss", "supply", "1.2 V nominal"],
     ])
@@ -214,7 +233,7 @@ def main():
         ["bias current into ibias", "100 uA"],
         ["source", "100 ohm differential, centred on vss"],
         ["load", "one sg13_lv_nmos gate per output (40 um in 8 fingers, 0.13 um) and 20 fF of wire"],
-        ["en, trim1, trim0", "driven through 1 kohm with 1 ns edges, trim code 2"],
+        ["en, low_gain, trim1, trim0", "driven through 1 kohm with 1 ns edges, trim code 2"],
     ])
 
     lines += ["", "## 4. Characteristics", "",
@@ -256,8 +275,8 @@ def main():
               f"{core_report['figures']['lna_core.wiring_fF']:.0f} fF of extracted wiring capacitance."]
 
     lines += ["", "## 5. Corners and mismatch", "",
-              "The sign-off runs every row at the corners in the following table. The first four are the "
-              "specification's locked corners, and ss_hot_bcs is a crossing kept as a corner (Section 6).", ""]
+              "The sign-off runs every row at the specification's corners in the following table. ss_hot_bcs is "
+              "the crossing where the first tank lost its gain (Section 6).", ""]
     lines += table(["corner", "devices", "vdd (V)", "temp (C)", "res, cap", "metal_r"], corner_rows(corner_list))
     lines += ["", "metal_r scales the winding resistance of the transformers and coils with the TopMetal2 sheet "
               "resistance, and the windings also follow its 3800 ppm/K. Mismatch runs 30 fixed-seed samples at "
@@ -269,19 +288,31 @@ def main():
               "Before the corners were closed, each block's shortest bench ran once at the crossings of the "
               "corner ranges in the following table (`make crossings`, record doc/runs/crossings.txt).", ""]
     crossing_corners = [corner for corner in crossing_config.get("corner", [])]
-    crossing_corners += [corner for corner in config.get("corner", []) if corner["name"] == "ss_hot_bcs"]
+    crossing_corners += [corner for corner in corner_list if corner["name"] == "ss_hot_bcs"]
     lines += table(["corner", "devices", "vdd (V)", "temp (C)", "res, cap", "metal_r"], corner_rows(crossing_corners))
     picks = (("function", "gain_db", "function gain (dB)"), ("ac", "gain_min_db", "gain (dB)"),
-             ("ac", "cmrr_db", "rejection (dB)"), ("noise", "nf_db", "noise figure (dB)"),
+             ("ac", "cmrr_db", "rejection (dB)"), ("ac", "gain_step_db", "gain step (dB)"),
+             ("ac", "cmrr_low_db", "low-gain rejection (dB)"), ("noise", "nf_db", "noise figure (dB)"),
              ("sparam", "s11_max_db", "S11 (dB)"), ("sparam", "k_min", "K"),
              ("p1db", "ip1db_dbm", "P1dB (dBm)"), ("function", "idd_ma", "supply (mA)"))
+    misses = []
+    for name in crossing_names:
+        for row in rows.values():
+            bench, _, key = row["figure"].partition(".")
+            if row.get("stretch") or row.get("corners") or (bench, key) not in {(b, k) for b, k, _ in picks}:
+                continue
+            value = figure(crossings, bench, name, key)
+            if value < row.get("min", value) or value > row.get("max", value):
+                misses.append(f"{row['name']} at {name} ({number(value)})")
+    verdict = ("Every row that these benches give holds at every crossing." if not misses
+               else "These rows miss at a crossing: " + ", ".join(misses) + ".")
     lines += ["", "The figures at the crossings, with the extracted core, are given in the following table. "
-              "Every row of the specification holds at every crossing.", ""]
+              + verdict, ""]
     lines += table(["crossing"] + [label for _, _, label in picks],
                    [[name] + [number(figure(crossings, bench, name, key)) for bench, key, _ in picks]
                     for name in crossing_names])
     lines += ["", "The first tank missed the gain row at ss_hot_bcs (14.6 dB at 880 MHz). T2 was raised to 5 nH "
-              "per winding, and ss_hot_bcs became a corner of the sign-off with its own row, gain_crossing."]
+              "per winding, and ss_hot_bcs became a corner of the sign-off, where every row holds."]
 
     lines += ["", "## 7. Recorded figures", "",
               "The figures in this section are recorded and gate nothing.", "",
@@ -339,6 +370,7 @@ def main():
              ("model_nf_db", "dB", "noise figure from the model's vn"),
              ("transistor_nf_db", "dB", "noise figure, transistors"))
     lines += ["The model bench of the sign-off prints the figures in the following table beside the row model. "
+              "The model has no low_gain pin yet, so every figure here is of the high-gain mode. "
               "The model's 1 dB point beside the p1db bench's shows how far its cubic term can be trusted.", ""]
     lines += table(["figure"] + corners + ["unit", "meaning"],
                    [[f"model.{name}"] + [number(printed("model", corner, name)) for corner in corners] + [unit, meaning]
@@ -362,36 +394,69 @@ def main():
               "both ends, about 22 ohm as a distributed gate, so each 40-finger half carries about 0.6 ohm, which "
               "costs about 0.05 dB of noise figure."]
 
-    lines += ["", "## 8. Absolute maximum input", "",
-              f"The cascode's drain swings about vdd, so overdrive takes M3 past the kit's {KIT_VMAX:g} V. "
-              "The following table gives, from the p1db sweep of the sign-off, the highest step that keeps M3 within it.", ""]
-    limited, body = [], []
-    for corner in corners:
-        inside, beyond, peak = safe_input(corner)
-        body.append([corner, inside if inside is not None else "none",
-                     beyond if beyond is not None else "none in sweep", f"{peak:.3f}"])
-        if beyond is not None:
-            limited.append(inside)
-    lines += table(["corner", f"highest step within {KIT_VMAX:g} V (dBm)", "first step beyond (dBm)",
-                    "highest M3 peak Vds in the sweep (V)"], body)
-    if None in limited:
-        lines += ["", "At least one corner passes the limit at the sweep's first step, so the rating lies below the sweep."]
-    elif limited:
-        lines += ["", f"The absolute maximum input is therefore {min(limited):g} dBm of available power."]
-    else:
-        lines += ["", "No step of the sweep takes M3 past the limit, so the sweep bounds the rating."]
+    lines += ["", "## 8. Gain step", "",
+              "The pin low_gain selects a mode with about 11 dB less gain for strong signals. Steering cascodes "
+              "MG1 and MG2 (280 um each, 1.4 times M3) sit beside the cascodes M3 and M4 on the same source node, "
+              "with their drains at vdd and their gates on steer, which lna_bias drives to vdd when en and "
+              "low_gain are both high. The signal current then divides between each cascode and its steering "
+              "device, and about three quarters of it returns to vdd without reaching the tank. steer is "
+              "decoupled to vss by a 5.4 pF cap_cmim, so that the common mode divides as the differential "
+              "signal does. The input match and the pair's bias are unchanged, and the low-gain rows are given "
+              "with the others in Section 4.", "",
+              "The benches of the sign-off print the figures in the following table beside the low-gain rows. "
+              "The switch bench raises low_gain at 100 ns and lowers it at 250 ns under a -40 dBm tone.", ""]
+    step_figures = (("ac", "gain_low_min_db", "dB", "lowest low-gain gain, 880 to 920 MHz"),
+                    ("switch", "step_db", "dB", "step of the tone's output amplitude"),
+                    ("switch", "settle_rise_ns", "ns", "settling after low_gain rises"),
+                    ("switch", "settle_fall_ns", "ns", "settling after low_gain falls"),
+                    ("switch", "idd_high_ma", "mA", "supply current before the rising edge"),
+                    ("switch", "idd_low_ma", "mA", "supply current in low gain"),
+                    ("p1db_low", "m3_vds_peak_v", "V", "M3 peak Vds at the low-gain 1 dB step"),
+                    ("p1db_low", "sink_vds_min_v", "V", "sinks' lowest Vds at the low-gain 1 dB step"))
+    lines += table(["figure"] + corners + ["unit", "meaning"],
+                   [[f"{bench}.{name}"] + [number(printed(bench, corner, name)) for corner in corners] + [unit, meaning]
+                    for bench, name, unit, meaning in step_figures])
 
-    lines += ["", "## 9. Stability and start-up", "",
+    cold_hot = [corner["name"] for corner in corner_list if corner["temp"] in (-40, 85)]
+    ratings = {name: absolute_maximum(name, corners if name != "absmax_off" else cold_hot)
+               for name, _ in ABSMAX}
+    lines += ["", "## 9. Absolute maximum input", "",
+              "The absolute maximum input is the highest step of a 900 MHz tone, stepped in 2 dB of available "
+              "power from the 100 ohm source, at which no device of lna_core or lna_buffer has more than the "
+              f"kit's {KIT_VMAX:g} V between any two of its terminals. Each step lasts 20 periods, and every net "
+              "of both blocks is taken over the whole step. The disabled amplifier is driven with en held low "
+              "for the whole run, as by a nearby transmitter or blocker, at the corners of -40 and 85 C. The "
+              "following table gives the highest such step at each corner.", ""]
+    lines += table(["mode"] + corners + ["unit"],
+                   [[label] + [f"{ratings[name][0][corner][0]:g}" if corner in ratings[name][0] else ""
+                               for corner in corners] + ["dBm"]
+                    for name, label in ABSMAX])
+    lines += ["", "The rating of each mode is the lowest step over its corners. The following table gives it with "
+              "the corner that sets it, the device and terminals that pass the limit first there, and the record "
+              "in doc/runs that holds the run.", ""]
+    body, commands = [], []
+    for name, label in ABSMAX:
+        found, run = ratings[name]
+        lowest = min(level for level, _, _ in found.values())
+        setting = [corner for corner, (level, _, _) in found.items() if level == lowest]
+        causes = "; ".join(f"{found[corner][2]} at {found[corner][1]:g} dBm" for corner in setting)
+        body.append([label, f"{lowest:g}", ", ".join(setting), causes, f"doc/runs/{name}.txt"])
+        commands += run
+    lines += table(["mode", "absolute maximum input (dBm)", "corner", f"first past {KIT_VMAX:g} V", "record"], body)
+    lines += ["", "The records were made by the commands below (`make records`).", "", "```"] + commands + ["```"]
+
+    lines += ["", "## 10. Stability and start-up", "",
               "ribtune has no feedback amplifier and no self-biased block. The pair's bias is mirrored from the "
               "bench current through the replica, so it needs no start-up circuit. Differential stability is the "
               "row k, with mu beside it. Common-mode stability is shown by the common-mode Rollett K of the same "
               "four-port (Section 7.1), and by the function bench, which enables the amplifier from rest at every "
               "corner, checks that the gates have settled to within 1 mV of rg at 0.9 us, and then measures the "
               "gain of a 900 MHz tone. That bench is also the start-up check from en.",
-              "", "## 10. Curves", "",
-              "The curves below are made by `make plots` from simulations at the four locked corners, and the "
-              "layout picture by `make layout-png`.", "",
+              "", "## 11. Curves", "",
+              "The curves below are made by `make plots` from simulations at the five corners of the sign-off, "
+              "and the layout picture by `make layout-png`.", "",
               "![gain and match](plots/gain_s11.png)", "",
+              "![gain and match in both gain modes](plots/gain_modes.png)", "",
               "![noise figure](plots/noise.png)", "",
               "![compression](plots/compression.png)", "",
               "![rejection](plots/cmrr.png)", "",

@@ -12,14 +12,15 @@ differential inductance keep their full value in common mode.
 ```
             vdd                                 vdd
              |                                   |
- inp --Cc--[T1a]--+-- gp  +--------------+      [T2]  centre at vdd
-                  |       |   lna_core   |  dp --+--+---- lna_buffer --- outp
-            rhigh +-- rg  | M1 M2 pair   |  dn --+--|---- (NMOS SF) ---- outn
-                  |       | M3 M4 casc.  |   Ct, Rd |         |
- inn --Cc--[T1b]--+-- gn  | M5 M6 replica|          |    mixer gate load
-                          +--------------+
+ inp --Cc--[T1a]--+-- gp  +---------------+     [T2]  centre at vdd
+                  |       |   lna_core    | dp --+--+---- lna_buffer --- outp
+            rhigh +-- rg  | M1 M2 pair    | dn --+--|---- (NMOS SF) ---- outn
+                  |       | M3 M4 casc.   |  Ct, Rd |         |
+ inn --Cc--[T1b]--+-- gn  | MG1 MG2 steer |         |    mixer gate load
+                          | M5 M6 replica |
+                          +---------------+
                     sp, sn -> Ls coils -> vss
- ibias -> lna_bias (en, trim1, trim0) -> rg, rd, vcas, vbn
+ ibias -> lna_bias (en, low_gain, trim1, trim0) -> rg, rd, vcas, steer, vbn
 ```
 
 An inductively degenerated cascode pair (M1 to M4) is series-tuned at its
@@ -30,44 +31,71 @@ source followers drive the mixer's gates. A replica of one pair finger (M5,
 M6) carries the trimmed bench current and sets the pair's gate bias through
 rhigh resistors.
 
+The pin low_gain selects a mode with about 11 dB less gain for strong
+signals. Steering cascodes MG1 and MG2 (280 um each, 1.4 times M3) share
+each cascode's source and gate voltage, with their drains at vdd, once
+lna_bias drives their gate net steer to vdd. About three quarters of the
+signal current then returns to vdd without reaching the tank, while the
+input match and the pair's bias stay as they are. steer is decoupled by a
+5.4 pF cap_cmim, so that the common mode divides as the differential
+signal does.
+
 ## 1. Results
 
 The table below gives the worst value of each row of the specification
-over the five corners of the sign-off (the four locked corners and the
-crossing ss_hot_bcs), from `signoff run signoff/ribtune.toml` (the
-`make signoff` target) on 2026-12-23. In that run lna_core is simulated
-from its extracted layout (capacitance only), and the other blocks from
-their schematic netlists with the kit's passives, junction areas and
-estimated wire loads for the wiring to the transformers and coils.
+over its five corners (tt, ss_hot, ss_cold, ff_cold and ss_hot_bcs, the
+crossing where the first tank lost its gain), from `signoff run
+signoff/ribtune.toml` (the `make signoff` target) on 2026-12-23. In that
+run lna_core is simulated from its extracted layout (capacitance only),
+and the other blocks from their schematic netlists with the kit's
+passives, junction areas and estimated wire loads, so every source below
+is the extracted core with the other blocks on their schematics.
 
-| row | limit | worst | where | source |
-|---|---|---|---|---|
-| gain of a -40 dBm tone, enabled from rest (function_tt) | at least 15 dB | 23.37 dB | tt | extracted core |
-| the same at every corner (function) | at least 15 dB | 19.11 dB | ss_hot_bcs | extracted core |
-| differential gain, 880 to 920 MHz | at least 15 dB | 18.23 dB | ss_hot_bcs | extracted core |
-| noise figure at 900 MHz | at most 4.5 dB | 2.99 dB | ss_hot | extracted core |
-| differential S11, 880 to 920 MHz | at most -8 dB | -13.8 dB | ss_hot_bcs | extracted core |
-| common-mode rejection at 900 MHz | at least 20 dB | 35.6 dB | ss_hot_bcs | extracted core |
-| the same over 30 mismatch samples | at least 20 dB | 39.7 dB | tt | extracted core |
-| input 1 dB compression | at least -25 dBm | -17.7 dBm | ss_cold | extracted core |
-| Rollett K, 0.1 to 10 GHz | above 1 | 124 | ff_cold | extracted core |
-| supply current | at most 12 mA | 9.97 mA | tt | extracted core |
-| model against transistors, gain at 900 MHz | at most 1 dB | 0.34 dB | ff_cold | model against extracted core |
-| stretch: noise figure at tt | at most 3.5 dB | 1.81 dB | tt | extracted core |
-| stretch: common-mode rejection | at least 30 dB | 35.6 dB | ss_hot_bcs | extracted core |
+| row | limit | worst | where |
+|---|---|---|---|
+| gain of a -40 dBm tone, enabled from rest (function_tt) | at least 15 dB | 23.26 dB | tt |
+| the same at every corner (function) | at least 15 dB | 19.12 dB | ss_hot_bcs |
+| differential gain, 880 to 920 MHz | at least 15 dB | 18.28 dB | ss_hot_bcs |
+| noise figure at 900 MHz | at most 4.5 dB | 3.03 dB | ss_hot |
+| differential S11, 880 to 920 MHz | at most -8 dB | -14.0 dB | ss_hot_bcs |
+| common-mode rejection at 900 MHz | at least 20 dB | 35.7 dB | ss_hot_bcs |
+| the same over 30 mismatch samples | at least 20 dB | 39.7 dB | tt |
+| input 1 dB compression | at least -25 dBm | -17.6 dBm | ss_cold |
+| Rollett K, 0.1 to 10 GHz | above 1 | 126 | ff_cold |
+| supply current | at most 12 mA | 9.97 mA | tt |
+| model against transistors, gain at 900 MHz (high gain) | at most 1 dB | 0.32 dB | ff_cold |
+| stretch: noise figure at tt | at most 3.5 dB | 1.83 dB | tt |
+| stretch: common-mode rejection | at least 30 dB | 35.7 dB | ss_hot_bcs |
 
-The sign-off ends SIGNOFF PASS, with `signoff/pending` empty. The drawn
-core's own configuration, `signoff run signoff/lna_core.toml`, ends
-SIGNOFF PASS in the same session: zero DRC errors, an LVS match, and the
-core alone at 3.7 percent mirror error at tt and 9.0 percent at ss_hot
-against the specification's 15 percent.
+The low-gain rows hold at the same five corners in the same run, as the
+following table gives.
+
+| row | limit | worst | where |
+|---|---|---|---|
+| gain step at 900 MHz (gain_step) | 10 to 14 dB | 10.55 dB (up to 11.63 dB) | ss_hot |
+| common-mode rejection at 900 MHz (cmrr_low) | at least 20 dB | 34.3 dB | ss_hot_bcs |
+| noise figure at 900 MHz (nf_low) | at most 12 dB | 8.36 dB | ss_hot |
+| differential S11, 880 to 920 MHz (s11_low) | at most -8 dB | -13.0 dB | ss_hot_bcs |
+| Rollett K, 0.1 to 10 GHz (k_low) | above 1 | 1421 | ff_cold |
+| input 1 dB compression (ip1db_low) | at least -10 dBm | -6.97 dBm | ss_cold |
+| settling after a low_gain edge (switch) | at most 100 ns | 15.6 ns | ss_hot |
+| supply current in low gain (idd_low) | at most 12 mA | 10.36 mA | tt |
+
+The sign-off ends SIGNOFF PASS. `signoff/pending` lists the parts not
+built yet: the drawings of lna_buffer and lna_bias, whose locked rows
+have no configuration until they are drawn, and the model's low-gain
+mode. The drawn core's own configuration, `signoff run
+signoff/lna_core.toml`, ends SIGNOFF PASS in the same session: zero DRC
+errors, an LVS match, and the core alone at 3.7 percent mirror error at
+tt and 9.0 percent at ss_hot against the specification's 15 percent.
 
 The Verilog-A model `model/ribtune.va` takes its parameters from block
 benches at each corner and agrees with the transistors on gain at 900 MHz
-within 0.10 to 0.34 dB. Two-tone IIP3 is recorded on the model only, from
-+9.8 dBm at ss_hot_bcs to +15.4 dBm at tt. The model's 1 dB point lies
-13.6 to 22.8 dB above the transistors' (-13 to -18 dBm from the p1db bench),
-because the transistors compress at the drains and the followers, which
+in high gain within 0.08 to 0.32 dB. It has no low_gain pin yet, so the
+model row covers the high-gain mode alone. Two-tone IIP3 is recorded on
+the model only, from +9.3 dBm at ss_hot_bcs to +14.0 dBm at tt. The
+model's 1 dB point lies 13.0 to 21.1 dB above the transistors' (-13.0 to
+-17.6 dBm from the p1db bench), because the transistors compress at the drains and the followers, which
 the model's cubic input term does not contain. The model's IIP3 covers
 the input pair's cubic term only, so it is optimistic for the whole
 amplifier.
@@ -75,26 +103,46 @@ amplifier.
 The extraction leaves out the gate resistance. Each 5 um finger is
 contacted at both ends, about 22 ohm as a distributed gate, so each
 40-finger half carries about 0.6 ohm, which costs about 0.05 dB of noise
-figure. The worst noise figure of 2.99 dB leaves 1.5 dB to the limit.
+figure. The worst noise figure of 3.03 dB leaves 1.5 dB to the limit.
 
 The transformer is what holds the rejection. The recorded run
 `doc/runs/ac_uncoupled.txt` replaces T1 and T2 by uncoupled coils of 1.8L
-at the same winding Q, and the rejection falls from 40.0 to 12.4 dB at tt
-and from 35.9 to 9.4 dB at ss_hot (against `doc/runs/ac_coupled.txt`),
+at the same winding Q, and the rejection falls from 39.9 to 12.3 dB at tt
+and from 35.7 to 9.2 dB at ss_hot (against `doc/runs/ac_coupled.txt`),
 while the gain falls by 1.1 to 3.8 dB for the lower Q of the longer spirals.
 
 Each block's shortest bench was also run at the crossings of the corner
 ranges (`make crossings`, `doc/crossings.rst`, record
-`doc/runs/crossings.txt`). One crossing missed the
-gain row with the first tank, and is now a corner of the sign-off with its
-own row. The datasheet `doc/datasheet.md` gives every row at every corner,
-the recorded figures beside them, and the absolute maximum input of
--14 dBm, above which M3's drain passes the kit's 1.5 V at ff_cold.
+`doc/runs/crossings.txt`). One crossing missed the gain row with the
+first tank, and is now the locked corner ss_hot_bcs. The datasheet
+`doc/datasheet.md` gives every row at every corner and the recorded
+figures beside them.
 
-![Gain and match at the locked corners](doc/plots/gain_s11.png)
+The absolute maximum input is the highest 2 dB step of a 900 MHz tone at
+which no device of lna_core or lna_buffer has more than the kit's 1.5 V
+between any two of its terminals (records `doc/runs/absmax.txt`,
+`absmax_low.txt` and `absmax_off.txt`, made by `make records` with the
+extracted core). It is -28 dBm in high gain and -18 dBm in low gain, both
+set at ff_cold by the drain-to-bulk voltage of the cascodes M3 and M4,
+whose drains sit at vdd (1.32 V there) and swing about it. With en low,
+as under a nearby transmitter, it is -2 dBm, set at ff_cold by M4's drain
+to source. The high-gain rating lies below the specification's -25 dBm
+compression limit and 12 dB below the 1 dB point at ff_cold, because the
+1.5 V is held here between every pair of terminals, junctions included.
+The low-gain mode raises the rating by 10 dB.
 
-The drawn core, two common-centroid rows of 5 um fingers in one guard
-ring, is shown below (`make layout-png`).
+Each bench's run time on one core with the extracted core is recorded in
+`doc/runs/run_times.txt`. Every bench stays under about 3 minutes except
+p1db_low at ss_cold, which takes 206 s, past the 3 minutes aimed at; its
+sweep has not been shortened yet.
+
+![Gain and match in both gain modes at the five corners](doc/plots/gain_modes.png)
+
+The drawn core is shown below (`make layout-png`). The input row and the
+cascode row are common-centroid rows of 5 um fingers with the replica at
+their centre, and the steering cascodes MG1 and MG2 sit above them in
+14 fingers of 20 um each, mirrored about the centre, all in one guard
+ring. The core extracts to 198 devices.
 
 ![lna_core layout](doc/plots/lna_core_layout.png)
 
@@ -112,10 +160,15 @@ under `PDK_ROOT` (default `/opt/pdk`).
 | Magic | drawing lna_core with the kit's device generator, and its extraction |
 | KLayout, Netgen | DRC and LVS of the drawn core, run by signoff; KLayout's Python module for the layout picture |
 | tclsh | run, netlist and layout scripts |
-| Python 3 | S-parameter, noise and compression reduction and the model's fits (numpy, scikit-rf, matplotlib, pytest, at the versions pinned in `requirements.txt`) |
+| Python 3 with venv | S-parameter, noise, compression and settling reduction and the model's fits (numpy, scikit-rf, matplotlib, pytest, at the versions pinned in `requirements.txt`) |
 
 Two commands do all the set-up on a fresh machine. Both install the Python
-packages, netlist the schematics and draw the core first.
+packages, netlist the schematics and draw the core first. The packages go
+into a virtual environment under `build/venv`, because Debian's python3
+refuses installs outside one, and make puts its `bin` first on PATH, so
+that signoff's post commands and the command benches use it too. A
+`signoff sim` run by hand needs the same PATH
+(`export PATH=$PWD/build/venv/bin:$PATH`).
 
 ```
 make tt       # main job: every transistor bench at tt, then the results table
@@ -138,6 +191,7 @@ The pins of the `ribtune` subcircuit are listed in the following table.
 | outp, outn | output | follower outputs into the mixer's gates, DC-coupled, common mode 0.48 V at ss_cold to 0.77 V at ff_cold (model.fit_vocm_v in the sign-off) |
 | ibias | input | 100 uA pushed in by the microcontroller's bias source |
 | en | input | 1 enables, 0 leaves under 1 uA from vdd (0.68 uA at ff, 85 C, 1.08 V, function bench in `doc/runs/crossings.txt`) |
+| low_gain | input | 1 selects the low-gain mode (step of 10.5 to 11.6 dB), 0 the high-gain mode; acts only while en is 1 |
 | trim1, trim0 | input | pair current 0.75, 0.875, 1.0 and 1.125 of nominal for codes 0 to 3, set by the ratio of the trim legs, with code 2 nominal |
 | vdd, vss | supply | 1.2 V nominal, 1.08 to 1.32 V |
 
@@ -147,16 +201,21 @@ Each locked row has one bench, a plain ngspice deck under `benches/` that
 includes `spice/ribtune.spice` and the shared fixture. The fixture feeds
 the input through two 50 ohm resistors from a balanced source centred on
 vss, loads each output with one sg13_lv_nmos mixer gate (40 um in 8
-fingers) and 20 fF of wire, and drives en and the trims through 1 kohm with
-1 ns edges.
+fingers) and 20 fF of wire, and drives en, low_gain and the trims through
+1 kohm with 1 ns edges. Every bench runs in high gain unless its name ends
+in _low. The low-gain benches are thin decks that set the mode (and, for
+p1db_low, the first step) and include the same deck body as their
+high-gain twins.
 
 | bench | analysis | figures |
 |---|---|---|
 | function | 1.2 us transient from rest, en at 10 ns, tone at 1 us | gain_db, idd_ma, idd_off_ua, settle_mv |
-| ac | AC, differential, common-mode, then supply ripple drive | gain_min_db, cmrr_db, gain_imbalance_db, phase_error_deg, supply_dm_db, supply_cm_db |
-| noise | .noise at 900 MHz, source at 290 K | nf_db |
-| sparam | four-port .sp, 0.1 to 10 GHz, reduced with scikit-rf | s11_max_db, k_min, k_cm_min, mu_min, sdd21_900_db |
-| p1db | stepped tone from the settled bias, -30 to -6 dBm in 2 dB steps of 20 periods | ip1db_dbm, m3_vds_peak_v, sink_vds_min_v |
+| ac | AC, differential, common-mode, then supply ripple drive in high gain, then differential and common-mode drive in low gain after alterparam and reset | gain_min_db, cmrr_db, gain_imbalance_db, phase_error_deg, supply_dm_db, supply_cm_db, gain_step_db, cmrr_low_db, gain_low_min_db |
+| noise, noise_low | .noise at 900 MHz, source at 290 K | nf_db |
+| sparam, sparam_low | four-port .sp, 0.1 to 10 GHz, reduced with scikit-rf | s11_max_db, k_min, k_cm_min, mu_min, sdd21_900_db |
+| p1db, p1db_low | stepped tone from the settled bias in 2 dB steps of 20 periods, -30 to -6 dBm in high gain and -16 to +8 dBm in low gain | ip1db_dbm, m3_vds_peak_v, sink_vds_min_v |
+| switch | 400 ns transient from the settled bias under a -40 dBm tone, low_gain raised at 100 ns and lowered at 250 ns, reduced by `rf/settle.py` | settle_ns, settle_rise_ns, settle_fall_ns, idd_low_ma, idd_high_ma, step_db |
+| absmax, absmax_low, absmax_off | stepped tone in high gain, low gain and with en low, every net of lna_core and lna_buffer saved, reduced by `rf/absmax.py` (records only) | absmax_dbm |
 | xfmr | AC on the passive models | q_900, k_900, srf_ghz |
 | ac_uncoupled | ac bench with T1 and T2 split into uncoupled coils | gain_min_db, cmrr_db |
 | ac_imbalance | ac bench with each transformer's windings 2 percent apart in L and 5 percent in R, both signs | cmrr, gain imbalance, phase error, gain and supply figures of each sign |
@@ -174,13 +233,27 @@ never on the pin gain, and the sweep must reach 3 dB past it.
 The sparam bench also prints the Rollett factor of the common-mode block
 (k_cm_min) and the Edwards-Sinsky mu of the differential block (mu_min),
 because differential K shows only differential stability. The lowest
-common-mode K is 3.7 at ff_cold with the extracted core. The ac bench's
-supply figures are the ripple on vdd that reaches the differential and
-the common-mode output. T2's centre sits at vdd, so the ripple reaches the
-output common mode almost unattenuated (-2.5 dB at tt), and the
-differential part, -47 dB at tt with the extracted core, comes from the
-core's asymmetry and, over the 30 mismatch samples
-(`doc/runs/ac_mismatch.txt`), from mismatch.
+common-mode K is 4.5 at ff_cold with the extracted core, and 42 in low
+gain. The ac bench's supply figures are the ripple on vdd that reaches the
+differential and the common-mode output. T2's centre sits at vdd, so the
+ripple reaches the output common mode almost unattenuated (-2.5 dB at
+tt). The differential part comes from the drawn core's asymmetry and,
+over the 30 mismatch samples (`doc/runs/ac_mismatch.txt`), from mismatch.
+It was -47 dB at tt with the first drawing of the core and is -30.7 dB
+with the redrawn one. The extraction shows why: the x1 buses of the
+steering row couple unequally to the other half's nets (13.5 fF from dp
+to x1n against 2.2 fF from dn to x1p, and 12.2 fF from x1p to sn against
+0.6 fF from x1n to sp), so the common mode that the supply drives through
+MG's 95 fF from vdd to each x1 turns partly differential. No row holds
+this figure, and it is left for the next drawing of the core.
+
+The switch bench starts from the operating point in high gain and checks
+it as the small-signal benches do. `rf/settle.py` finds the two low_gain
+edges at half swing, the output amplitude period by period, each mode's
+final amplitude from its last 10 periods, and the time after each edge
+from which the amplitude stays within 1 dB of it, so a settling time can
+read up to one period (1.1 ns) late, never early. The supply current in
+low gain is averaged from the end of that settling to the falling edge.
 
 The model `model/ribtune.va` is compiled by `make model` with OpenVAF. It
 has an input resistance rin across the pins, an input-referred white noise
@@ -195,7 +268,7 @@ It composes those blocks in its own decks, never through
 `spice/ribtune.spice`, so a slip in the top moves the transistor gain and
 not the model's.
 
-Three faults are planted, each a patch applied to a copy.
+Four faults are planted, each a patch applied to a copy.
 `tests/faults/t2_reversed_dots.patch` reverses T2's secondary, so
 differential current sees (1-k)L, the tank tunes near 2.7 GHz, and the
 sign-off shows the gain row failing.
@@ -203,6 +276,10 @@ sign-off shows the gain row failing.
 lna_input instance, so each gate's Cg and coil land on the other half's
 source. The blocks are unchanged, the whole amplifier's gain moves by 2 to
 17 dB, and the sign-off shows the model row failing.
+`tests/faults/steering_drains_on_tank.patch` joins the drains of MG1 and
+MG2 to dp and dn instead of vdd, in the schematic and the drawing alike,
+as a designer who reads MG as a second cascode might. The step falls to
+0.08 dB at tt and the sign-off shows the gain_step row failing.
 `tests/faults/m1_finger_on_m2_drain.patch` takes the drain of one M1 unit
 of the drawn core to M2's drain, and `signoff/lna_core.toml` shows LVS
 failing.
@@ -211,8 +288,8 @@ The reduction and fitting scripts under `rf/` and `scripts/netcap.py` have
 their own tests under `tests/`, the model's gain and IIP3 are held to their
 formulas on the compiled model, with known answers, both orders wherever a worst is
 picked, and missing or garbled input. `tests/test_bench_bias.py` shows
-that the ac, noise and sparam benches print no figure without the bench
-current, `tests/test_kit_devices.py` that the kit's rhigh and the bench
+that the ac, noise, noise_low, sparam and sparam_low benches print no
+figure without the bench current, `tests/test_kit_devices.py` that the kit's rhigh and the bench
 source make the expected thermal noise in .noise and that the schematic
 MOS devices carry junction capacitance (36 fF on M1's drain at tt), and
 `tests/test_netlist.py` that netlisting fails on a symbol that xschem
@@ -223,11 +300,11 @@ cannot find.
 | file | contents |
 |---|---|
 | `doc/datasheet.md` | pins, conditions, every row at every corner with its source, corners, crossings, recorded figures, absolute maximum input, stability and start-up, curves, written by `make datasheet` |
-| `doc/design_review.rst` | review findings R1 to R15 and the test or run covering each |
+| `doc/design_review.rst` | review findings R1 to R20 and the test or run covering each |
 | `doc/design_notes.rst` | design failures met, with cause and fix |
 | `doc/crossings.rst` | the crossings of the corner ranges, which bench stands for which block, and their results |
 | `doc/runs/` | recorded runs outside CI, written by `make records`, with each bench's run time in `run_times.txt` |
-| `doc/plots/` | gain and S11, noise figure, compression and rejection at the four locked corners (`make plots`), and the layout of lna_core (`make layout-png`) |
+| `doc/plots/` | gain and S11 (also in both gain modes), noise figure, compression and rejection at the five corners (`make plots`), and the layout of lna_core (`make layout-png`) |
 | `signoff/pending` | every row, part and fault not met or not built yet |
 
 ## 6. References
