@@ -46,29 +46,37 @@ build/xschem/%.spice: xschem/%.sch xschem/xschemrc xschem/xfmr.sym xschem/coil.s
 	tclsh scripts/netlist.tcl $< $@
 
 # --------------------------------------------------------------------------
-# Layout of lna_core, drawn by its Magic script
+# Layout of the drawn blocks, each by its own Magic script
 # --------------------------------------------------------------------------
 
 MAGICRC    := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 PYTHON_EXE ?= python3
+DRAWN      := lna_core lna_buffer lna_bias
+LAYOUTS    := $(DRAWN:%=build/layout/%.mag)
+PICTURES   := $(DRAWN:%=doc/plots/%_layout.png)
 
 .PHONY: layout-png
 
-layout: build/layout/lna_core.mag
+layout: $(LAYOUTS)
 
-# The script exits 1 when drawing fails, but Magic carries on and exits 0
-# after an error in the script's own text, so the outputs are checked too.
-build/layout/lna_core.mag: layout/lna_core.tcl
+# Each script rewrites its own top cell only. The generated device cells are
+# named by a hash of their parameters, so blocks that share a size share one
+# file with the same contents. The script exits 1 when drawing fails, but
+# Magic carries on and exits 0 after an error in the script's own text, so
+# the outputs are checked too.
+build/layout/%.mag: layout/%.tcl layout/draw.tcl
 	@mkdir -p build/layout
-	rm -f build/layout/*.mag build/layout/*.gds
-	magic -dnull -noconsole -rcfile $(MAGICRC) layout/lna_core.tcl < /dev/null
-	test -s build/layout/lna_core.mag && test -s build/layout/lna_core.gds
+	rm -f build/layout/$*.mag build/layout/$*.gds
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null
+	test -s build/layout/$*.mag && test -s build/layout/$*.gds
 
-build/layout/lna_core.gds: build/layout/lna_core.mag
+build/layout/%.gds: build/layout/%.mag ;
 
-# picture for the documents, with KLayout's Python module
-layout-png: build/layout/lna_core.gds
-	$(PYTHON_EXE) scripts/layout_png.py build/layout/lna_core.gds doc/plots/lna_core_layout.png
+# pictures for the documents, with KLayout's Python module
+layout-png: $(PICTURES)
+
+doc/plots/%_layout.png: build/layout/%.gds scripts/layout_png.py
+	$(PYTHON_EXE) scripts/layout_png.py $< $@
 
 # --------------------------------------------------------------------------
 # Model
@@ -113,7 +121,10 @@ test: deps netlist layout model
 signoff: deps netlist layout model
 	@set -e; for config in $(CONFIGS); do signoff run $$config -j $(JOBS); done
 
-check: test signoff
+# The tests run beside the sign-off, because the tests are one process and
+# the sign-off's planted faults leave cores idle while they rerun a row.
+check: deps netlist layout model
+	$(MAKE) -j2 test signoff
 
 clean:
 	rm -rf build

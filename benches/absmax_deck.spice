@@ -5,7 +5,7 @@
 * n_steps. The nets of ribtune are written under their own names and the
 * blocks' inner nets under their full paths, as rf/absmax.py expects.
 
-.param code=2 f0=900meg t0=5n n_per=20 p_step=2
+.param code=2 f0=900meg t0=5n n_lead=0 n_per=20 p_step=2
 .include stepped_tone.spice
 
 .control

@@ -2,7 +2,8 @@
 * function.sp  whole amplifier enabled from rest, then a tone
 * ==========================================================================
 * en rises at 10 ns, idle supply current over 0.9 to 1.0 us, a -40 dBm
-* 900 MHz tone from 1.0 us, gain over the last 20 periods.
+* 900 MHz tone from 1.0 us for 60 periods, gain over the last 20. The tank
+* settles within a few periods, so 40 periods lead the measured ones.
 
 .param en_start=0 t_en=10n code=2
 .param f0=900meg t_tone=1u
@@ -16,7 +17,7 @@ Vcm    cm     0      dc 0
 Vlg    lg_s   0      dc 0
 
 .option method=gear reltol=1e-4
-.tran 20p 1.2u 0 50p
+.tran 20p {t_tone + 60/f0} 0 50p
 
 .control
 set num_threads=1

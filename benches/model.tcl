@@ -15,26 +15,40 @@ source [file join $root benches command.tcl]
 
 set freq          900e6
 set rsource       100
-
-# stepped tones of 20 periods, the last 12 measured
 set t0            5e-9
-set periods       20
-set settle        8
 
-# block 1, small enough for a cubic
+# block 1, small enough for a cubic, 12 periods a step with the last 6
+# measured, because the input network settles within three
+set input_periods 12
+set input_settle  6
 set input_start   -32
 set input_step    4
-set input_steps   6
+set input_steps   5
 
-# model, from 14 dB below the cubic's own 1 dB point
-set model_below   14
-set model_step    2
-set model_steps   12
+# Block 2, in dB of the tank amplitude that the drive would make on the
+# linear tank, through the output's 1 dB point at every corner. The tank's
+# envelope settles with a time constant of about two periods, and each
+# tone starts three periods early at its first level.
+set lead          3
+set tank_periods  8
+set tank_settle   4
+set tank_start    -3
+set tank_step     2
+set tank_steps    5
+
+# Short tone on the whole amplifier and on the model, from 2.5 dB below
+# the model's estimated 1 dB point to 5 dB past it, against the ac gain.
+set short_periods 8
+set short_settle  4
+set short_below   2.5
+set short_step    2.5
+set short_steps   4
 
 # two tones on the model, the last microsecond of the run
 set tone_low      899e6
 set tone_high     901e6
 set tone_dbm      -40
+set tone_low_dbm  -30
 set tone_window   1e-6
 
 # --------------------------------------------------------------------------
@@ -107,35 +121,50 @@ proc figures {text names label} {
 # --------------------------------------------------------------------------
 
 simulate input \
-    [list ".param f0=$freq t0=$t0 n_per=$periods n_steps=$input_steps p_start=$input_start p_step=$input_step"] \
-    model_input.sp {input_dm.txt input_cm.txt input_tone.txt}
-set block1 [reduce fit_input {rin gm1 gm3 gmc cubic_ip1db_dbm} model_fit.py \
-    [list input input_dm.txt input_cm.txt input_tone.txt --freq $freq --t0 $t0 --periods $periods \
-         --settle $settle --start-dbm $input_start --step-db $input_step --steps $input_steps \
-         --rsource $rsource]]
+    [list ".param f0=$freq t0=$t0 n_per=$input_periods n_steps=$input_steps p_start=$input_start p_step=$input_step"] \
+    model_input.sp {input_dm.txt input_cm.txt input_tone.txt input_dm_low.txt input_cm_low.txt}
+set block1 [reduce fit_input {rin gm1 gm3 gmc share share_cm cubic_ip1db_dbm} model_fit.py \
+    [list input input_dm.txt input_cm.txt input_tone.txt input_dm_low.txt input_cm_low.txt \
+         --freq $freq --t0 $t0 --periods $input_periods --settle $input_settle \
+         --start-dbm $input_start --step-db $input_step --steps $input_steps --rsource $rsource]]
 
 # --------------------------------------------------------------------------
-# Block 2: tank with the followers and the idle core
+# Block 2: tank with the followers and the biased core, in both modes
 # --------------------------------------------------------------------------
 
-simulate tank {} model_tank.sp {tank_op.txt tank_dm.txt tank_cm.txt}
-set block2 [reduce fit_tank {rt lt ct rc lc v_drain} model_fit.py \
-    [list tank tank_op.txt tank_dm.txt tank_cm.txt --freq $freq]]
+set outputs {}
+foreach mode {high low} {
+    lappend outputs tank_op_$mode tank_dm_$mode tank_cm_$mode tank_tone_$mode
+}
+simulate tank \
+    [list ".param f0=$freq t0=$t0 n_lead=$lead n_per=$tank_periods n_steps=$tank_steps l_start=$tank_start l_step=$tank_step"] \
+    model_tank.sp $outputs
+foreach mode {high low} {
+    set block2($mode) [reduce fit_tank_$mode {rt lt ct gt3 rc lc v_drain} model_fit.py \
+        [list tank tank_op_$mode tank_dm_$mode tank_cm_$mode tank_tone_$mode --freq $freq --t0 $t0 \
+             --periods $tank_periods --settle $tank_settle --start-db $tank_start \
+             --step-db $tank_step --steps $tank_steps]]
+}
+set block2_low {}
+dict for {name value} $block2(low) {
+    dict set block2_low ${name}_low $value
+}
 
 # --------------------------------------------------------------------------
 # Block 3: followers into the mixer load
 # --------------------------------------------------------------------------
 
-simulate buffer [list ".param v_drain=[dict get $block2 v_drain]"] model_buffer.sp \
+simulate buffer [list ".param v_drain=[dict get $block2(high) v_drain]"] model_buffer.sp \
     {buffer_op.txt buffer_ac.txt}
 set block3 [reduce fit_buffer {af vocm} model_fit.py [list buffer buffer_op.txt buffer_ac.txt --freq $freq]]
 
 # --------------------------------------------------------------------------
-# Whole amplifier on transistors
+# Whole amplifier on transistors, small signal
 # --------------------------------------------------------------------------
 
 set log [simulate whole {} model_whole.sp {whole_ac.txt whole_noise.txt}]
-set whole [figures $log {gain_db} model_whole.sp]
+set whole [figures $log {gain_db cmrr_db gain_low_db cmrr_low_db source_gain_db source_gain_low_db} \
+    model_whole.sp]
 set noise [reduce fit_noise {vn} model_fit.py \
     [list noise whole_noise.txt whole_ac.txt --freq $freq --rsource $rsource]]
 set whole_nf [reduce whole_nf {nf_db} noisefig.py [list whole_noise.txt --freq $freq --rsource $rsource]]
@@ -144,9 +173,10 @@ set whole_nf [reduce whole_nf {nf_db} noisefig.py [list whole_noise.txt --freq $
 # Model with the fitted parameters
 # --------------------------------------------------------------------------
 
-set parameters [dict merge $block1 $block2 $block3 $noise]
+set parameters [dict merge $block1 $block2(high) $block2_low $block3 $noise]
 set card "ribtune_fit ribtune_model"
-foreach name {rin vn gm1 gm3 rt lt ct af gmc rc lc vocm} {
+foreach name {rin vn gm1 gm3 rt lt ct gt3 af gmc rc lc vocm
+              share share_cm rt_low lt_low ct_low gt3_low rc_low lc_low} {
     append card " $name=[dict get $parameters $name]"
 }
 set fh [open [file join $dir model_card.spice] w]
@@ -155,51 +185,117 @@ puts $fh ".model $card"
 puts $fh ".param vocm_fit=[dict get $parameters vocm]"
 close $fh
 
-set model_start [expr {2 * floor(([dict get $parameters cubic_ip1db_dbm] - $model_below) / 2)}]
+# each mode's short tone, placed around the model's own 1 dB point
+set levels {}
+foreach mode {high low} suffix {"" _low} share [list 1 [dict get $parameters share]] {
+    set arguments [list estimate --freq $freq --rsource $rsource --share $share]
+    foreach name {rin gm1 gm3} {
+        lappend arguments --$name [dict get $parameters $name]
+    }
+    foreach name {gt3 rt lt ct} {
+        lappend arguments --$name [dict get $parameters $name$suffix]
+    }
+    set estimate [dict get [reduce estimate_$mode {estimate_ip1db_dbm} model_fit.py $arguments] estimate_ip1db_dbm]
+    set start($mode) [expr {round($estimate) - $short_below}]
+    append levels " p_start_$mode=$start($mode)"
+}
+set short [list ".param f0=$freq t0=$t0 n_lead=$lead n_per=$short_periods n_steps=$short_steps p_step=$short_step$levels"]
+
 set log [simulate model \
-    [list ".include [file join $dir model_card.spice]" \
-         ".param f0=$freq t0=$t0 n_per=$periods n_steps=$model_steps p_start=$model_start p_step=$model_step" \
-         ".param f_low=$tone_low f_high=$tone_high p_two=$tone_dbm"] \
-    model_va.sp {model_noise.txt model_two_tone.txt model_step.txt}]
-set model [figures $log {gain_db cmrr_db} model_va.sp]
+    [concat [list ".include [file join $dir model_card.spice]" \
+                 ".param f_low=$tone_low f_high=$tone_high p_two=$tone_dbm p_two_low=$tone_low_dbm"] $short] \
+    model_va.sp {model_noise.txt model_two_tone_high model_two_tone_low}]
+set model [figures $log {gain_db cmrr_db gain_low_db cmrr_low_db source_gain_db source_gain_low_db} \
+    model_va.sp]
 set model_nf [reduce model_nf {nf_db} noisefig.py [list model_noise.txt --freq $freq --rsource $rsource]]
-set iip3 [reduce model_iip3 {iip3_dbm} model_fit.py \
-    [list iip3 model_two_tone.txt --tones $tone_low $tone_high --window $tone_window \
-         --level-dbm $tone_dbm --rsource $rsource]]
-set ip1db [reduce model_ip1db {model_ip1db_dbm} model_fit.py \
-    [list compress model_step.txt --freq $freq --t0 $t0 --periods $periods --settle $settle \
-         --start-dbm $model_start --step-db $model_step --steps $model_steps --rsource $rsource]]
+foreach mode {high low} level [list $tone_dbm $tone_low_dbm] {
+    set iip3($mode) [dict get [reduce model_iip3_$mode {iip3_dbm} model_fit.py \
+        [list iip3 model_two_tone_$mode --tones $tone_low $tone_high --window $tone_window \
+             --level-dbm $level --rsource $rsource]] iip3_dbm]
+}
+
+# --------------------------------------------------------------------------
+# Short tone on both
+# --------------------------------------------------------------------------
+
+simulate whole_tone $short model_whole_tone.sp {whole_tone_high whole_tone_low}
+simulate model_tone \
+    [concat [list ".include [file join $dir model_card.spice]" \
+                 ".param f_low=$tone_low f_high=$tone_high p_two=$tone_dbm p_two_low=$tone_low_dbm"] $short] \
+    model_va_tone.sp {model_window_high model_window_low}
+foreach mode {high low} suffix {"" _low} {
+    set sweep [list --freq $freq --t0 $t0 --periods $short_periods --settle $short_settle \
+                   --start-dbm $start($mode) --step-db $short_step --steps $short_steps --rsource $rsource]
+    set reference [dict get $whole source_gain${suffix}_db]
+    set ip1db($mode,transistor) [dict get [reduce whole_ip1db_$mode {ip1db_dbm} model_fit.py \
+        [concat [list compress whole_tone_$mode --reference-gain-db $reference] $sweep]] ip1db_dbm]
+    set reference [dict get $model source_gain${suffix}_db]
+    set ip1db($mode,model) [dict get [reduce model_ip1db_$mode {ip1db_dbm} model_fit.py \
+        [concat [list compress model_window_$mode --reference-gain-db $reference] $sweep]] ip1db_dbm]
+}
 
 # --------------------------------------------------------------------------
 # Figures
 # --------------------------------------------------------------------------
 
-set transistor_gain [dict get $whole gain_db]
-set model_gain [dict get $model gain_db]
+proc difference {a b} {
+    return [expr {abs($a - $b)}]
+}
 
-puts "gain_error_db = [format %.4f [expr {abs($model_gain - $transistor_gain)}]]"
-puts "gain_transistor_db = $transistor_gain"
-puts "gain_model_db = $model_gain"
+set gain_error_high [difference [dict get $model gain_db] [dict get $whole gain_db]]
+set gain_error_low [difference [dict get $model gain_low_db] [dict get $whole gain_low_db]]
+set ip1db_error_high [difference $ip1db(high,model) $ip1db(high,transistor)]
+set ip1db_error_low [difference $ip1db(low,model) $ip1db(low,transistor)]
+
+puts "gain_error_db = [format %.4f [expr {max($gain_error_high, $gain_error_low)}]]"
+puts "gain_error_high_db = [format %.4f $gain_error_high]"
+puts "gain_error_low_db = [format %.4f $gain_error_low]"
+puts "ip1db_error_db = [format %.4f [expr {max($ip1db_error_high, $ip1db_error_low)}]]"
+puts "ip1db_error_high_db = [format %.4f $ip1db_error_high]"
+puts "ip1db_error_low_db = [format %.4f $ip1db_error_low]"
+
+puts "gain_transistor_db = [dict get $whole gain_db]"
+puts "gain_model_db = [dict get $model gain_db]"
+puts "gain_low_transistor_db = [dict get $whole gain_low_db]"
+puts "gain_low_model_db = [dict get $model gain_low_db]"
+puts "step_transistor_db = [format %.4f [expr {[dict get $whole gain_db] - [dict get $whole gain_low_db]}]]"
+puts "step_model_db = [format %.4f [expr {[dict get $model gain_db] - [dict get $model gain_low_db]}]]"
+puts "cmrr_transistor_db = [dict get $whole cmrr_db]"
 puts "model_cmrr_db = [dict get $model cmrr_db]"
-puts "iip3_dbm = [dict get $iip3 iip3_dbm]"
-puts "model_ip1db_dbm = [dict get $ip1db model_ip1db_dbm]"
+puts "cmrr_low_transistor_db = [dict get $whole cmrr_low_db]"
+puts "model_cmrr_low_db = [dict get $model cmrr_low_db]"
+puts "ip1db_transistor_dbm = $ip1db(high,transistor)"
+puts "model_ip1db_dbm = $ip1db(high,model)"
+puts "ip1db_low_transistor_dbm = $ip1db(low,transistor)"
+puts "model_ip1db_low_dbm = $ip1db(low,model)"
+puts "iip3_dbm = $iip3(high)"
+puts "iip3_low_dbm = $iip3(low)"
 puts "model_nf_db = [dict get $model_nf nf_db]"
 puts "transistor_nf_db = [dict get $whole_nf nf_db]"
 
 # fitted parameters, in the units of their names
 foreach {name key scale} {
-    fit_rin_ohm    rin   1
-    fit_gm1_ms     gm1   1e3
-    fit_gm3_ma_v3  gm3   1e3
-    fit_rt_ohm     rt    1
-    fit_lt_nh      lt    1e9
-    fit_ct_pf      ct    1e12
-    fit_af         af    1
-    fit_gmc_ms     gmc   1e3
-    fit_rc_ohm     rc    1
-    fit_lc_nh      lc    1e9
-    fit_vn_nv      vn    1e9
-    fit_vocm_v     vocm  1
+    fit_rin_ohm       rin       1
+    fit_gm1_ms        gm1       1e3
+    fit_gm3_ma_v3     gm3       1e3
+    fit_rt_ohm        rt        1
+    fit_lt_nh         lt        1e9
+    fit_ct_pf         ct        1e12
+    fit_gt3_ma_v3     gt3       1e3
+    fit_af            af        1
+    fit_gmc_ms        gmc       1e3
+    fit_rc_ohm        rc        1
+    fit_lc_nh         lc        1e9
+    fit_vn_nv         vn        1e9
+    fit_vocm_v        vocm      1
+    fit_share         share     1
+    fit_share_cm      share_cm  1
+    fit_rt_low_ohm    rt_low    1
+    fit_lt_low_nh     lt_low    1e9
+    fit_ct_low_pf     ct_low    1e12
+    fit_gt3_low_ma_v3 gt3_low   1e3
+    fit_rc_low_ohm    rc_low    1
+    fit_lc_low_nh     lc_low    1e9
 } {
     puts "$name = [format %.5g [expr {[dict get $parameters $key] * $scale}]]"
 }

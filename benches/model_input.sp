@@ -4,17 +4,20 @@
 * Drains are held at vdd by 0 V sources, so their currents are the core's
 * short-circuit output. The stepped tone follows p1db.sp, with fewer and
 * smaller steps set by the deck (f0, t0, n_per, n_steps, p_start, p_step),
-* and starts from the operating point.
+* and starts from the operating point. It runs in high gain only, because
+* the pair is the same in both modes. Low gain then gives the shares of the
+* pair's current that reach the drains, through alterparam and reset.
 
-.param code=2
+.param code=2 low=0
 .param t_step={n_per/f0}
 .param t_end={t0 + n_steps*t_step}
 
-* supply, bench current, enable, high gain and trims
+* supply, bench current, enable, gain mode and trims
 Vdd    vdd    0      {vdd}
 Ib     0      ibias  dc 100u
 Ren    vdd    en     1k
-Rlg    0      low_gain  1k
+Vlg    lg_s   0      {vdd*low}
+Rlg    lg_s   low_gain  1k
 Vtr1   tr1_s  0      {vdd*floor(code/2)}
 Rtr1   tr1_s  trim1  1k
 Vtr0   tr0_s  0      {vdd*(code-2*floor(code/2))}
@@ -74,5 +77,32 @@ let vsrc = v(sig)
 let vpin = v(inp) - v(inn)
 let idrain = (i(vdp) - i(vdn)) / 2
 wrdata input_tone.txt vsrc vpin idrain
+
+* low gain, with steer raised
+alterparam low=1
+reset
+op
+let idp_ma = 1000*i(vdp)
+let idn_ma = 1000*i(vdn)
+let steer_low = v(steer)
+print idp_ma idn_ma steer_low
+if (idp_ma < 0.2) | (idp_ma > 3) | (idn_ma < 0.2) | (idn_ma > 3) | (steer_low < vdd - 0.05)
+  echo "drain currents outside their low-gain window: no block result"
+  quit
+end
+
+alter vsig ac=1
+alter vcm ac=0
+ac lin 1 900meg 900meg
+let vpin = v(inp) - v(inn)
+let idrain = (i(vdp) - i(vdn)) / 2
+wrdata input_dm_low.txt vpin idrain
+
+alter vsig ac=0
+alter vcm ac=1
+ac lin 1 900meg 900meg
+let vpin_cm = (v(inp) + v(inn)) / 2
+let idrain_cm = (i(vdp) + i(vdn)) / 2
+wrdata input_cm_low.txt vpin_cm idrain_cm
 .endc
 .end

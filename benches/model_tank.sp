@@ -4,15 +4,28 @@
 * The core is biased as in the amplifier, with its gates at AC ground
 * through 1 F, so its drain capacitance and output conductance are part of
 * the impedance seen at dp and dn. The input pins rest on the source's 50
-* ohm halves.
+* ohm halves. Both gain modes run in turn, low gain through alterparam and
+* reset, each writing its files with its own suffix.
+*
+* The stepped differential current that follows the impedance runs is set
+* in dB of the tank amplitude it would make on the linear impedance at f0,
+* so that every corner and mode steps through the same swing. Its small-
+* signal reference is the ac run, so there is no small step, and it starts
+* n_lead periods before t0 at the first step's level, so that the first
+* step does not start from rest. The deck sets f0, t0, n_lead, n_per,
+* n_steps, l_start and l_step before including this file.
 
-.param code=2
+.param code=2 low=0
+.param t_step={n_per/f0}
+.param t_end={t0 + n_steps*t_step}
+.param t_begin={t0 - n_lead/f0}
 
-* supply, bench current, enable, high gain and trims
+* supply, bench current, enable, gain mode and trims
 Vdd    vdd    0      {vdd}
 Ib     0      ibias  dc 100u
 Ren    vdd    en     1k
-Rlg    0      low_gain  1k
+Vlg    lg_s   0      {vdd*low}
+Rlg    lg_s   low_gain  1k
 Vtr1   tr1_s  0      {vdd*floor(code/2)}
 Rtr1   tr1_s  trim1  1k
 Vtr0   tr0_s  0      {vdd*(code-2*floor(code/2))}
@@ -37,33 +50,79 @@ Idm    dn     dp     dc 0 ac 1
 Icp    0      dp     dc 0 ac 0
 Icn    0      dn     dc 0 ac 0
 
+* Stepped differential current, v(drive) amperes, scaled by v(per_volt)
+* (A per volt of linear tank amplitude), which the control block sets from
+* the impedance at f0. Zero until then, so the ac runs see no drive.
+Vper   per_volt  0   dc 0
+Bdrive drive  0      v = v(per_volt) * (time >= t_begin) * pow(10, (l_start + l_step*max(0, floor((time - t0)/t_step)))/20) * sin(2*pi*f0*(time - t0))
+Gdrive dn     dp     drive  0  1
+
+.option method=gear reltol=1e-4
+.tran 10p {t_end} 0 20p
+
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 
-* operating point window, as the ac bench's supply current
-op
-let idd_op = -i(vdd)
-let vdrain = (v(dp) + v(dn)) / 2
-print idd_op vdrain
-if (idd_op < 6m) | (idd_op > 14m) | (vdrain < vdd - 0.1) | (vdrain > vdd)
-  echo "bias outside its window: no block result"
-  quit
+foreach low 0 1
+  set mode = high
+  if $low > 0
+    set mode = low
+    alterparam low=1
+    reset
+  end
+
+  * operating point window, as the ac bench's supply current
+  op
+  let idd_op = -i(vdd)
+  let vdrain = (v(dp) + v(dn)) / 2
+  print idd_op vdrain
+  if (idd_op < 6m) | (idd_op > 14m) | (vdrain < vdd - 0.1) | (vdrain > vdd)
+    echo "bias outside its window in $mode gain: no block result"
+    quit
+  end
+  set file = tank_op_$mode
+  wrdata $file vdrain
+
+  * differential impedance around the band
+  ac lin 81 800meg 1g
+  let zdm = v(dp) - v(dn)
+  let zdm_mag = mag(zdm)
+  let vout = v(outp) - v(outn)
+  set file = tank_dm_$mode
+  wrdata $file zdm vout
+  let z_f0 = 0
+  meas ac z_f0 find zdm_mag at=900meg
+  if (z_f0 <= 0) | (z_f0 > 1e29)
+    echo "no impedance at 900 MHz in $mode gain: no block result"
+    quit
+  end
+  let per_volt = 1 / z_f0
+  set per_volt = $&per_volt
+
+  * common-mode impedance, 1 A into each drain
+  alter idm ac=0
+  alter icp ac=1
+  alter icn ac=1
+  ac lin 1 900meg 900meg
+  let zcm = (v(dp) + v(dn)) / 2
+  set file = tank_cm_$mode
+  wrdata $file zcm
+  alter idm ac=1
+  alter icp ac=0
+  alter icn ac=0
+
+  * stepped current
+  alter vper dc = $per_volt
+  save drive dp dn outp outn vdd#branch
+  run
+  let idrive = v(drive)
+  let vtank = v(dp) - v(dn)
+  let vout = v(outp) - v(outn)
+  set file = tank_tone_$mode
+  wrdata $file idrive vtank vout
+  alter vper dc = 0
 end
-wrdata tank_op.txt vdrain
-
-* differential impedance around the band
-ac lin 81 800meg 1g
-let zdm = v(dp) - v(dn)
-wrdata tank_dm.txt zdm
-
-* common-mode impedance, 1 A into each drain
-alter idm ac=0
-alter icp ac=1
-alter icn ac=1
-ac lin 1 900meg 900meg
-let zcm = (v(dp) + v(dn)) / 2
-wrdata tank_cm.txt zcm
 .endc
 .end

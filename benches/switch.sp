@@ -4,7 +4,7 @@
 
 .param en_start={vdd} t_en=0 code=2
 .param f0=900meg p_dbm=-40
-.param t_low=100n t_high=250n t_stop=400n
+.param t_low=40n t_high=160n t_stop=280n
 .include ../spice/ribtune.spice
 .include fixture.spice
 .include source.spice

@@ -247,3 +247,78 @@ layout script.
        0.4 um beside the drain twist's jumper, which is dp on both sides.
      - The risers moved to 1.5 um from the jumper. dp and dn now agree
        within 0.015 percent.
+
+6. Failures met drawing the buffer and bias, and fitting both modes
+-------------------------------------------------------------------
+
+Each failure below was seen while lna_buffer and lna_bias were drawn and
+the model was given its low-gain mode and its cubic across the tank, and
+is mended in the committed schematic, layout script, bench or fit.
+
+.. list-table:: Design failures in the drawn buffer and bias and the model
+   :header-rows: 1
+   :widths: 5 30 30 35
+
+   * - No.
+     - Failure
+     - Cause
+     - Fix
+   * - F21
+     - The trim row missed at ss_cold, 11.9 percent against 10 percent, on
+       the schematic and the first drawing of lna_bias alike.
+     - The trim legs' drains sit two switch drops below pg, while MB0's
+       Vds is its own Vgs, so the legs' Vds followed vdd (0.24 V at
+       ss_cold, 0.63 V at ff_cold against MB0's 0.35 to 0.5 V). The MB
+       devices at 1 um were close to weak inversion, where that moves
+       their current by several percent.
+     - Eight sizings were run on the schematic at the five corners. MB0
+       to MB4 at L = 2 um with the same 2 um units, the switches MS1 to
+       MS5 four times as wide, and the PMOS mirrors at 96 um by 2 um give
+       -5.9 percent at ss_cold to +6.6 percent at ff_cold. Longer MB
+       devices alone, or wider switches alone, moved the miss from one
+       corner to the other.
+   * - F22
+     - The follower current rose from 0.70 to 0.96 mA at ss_cold when the
+       first drawing of lna_buffer split the sinks into 12.5 um fingers
+       with the same total width.
+     - At about 0.3 V of Vgs the sinks copy MK0's current through PSP's
+       width dependence, so a sink finger wider than MK0's 10 um finger
+       carries more per micrometre.
+     - MK0 and the sinks share one finger width of 25 um, MK0 at 100 um
+       in 4 fingers against 600 um in 24 fingers for each sink.
+   * - F23
+     - With the first drawing of lna_buffer the input 1 dB point of the
+       whole amplifier fell from -17.6 to -22.8 dBm at ss_cold, while
+       the buffer's own gain row passed.
+     - The long sink rows put about 283 fF of wiring on each output. A
+       follower that drives that much capacitance at 900 MHz swings its
+       own current by about 40 percent at the 1 dB point, and 250 fF per
+       output added to the schematic gave the same loss.
+     - The sinks are one compact common-centroid row beside the
+       followers, so each output is one short strap.
+   * - F24
+     - The model's first cubic across the tank, fitted by least squares
+       over every step, left its 1 dB point up to 0.5 dB from the tank
+       block's own.
+     - The followers compress before the tank, with a sharper knee than a
+       cubic's, so the steps below the knee pulled the fit down.
+     - gt3 is set so that the cubic compresses the output by 1 dB at the
+       drive where the block does, between the two steps around it, and
+       the steps below are held to within 1 dB of the cubic.
+   * - F25
+     - The first short tones read the small-signal reference 2 to 3
+       percent low, and their first step a few tenths of a dB compressed
+       at small drive.
+     - Each tone started from rest, and the tank's envelope settles with
+       a time constant of about two periods (a loaded Q near 6).
+     - The reference is the ac gain of the same source and load, and
+       every stepped tone starts three periods early at its first level.
+   * - F26
+     - The function, p1db, switch and model benches more than doubled in
+       run time once lna_buffer and lna_bias were extracted.
+     - Magic extracts every finger, and the drawn set rose from about 240
+       to about 400 devices.
+     - Fewer periods: p1db and p1db_low at 12 periods a step from a
+       settled first step and with fewer steps, the function bench's tone
+       at 60 periods, the switch bench's states at 120 ns, and the model
+       bench's tones at 8 periods. The time step is unchanged.

@@ -110,9 +110,8 @@ set rows {
 # Shapes
 # --------------------------------------------------------------------------
 
-proc um {value} {
-    return [format %.3fum $value]
-}
+# rect, via, small_via, pin and um
+source [file join [file dirname [info script]] draw.tcl]
 
 proc min {a b} { expr {$a < $b ? $a : $b} }
 proc max {a b} { expr {$a > $b ? $a : $b} }
@@ -125,43 +124,8 @@ proc shift {range dy} {
     return [list [expr {[lindex $range 0] + $dy}] [expr {[lindex $range 1] + $dy}]]
 }
 
-proc rect {layer x0 y0 x1 y1} {
-    box values [um $x0] [um $y0] [um $x1] [um $y1]
-    paint $layer
-}
-
 proc track {layer x0 x1 range} {
     rect $layer $x0 [lindex $range 0] $x1 [lindex $range 1]
-}
-
-array set via_metals {
-    via1 {metal1 metal2}
-    via2 {metal2 metal3}
-    via3 {metal3 metal4}
-    via4 {metal4 metal5}
-}
-
-# a via area with both of its metals 0.05 beyond it on every side
-proc via {cut x0 y0 x1 y1} {
-    foreach metal $::via_metals($cut) {
-        rect $metal [expr {$x0 - 0.05}] [expr {$y0 - 0.05}] \
-                    [expr {$x1 + 0.05}] [expr {$y1 + 0.05}]
-    }
-    rect $cut $x0 $y0 $x1 $y1
-}
-
-proc small_via {cut x y} {
-    via $cut [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
-}
-
-proc pin {name index layer x0 y0 x1 y1} {
-    rect $layer $x0 $y0 $x1 $y1
-    label $name c $layer
-    select clear
-    box values [um $x0] [um $y0] [um $x1] [um $y1]
-    select area label
-    port make $index
-    select clear
 }
 
 # --------------------------------------------------------------------------
@@ -527,7 +491,7 @@ proc draw_core {} {
     # Magic's load reads a cell left by an earlier run and would draw over it
     file mkdir $out_dir
     cd $out_dir
-    file delete {*}[glob -nocomplain *.mag *.gds]
+    file delete -force $top.mag $top.gds
     load $top -silent
     catch {cellname delete "(UNNAMED)"}
 

@@ -26,6 +26,11 @@ MIN_TANK_POINTS    = 5
 TANK_TOLERANCE     = 0.05
 CUBIC_TOLERANCE    = 1e-3
 GM1_AGREEMENT      = 0.02
+# The tank's tone must pass this output compression, and its cubic must
+# follow the compression of every step up to there to within TANK_CUBIC_DB.
+TANK_COMPRESSION_DB = 1.0
+TANK_LAST_STEP_DB   = 3.0
+TANK_CUBIC_DB       = 1.0
 # An IM3 product this close to the empty bins beside it is numerical noise.
 MIN_IM3_ABOVE_DB   = 20.0
 # Whole periods of every tone in the window, to this fraction of a period.
@@ -152,6 +157,14 @@ def stepped(time, vectors, args, names):
     return levels, phasors
 
 
+def check_tank_tone(args):
+    """Refuse tank tone options that describe no usable sweep."""
+    if not 0 <= args.settle < args.periods:
+        raise DataError(f"--settle {args.settle} must be below --periods {args.periods}")
+    if args.steps < 2 or args.step_db <= 0 or args.freq <= 0:
+        raise DataError("--steps must be at least 2, --step-db and --freq positive")
+
+
 def reduce_input(args):
     """Block 1: rin, gm1, gmc at the frequency, gm3 from the stepped tone."""
     freq, dm = read_ac(args.dm, ("vpin", "ipin", "idrain"))
@@ -184,19 +197,94 @@ def reduce_input(args):
                         f"{GM1_AGREEMENT:.0%} from the ac value, {gm1 * 1e3:.4f} mS")
     iip3, ip1db = cubic_points(gm1, gm3, rin, args.rsource)
 
+    # low gain: the shares of the pair's current that still reach the drains
+    freq, dm_low = read_ac(args.dm_low, ("vpin", "idrain"))
+    vpin_low = nearest(freq, dm_low["vpin"], args.freq, args.dm_low)
+    idrain_low = nearest(freq, dm_low["idrain"], args.freq, args.dm_low)
+    freq, cm_low = read_ac(args.cm_low, ("vpin_cm", "idrain_cm"))
+    vpin_cm_low = nearest(freq, cm_low["vpin_cm"], args.freq, args.cm_low)
+    idrain_cm_low = nearest(freq, cm_low["idrain_cm"], args.freq, args.cm_low)
+    if 0 in (vpin_low, vpin_cm_low):
+        raise DataError("no drive at the pins in low gain")
+    share = abs(idrain_low / vpin_low) / gm1
+    share_cm = abs(idrain_cm_low / vpin_cm_low) / gmc if gmc > 0 else 0.0
+    for name, value in (("share", share), ("share_cm", share_cm)):
+        if not 0 < value < 1:
+            raise DataError(f"low-gain {name} {value:.4g} is not a part of the high-gain current")
+
     print(f"rin = {rin:.6e}")
     print(f"gm1 = {gm1:.6e}")
     print(f"gm3 = {gm3:.6e}")
     print(f"gmc = {gmc:.6e}")
+    print(f"share = {share:.6e}")
+    print(f"share_cm = {share_cm:.6e}")
     print(f"gm1_tone = {gm1_tone:.6e}")
     print(f"cubic_iip3_dbm = {iip3:.4f}")
     print(f"cubic_ip1db_dbm = {ip1db:.4f}")
 
 
+def tank_cubic(drive, output, z_f0, follower):
+    """gt3 of a conductance i = gt3 v^3 across the tank, from a stepped current.
+
+    drive and output are the phasors of each step, z_f0 the ac impedance at
+    the frequency and follower the ac gain from the tank to the outputs.
+    The followers compress before the tank, so the cubic across the tank
+    carries both. For a cubic conductance the tank's fundamental admittance
+    is Y0 + (3/4) gt3 A^2. gt3 is set so that the cubic compresses the
+    output by 1 dB at the same drive as the block, found between the two
+    steps around that point, because the followers' knee is sharper than a
+    cubic's and a fit over every step would move the point. Returns gt3 and
+    each step's compression and the cubic's.
+    """
+    y0 = 1 / z_f0
+    if y0.real <= 0:
+        raise DataError(f"tank admittance {y0.real:.4g}{y0.imag:+.4g}j S is not passive")
+    linear = follower * abs(z_f0)
+    compression = [20 * math.log10(abs(out / current) / linear) for out, current in zip(output, drive)]
+    if compression[0] <= -TANK_COMPRESSION_DB:
+        raise DataError(f"the first step is already {-compression[0]:.2f} dB compressed: the tone starts "
+                        "too high")
+    last = next((step for step in range(len(drive)) if compression[step] <= -TANK_COMPRESSION_DB), None)
+    if last is None:
+        raise DataError(f"output compresses by {-min(compression):.2f} dB at most, the tone must reach "
+                        f"{TANK_COMPRESSION_DB:g} dB")
+    if compression[last] < -TANK_LAST_STEP_DB:
+        raise DataError(f"steps too coarse: output compression jumps to {-compression[last]:.2f} dB")
+
+    # current at the 1 dB point, between the two steps around it, in dB
+    before, after = compression[last - 1], compression[last]
+    fraction = (-TANK_COMPRESSION_DB - before) / (after - before)
+    point_db = 20 * math.log10(abs(drive[last - 1])) + fraction * (
+        20 * math.log10(abs(drive[last])) - 20 * math.log10(abs(drive[last - 1])))
+    current = 10 ** (point_db / 20)
+    amplitude = current / abs(y0) * 10 ** (-TANK_COMPRESSION_DB / 20)
+    gt3 = (math.sqrt((current / amplitude) ** 2 - y0.imag ** 2) - y0.real) / (0.75 * amplitude ** 2)
+    if gt3 <= 0:
+        raise DataError(f"gt3 = {gt3:.4g} A/V^3 does not compress")
+
+    fitted = [20 * math.log10(cubic_tank_amplitude(abs(current), y0, gt3) * abs(y0) / abs(current))
+              for current in drive[:last + 1]]
+    return gt3, compression[:last + 1], fitted
+
+
+def cubic_tank_amplitude(current, y0, gt3):
+    """Tank amplitude A with |Y0 + (3/4) gt3 A^2| A equal to current."""
+    low, high = 0.0, current / abs(y0)
+    for _ in range(100):
+        amplitude = (low + high) / 2
+        if abs(y0 + 0.75 * gt3 * amplitude ** 2) * amplitude > current:
+            high = amplitude
+        else:
+            low = amplitude
+    return (low + high) / 2
+
+
 def reduce_tank(args):
-    """Block 2: parallel R, L, C over the band, series Rc, Lc at the frequency."""
+    """Block 2: parallel R, L, C over the band, series Rc, Lc at the frequency,
+    and gt3 from the stepped differential current."""
     _, op = wrdata.read(args.op, names=("vdrain",), min_rows=1)
-    freq, dm = read_ac(args.dm, ("zdm",))
+    freq, dm = read_ac(args.dm, ("zdm", "vout"))
+    freq_dm = freq
     if len(freq) < MIN_TANK_POINTS:
         raise DataError(f"{args.dm}: {len(freq)} points, at least {MIN_TANK_POINTS} needed")
     peak = int(np.argmax(np.abs(dm["zdm"])))
@@ -224,9 +312,40 @@ def reduce_tank(args):
         raise DataError(f"common-mode load {zcm.real:.4g}{zcm.imag:+.4g}j ohm at {args.freq:g} Hz "
                         "is not a resistance in series with an inductance")
 
+    # cubic across the tank, levels in dB of the linear tank amplitude
+    follower = abs(nearest(freq_dm, dm["vout"], args.freq, args.dm) / zdm)
+    time, vectors = read_tran(args.tone, ("idrive", "vout"))
+    check_tank_tone(args)
+    if args.t0 < time[0]:
+        raise DataError(f"--t0 {args.t0:.6e} s is before the first sample {time[0]:.6e} s")
+    step_time = args.periods / args.freq
+    measured = args.periods - args.settle
+    levels, drive, output = [], [], []
+    for step in range(args.steps):
+        end = args.t0 + (step + 1) * step_time
+        found = [phasor(time, vectors[name], args.freq, measured, end) for name in ("idrive", "vout")]
+        if min(abs(value) for value in found) == 0:
+            raise DataError(f"step {step}: no tone in idrive or vout")
+        level = 20 * math.log10(abs(found[0]) * abs(zdm))
+        nominal = args.start_db + step * args.step_db
+        if abs(level - nominal) > LEVEL_TOLERANCE_DB:
+            raise DataError(f"step {step}: drive gives {level:.2f} dBV on the linear tank, the sweep asks "
+                            f"for {nominal:.2f} dBV (check the tone options)")
+        levels.append(level)
+        drive.append(found[0])
+        output.append(found[1])
+    gt3, compression, fitted = tank_cubic(drive, output, zdm, follower)
+    worst = max(abs(found_db - cubic_db) for found_db, cubic_db in zip(compression, fitted))
+    for level, found_db, cubic_db in zip(levels, compression, fitted):
+        print(f"step {level:6.1f} dBV  output compression {-found_db:.3f} dB  cubic {-cubic_db:.3f} dB")
+    if worst > TANK_CUBIC_DB:
+        raise DataError(f"the cubic misses the output compression by {worst:.2f} dB, above {TANK_CUBIC_DB:g} dB")
+
     print(f"rt = {rt:.6e}")
     print(f"lt = {lt:.6e}")
     print(f"ct = {ct:.6e}")
+    print(f"gt3 = {gt3:.6e}")
+    print(f"gt3_misfit_db = {worst:.4f}")
     print(f"rc = {zcm.real:.6e}")
     print(f"lc = {zcm.imag / (2 * math.pi * args.freq):.6e}")
     print(f"tank_peak_hz = {peak_hz:.6e}")
@@ -296,20 +415,73 @@ def two_tone(args):
 
 
 def compression(args):
-    """1 dB point of a stepped tone on the model, output against source."""
+    """1 dB point of a stepped tone, output against source.
+
+    The gain falls from the first step's, or with --reference-gain-db from
+    the ac gain of the same source and load. Then every step is in the
+    window, which must start below the point and end 3 dB past it.
+    """
     time, vectors = read_tran(args.file, ("vsrc", "vout"))
     levels, phasors = stepped(time, vectors, args, ("vsrc", "vout"))
     gains = [20 * math.log10(abs(step["vout"]) / abs(step["vsrc"])) for step in phasors]
-    index, point = one_db_point(levels, gains)
     for level, gain in zip(levels, gains):
         print(f"step {level:6.1f} dBm  gain {gain:.3f} dB")
+    if args.reference_gain_db is None:
+        index, point = one_db_point(levels, gains)
+    else:
+        drops = args.reference_gain_db - np.asarray(gains)
+        if drops[0] >= COMPRESSION_DB:
+            raise DataError(f"gain is already {drops[0]:.2f} dB below the ac gain at the first step, "
+                            f"{levels[0]:.2f} dBm: the 1 dB point lies below the window")
+        index, point = None, None
+        for step in range(1, len(drops)):
+            if drops[step] >= COMPRESSION_DB:
+                fraction = (COMPRESSION_DB - drops[step - 1]) / (drops[step] - drops[step - 1])
+                index, point = step, levels[step - 1] + fraction * (levels[step] - levels[step - 1])
+                break
     if index is None:
-        raise DataError(f"gain never falls {COMPRESSION_DB:g} dB below {gains[0]:.2f} dB "
+        raise DataError(f"gain never falls {COMPRESSION_DB:g} dB below the reference "
                         f"up to {levels[-1]:.2f} dBm")
     if levels[-1] < point + SWEEP_PAST_POINT_DB:
         raise DataError(f"sweep ends at {levels[-1]:.2f} dBm, short of {SWEEP_PAST_POINT_DB:g} dB "
                         f"past the 1 dB point at {point:.2f} dBm")
-    print(f"model_ip1db_dbm = {point:.4f}")
+    print(f"ip1db_dbm = {point:.4f}")
+
+
+def estimate(args):
+    """1 dB point of the model's equations for one mode, as a single tone.
+
+    The pin voltage v gives the tank current share (gm1 v - (3/4) gm3 v^3),
+    and the tank answers with |Y0 + (3/4) gt3 A^2| A. The bench places its
+    short tone around this point and measures both points on simulations.
+    """
+    if min(args.gm1, args.rt, args.lt, args.ct, args.rin, args.share) <= 0 or args.gm3 < 0 or args.gt3 < 0:
+        raise DataError("gm1, rt, lt, ct, rin and share must be positive, gm3 and gt3 not negative")
+    if args.gm3 == 0 and args.gt3 == 0:
+        raise DataError("neither cubic is set, the model does not compress")
+    omega = 2 * math.pi * args.freq
+    y0 = 1 / args.rt + 1j * (omega * args.ct - 1 / (omega * args.lt))
+
+    def compression_db(vpin):
+        current = args.share * (args.gm1 * vpin - 0.75 * args.gm3 * vpin ** 3)
+        if current <= 0:
+            return math.inf
+        amplitude = cubic_tank_amplitude(current, y0, args.gt3)
+        return -20 * math.log10(amplitude * abs(y0) / (args.share * args.gm1 * vpin))
+
+    # the pin amplitude at 1 dB, by bisection from a tenth of a millivolt
+    low, high = 1e-4, 1e-4
+    while compression_db(high) < COMPRESSION_DB:
+        low, high = high, 2 * high
+        if high > 100:
+            raise DataError("the model does not compress below 100 V at the pins")
+    for _ in range(100):
+        middle = (low + high) / 2
+        if compression_db(middle) < COMPRESSION_DB:
+            low = middle
+        else:
+            high = middle
+    print(f"estimate_ip1db_dbm = {pin_to_dbm((low + high) / 2, args.rin, args.rsource):.4f}")
 
 
 # --------------------------------------------------------------------------
@@ -320,17 +492,26 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description="Parameters and figures of the Verilog-A model.")
     commands = parser.add_subparsers(dest="command", required=True)
 
-    command = commands.add_parser("input", help="block 1: rin, gm1, gmc and gm3")
+    command = commands.add_parser("input", help="block 1: rin, gm1, gmc, gm3 and the low-gain shares")
     command.add_argument("dm")
     command.add_argument("cm")
     command.add_argument("tone")
+    command.add_argument("dm_low")
+    command.add_argument("cm_low")
     sweep_options(command)
 
-    command = commands.add_parser("tank", help="block 2: rt, lt, ct, rc, lc and the drains' bias")
+    command = commands.add_parser("tank", help="block 2: rt, lt, ct, gt3, rc, lc and the drains' bias")
     command.add_argument("op")
     command.add_argument("dm")
     command.add_argument("cm")
+    command.add_argument("tone")
     command.add_argument("--freq", type=float, required=True)
+    command.add_argument("--t0", type=float, required=True)
+    command.add_argument("--periods", type=int, required=True)
+    command.add_argument("--settle", type=int, required=True)
+    command.add_argument("--start-db", type=float, required=True)
+    command.add_argument("--step-db", type=float, required=True)
+    command.add_argument("--steps", type=int, required=True)
 
     command = commands.add_parser("buffer", help="block 3: af and vocm")
     command.add_argument("op")
@@ -350,15 +531,22 @@ def main(argv=None):
     command.add_argument("--level-dbm", type=float, required=True)
     command.add_argument("--rsource", type=float, default=100.0)
 
-    command = commands.add_parser("compress", help="model: 1 dB compression point")
+    command = commands.add_parser("compress", help="1 dB compression point of a stepped tone")
     command.add_argument("file")
     sweep_options(command)
+    command.add_argument("--reference-gain-db", type=float)
+
+    command = commands.add_parser("estimate", help="1 dB point of the model's equations, one mode")
+    for name in ("rin", "gm1", "gm3", "gt3", "rt", "lt", "ct", "share"):
+        command.add_argument(f"--{name}", type=float, required=True)
+    command.add_argument("--freq", type=float, required=True)
+    command.add_argument("--rsource", type=float, default=100.0)
 
     args = parser.parse_args(argv)
     if getattr(args, "freq", 1.0) <= 0 or getattr(args, "rsource", 1.0) <= 0:
         raise DataError("--freq and --rsource must be positive")
     {"input": reduce_input, "tank": reduce_tank, "buffer": reduce_buffer, "noise": reduce_noise,
-     "iip3": two_tone, "compress": compression}[args.command](args)
+     "iip3": two_tone, "compress": compression, "estimate": estimate}[args.command](args)
     return 0
 
 

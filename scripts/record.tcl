@@ -24,7 +24,7 @@ set runs [list \
 ]
 
 # benches timed one run at a time on one core, at tt and ss_cold
-set timed {function ac noise noise_low sparam sparam_low p1db p1db_low switch}
+set timed {function ac noise noise_low sparam sparam_low p1db p1db_low switch model}
 
 proc command_output {command} {
     set status [catch {exec {*}$command 2>@1} output]

@@ -10,14 +10,14 @@ import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
 FOLDERS = ("benches", "spice", "signoff", "rf", "model", "build/xschem", "build/layout")
-FIGURES = ("gain_error_db", "gain_transistor_db", "gain_model_db", "model_cmrr_db", "iip3_dbm",
-           "model_ip1db_dbm", "model_nf_db", "transistor_nf_db")
+FIGURES = ("gain_error_db", "ip1db_error_db", "gain_transistor_db", "gain_model_db", "model_cmrr_db",
+           "iip3_dbm", "model_ip1db_dbm", "ip1db_transistor_dbm", "model_nf_db", "transistor_nf_db")
 
 # file, line as the bench has it, line in its place, what the bench must say,
 # and a log of the run with what its deck must say
 BREAKS = {
-    "missing": ("benches/model_tank.sp", "wrdata tank_dm.txt zdm\n", "\n",
-                "wrote no tank_dm.txt", ("tank.log", "")),
+    "missing": ("benches/model_tank.sp", "  wrdata $file zdm vout\n", "\n",
+                "wrote no tank_dm_high", ("tank.log", "")),
     "garbled": ("benches/model_buffer.sp", "wrdata buffer_ac.txt vdrain vout\n",
                 "wrdata buffer_ac.txt vdrain vout\necho \"follower run lost\" > buffer_ac.txt\n",
                 "fit_buffer", ("buffer.log", "")),

@@ -23,11 +23,13 @@ CT      = 1.0 / ((2 * math.pi * 910e6) ** 2 * LT)
 RC      = 3.6
 LC      = 1.0e-9
 
-# core of block 1
+# core of block 1, and the shares of its current left at the drains in low gain
 GM1     = 32e-3
 GM3     = 6e-3
 GMC     = 31e-3
 SHARE   = 0.49
+SHARE_DRAIN    = 0.31
+SHARE_DRAIN_CM = 0.35
 
 # stepped tone of block 1
 T0_TONE = 5e-9
@@ -36,6 +38,16 @@ SETTLE  = 8
 START   = -32.0
 STEP    = 4.0
 STEPS   = 6
+
+# stepped current of block 2, in dB of the linear tank amplitude, into a
+# cubic conductance GT3 across the tank and a follower of gain AF
+GT3         = 4.5e-4
+AF          = 0.82
+TANK_PERIODS = 10
+TANK_SETTLE  = 5
+TANK_START   = -4.0
+TANK_STEP    = 2.0
+TANK_STEPS   = 6
 
 
 def figures(capsys, argv):
@@ -47,16 +59,50 @@ def figures(capsys, argv):
 # Block 2: tank
 # --------------------------------------------------------------------------
 
-def tank_files(wrdata_file, impedance=None, freq=None):
+def tank_tone(gt3=GT3, follower=None, level_error_db=0.0, points=100):
+    """Drive and output waveforms of block 2's stepped current.
+
+    Each step holds the describing-function solution of the cubic tank at
+    900 MHz, so the fit must give gt3 back. follower maps the tank
+    amplitude to the output amplitude (AF times it when None).
+    """
+    omega = 2 * math.pi * FREQ
+    y0 = 1 / RT + 1j * (omega * CT - 1 / (omega * LT))
+    period = 1 / FREQ
+    interval = period / points
+    time = np.arange(round((T0_TONE + TANK_STEPS * TANK_PERIODS * period) / interval) + 1) * interval
+    step = np.clip(np.floor((time - T0_TONE) / (TANK_PERIODS * period)), 0, TANK_STEPS - 1).astype(int)
+    drive = np.zeros_like(time)
+    tank = np.zeros_like(time)
+    output = np.zeros_like(time)
+    for index in range(TANK_STEPS):
+        level = TANK_START + index * TANK_STEP
+        current = 10 ** ((level + level_error_db) / 20) * abs(y0)
+        amplitude = model_fit.cubic_tank_amplitude(current, y0, gt3)
+        voltage = current / (y0 + 0.75 * gt3 * amplitude ** 2)
+        out = AF * amplitude if follower is None else follower(amplitude)
+        mask = (step == index) & (time >= T0_TONE)
+        phase = omega * (time[mask] - T0_TONE)
+        drive[mask] = current * np.sin(phase)
+        tank[mask] = abs(voltage) * np.sin(phase + np.angle(voltage))
+        output[mask] = out * np.sin(phase + np.angle(voltage))
+    return time, {"idrive": drive, "vout": output}
+
+
+def tank_files(wrdata_file, impedance=None, freq=None, tone=None):
     freq = np.linspace(800e6, 1e9, 81) if freq is None else freq
     omega = 2 * math.pi * freq
     if impedance is None:
         impedance = 1 / (1 / RT + 1j * omega * CT + 1 / (1j * omega * LT))
     op = wrdata_file("tank_op.txt", "v-sweep", [1.2], {"vdrain": [1.187]})
-    dm = wrdata_file("tank_dm.txt", "frequency", freq, {"zdm": impedance})
+    dm = wrdata_file("tank_dm.txt", "frequency", freq, {"zdm": impedance, "vout": AF * impedance})
     cm = wrdata_file("tank_cm.txt", "frequency", [FREQ],
                      {"zcm": np.array([RC + 2j * math.pi * FREQ * LC])})
-    return ["tank", str(op), str(dm), str(cm), "--freq", str(FREQ)]
+    path = wrdata_file("tank_tone.txt", "time", *(tank_tone() if tone is None else tone))
+    return [str(word) for word in
+            ("tank", op, dm, cm, path, "--freq", FREQ, "--t0", repr(T0_TONE), "--periods", TANK_PERIODS,
+             "--settle", TANK_SETTLE, "--start-db", TANK_START,
+             "--step-db", TANK_STEP, "--steps", TANK_STEPS)]
 
 
 def test_tank_fit_returns_known_rlc(wrdata_file, capsys):
@@ -69,6 +115,45 @@ def test_tank_fit_returns_known_rlc(wrdata_file, capsys):
     assert result["v_drain"] == pytest.approx(1.187)
     assert result["tank_peak_hz"] == pytest.approx(910e6, abs=1.3e6)
     assert abs(result["tank_error_db"]) < 1e-4
+
+
+def test_tank_cubic_returns_known_gt3(wrdata_file, capsys):
+    # A factor of 2 in gt3 moves the output's 1 dB point by 3 dB. The point
+    # is interpolated in dB between steps 2 dB apart, which costs about 2
+    # percent on a cubic.
+    result = figures(capsys, tank_files(wrdata_file))
+    assert result["gt3"] == pytest.approx(GT3, rel=0.03)
+    assert result["gt3_misfit_db"] < 0.05
+
+
+def test_follower_compression_goes_into_gt3(wrdata_file, capsys):
+    # a follower that clips softly at 0.9 V, on a linear tank
+    soft = lambda amplitude: 0.9 * np.tanh(AF * amplitude / 0.9)
+    result = figures(capsys, tank_files(wrdata_file, tone=tank_tone(gt3=0.0, follower=soft)))
+    assert 1e-4 < result["gt3"] < 2e-3
+
+
+def test_tank_tone_short_of_the_1db_point_fails(wrdata_file):
+    with pytest.raises(DataError, match="must reach"):
+        model_fit.main(tank_files(wrdata_file, tone=tank_tone(gt3=GT3 / 30)))
+
+
+def test_tank_tone_of_another_drive_fails(wrdata_file):
+    with pytest.raises(DataError, match="sweep asks"):
+        model_fit.main(tank_files(wrdata_file, tone=tank_tone(level_error_db=0.5)))
+
+
+def test_expanding_follower_fails(wrdata_file):
+    rising = lambda amplitude: AF * amplitude * (1 + amplitude ** 2)
+    with pytest.raises(DataError, match="must reach|does not compress"):
+        model_fit.main(tank_files(wrdata_file, tone=tank_tone(gt3=0.0, follower=rising)))
+
+
+def test_tank_tone_with_swapped_columns_fails(wrdata_file):
+    time, vectors = tank_tone()
+    swapped = {"idrive": vectors["vout"], "vout": vectors["idrive"]}
+    with pytest.raises(DataError):
+        model_fit.main(tank_files(wrdata_file, tone=(time, swapped)))
 
 
 def test_tank_fit_holds_with_noisy_points(wrdata_file, capsys):
@@ -131,7 +216,8 @@ def core_current(gm3=GM3, saturation=None):
     return lambda vpin: GM1 * saturation * np.tanh(vpin / saturation)
 
 
-def input_files(wrdata_file, zin=complex(98, -6), gm1=GM1, **tone):
+def input_files(wrdata_file, zin=complex(98, -6), gm1=GM1, share=SHARE_DRAIN,
+                share_cm=SHARE_DRAIN_CM, **tone):
     dm = wrdata_file("input_dm.txt", "frequency", [FREQ], {
         "vpin": np.array([0.5 + 0.04j]), "ipin": np.array([(0.5 + 0.04j) / zin]),
         "idrain": np.array([-(0.5 + 0.04j) * gm1 * 1j])})
@@ -140,9 +226,14 @@ def input_files(wrdata_file, zin=complex(98, -6), gm1=GM1, **tone):
     # the drain current lags the pin voltage, as through the gate network
     time, vsrc, vpin, idrain = stepped_tone(core_current(**tone), delay=0.3 / FREQ)
     path = wrdata_file("input_tone.txt", "time", time, {"vsrc": vsrc, "vpin": vpin, "idrain": idrain})
+    dm_low = wrdata_file("input_dm_low.txt", "frequency", [FREQ], {
+        "vpin": np.array([0.49 + 0.05j]), "idrain": np.array([-(0.49 + 0.05j) * gm1 * share * 1j])})
+    cm_low = wrdata_file("input_cm_low.txt", "frequency", [FREQ], {
+        "vpin_cm": np.array([0.7 - 0.2j]), "idrain_cm": np.array([(0.7 - 0.2j) * GMC * share_cm])})
     return [str(word) for word in
-            ("input", dm, cm, path, "--freq", FREQ, "--t0", repr(T0_TONE), "--periods", PERIODS,
-             "--settle", SETTLE, "--start-dbm", START, "--step-db", STEP, "--steps", STEPS)]
+            ("input", dm, cm, path, dm_low, cm_low, "--freq", FREQ, "--t0", repr(T0_TONE),
+             "--periods", PERIODS, "--settle", SETTLE, "--start-dbm", START, "--step-db", STEP,
+             "--steps", STEPS)]
 
 
 def test_cubic_fit_returns_gm1_and_gm3(wrdata_file, capsys):
@@ -156,6 +247,18 @@ def test_cubic_fit_returns_gm1_and_gm3(wrdata_file, capsys):
     assert result["cubic_iip3_dbm"] == pytest.approx(
         model_fit.pin_to_dbm(intercept, result["rin"], RSOURCE), abs=0.05)
     assert result["cubic_iip3_dbm"] - result["cubic_ip1db_dbm"] == pytest.approx(9.64, abs=0.01)
+
+
+def test_low_gain_shares(wrdata_file, capsys):
+    # the shares of the high-gain drain current, not of the pin current
+    result = figures(capsys, input_files(wrdata_file))
+    assert result["share"] == pytest.approx(SHARE_DRAIN, rel=1e-6)
+    assert result["share_cm"] == pytest.approx(SHARE_DRAIN_CM, rel=1e-6)
+
+
+def test_low_gain_current_above_high_gain_fails(wrdata_file):
+    with pytest.raises(DataError, match="not a part"):
+        model_fit.main(input_files(wrdata_file, share=1.2))
 
 
 def test_matched_resistance_keeps_the_pin_share(wrdata_file, capsys):
@@ -262,18 +365,48 @@ def model_step(start, steps, cubic):
     return time, {"vsrc": vsrc, "vout": vout}
 
 
-def compress_argv(path, start, steps):
-    return ["compress", str(path), "--freq", str(FREQ), "--t0", repr(T0_TONE), "--periods",
+def compress_argv(path, start, steps, reference=None):
+    argv = ["compress", str(path), "--freq", str(FREQ), "--t0", repr(T0_TONE), "--periods",
             str(PERIODS), "--settle", str(SETTLE), "--start-dbm", str(start), "--step-db", "2",
             "--steps", str(steps)]
+    return argv if reference is None else argv + ["--reference-gain-db", str(reference)]
+
+
+def cubic_compression_dbm():
+    compression = math.sqrt(4 / 3 * (1 - 10 ** (-1 / 20)))
+    return model_fit.available_dbm(compression / SHARE, RSOURCE)
+
+
+# small-signal gain of model_step's stage from the source
+SMALL_SIGNAL_DB = 20 * math.log10(12 * SHARE)
 
 
 def test_model_compression_point(wrdata_file, capsys):
     path = wrdata_file("step.txt", "time", *model_step(-20, 12, 1.0))
     result = figures(capsys, compress_argv(path, -20, 12))
-    compression = math.sqrt(4 / 3 * (1 - 10 ** (-1 / 20)))
-    assert result["model_ip1db_dbm"] == pytest.approx(
-        model_fit.available_dbm(compression / SHARE, RSOURCE), abs=0.15)
+    assert result["ip1db_dbm"] == pytest.approx(cubic_compression_dbm(), abs=0.15)
+
+
+def test_short_tone_against_the_ac_gain(wrdata_file, capsys):
+    point = cubic_compression_dbm()
+    start = round(point) - 3
+    path = wrdata_file("step.txt", "time", *model_step(start, 5, 1.0))
+    result = figures(capsys, compress_argv(path, start, 5, reference=SMALL_SIGNAL_DB))
+    assert result["ip1db_dbm"] == pytest.approx(point, abs=0.15)
+
+
+def test_short_tone_above_the_point_fails(wrdata_file):
+    start = round(cubic_compression_dbm()) + 1
+    path = wrdata_file("step.txt", "time", *model_step(start, 5, 1.0))
+    with pytest.raises(DataError, match="below the window"):
+        model_fit.main(compress_argv(path, start, 5, reference=SMALL_SIGNAL_DB))
+
+
+def test_short_tone_that_stops_short_fails(wrdata_file):
+    start = round(cubic_compression_dbm()) - 3
+    path = wrdata_file("step.txt", "time", *model_step(start, 3, 1.0))
+    with pytest.raises(DataError, match="short of"):
+        model_fit.main(compress_argv(path, start, 3, reference=SMALL_SIGNAL_DB))
 
 
 def test_model_that_never_compresses_fails(wrdata_file):
@@ -283,12 +416,45 @@ def test_model_that_never_compresses_fails(wrdata_file):
 
 
 # --------------------------------------------------------------------------
+# Estimate of the model's own 1 dB point
+# --------------------------------------------------------------------------
+
+def estimate_argv(gm3, gt3, share=1.0, rt=RT):
+    ct = 1 / ((2 * math.pi * FREQ) ** 2 * LT)
+    return ["estimate", "--rin", "90", "--gm1", str(GM1), "--gm3", str(gm3), "--gt3", str(gt3),
+            "--rt", str(rt), "--lt", str(LT), "--ct", repr(ct), "--share", str(share),
+            "--freq", str(FREQ)]
+
+
+def test_estimate_of_the_input_cubic(capsys):
+    result = figures(capsys, estimate_argv(GM3, 0.0))
+    assert result["estimate_ip1db_dbm"] == pytest.approx(model_fit.cubic_points(GM1, GM3, 90, RSOURCE)[1],
+                                                         abs=0.01)
+
+
+@pytest.mark.parametrize("share", [1.0, SHARE_DRAIN])
+def test_estimate_of_the_tank_cubic(capsys, share):
+    # tuned tank: 1 dB where the conductance has grown by 10^(1/20)
+    rise = 10 ** (1 / 20)
+    amplitude = math.sqrt((rise - 1) / RT / (0.75 * GT3))
+    vpin = amplitude * rise / RT / (share * GM1)
+    result = figures(capsys, estimate_argv(0.0, GT3, share=share))
+    assert result["estimate_ip1db_dbm"] == pytest.approx(model_fit.pin_to_dbm(vpin, 90, RSOURCE), abs=0.01)
+
+
+def test_estimate_without_a_cubic_fails():
+    with pytest.raises(DataError, match="does not compress"):
+        model_fit.main(estimate_argv(0.0, 0.0))
+
+
+# --------------------------------------------------------------------------
 # Missing and garbled results
 # --------------------------------------------------------------------------
 
-def test_missing_block_file_fails(tmp_path, run_script):
-    result = run_script("model_fit", "tank", tmp_path / "tank_op.txt", tmp_path / "tank_dm.txt",
-                        tmp_path / "tank_cm.txt", "--freq", FREQ)
+def test_missing_block_file_fails(wrdata_file, tmp_path, run_script):
+    argv = tank_files(wrdata_file)
+    argv[4] = str(tmp_path / "tank_tone_lost.txt")
+    result = run_script("model_fit", *argv)
     assert result.returncode == 2
     assert "cannot read" in result.stderr
     assert "=" not in result.stdout
@@ -308,7 +474,8 @@ def test_garbled_block_file_fails(wrdata_file, run_script):
 
 def test_real_vector_where_ac_expected_fails(wrdata_file, run_script):
     argv = tank_files(wrdata_file)
-    wrdata_file("tank_dm.txt", "frequency", np.linspace(800e6, 1e9, 81), {"zdm": np.ones(81)})
+    wrdata_file("tank_dm.txt", "frequency", np.linspace(800e6, 1e9, 81),
+                {"zdm": np.ones(81), "vout": np.ones(81)})
     result = run_script("model_fit", *argv)
     assert result.returncode == 2
     assert "ac vector" in result.stderr

@@ -20,21 +20,43 @@ KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
 RSOURCE = 100.0
 FREQ = 900e6
 
-# tuned to 900 MHz, with rin away from the source so that it matters
+# tuned to 900 MHz in both modes, with rin away from the source so that it
+# matters
+TUNED_CT = 1 / ((2 * math.pi * FREQ) ** 2 * 18e-9)
 PARAMETERS = {
     "rin": 80.0, "vn": 0.5e-9,
-    "gm1": 30e-3, "gm3": 50e-3, "rt": 500.0, "lt": 18e-9,
-    "ct": 1 / ((2 * math.pi * FREQ) ** 2 * 18e-9), "af": 0.8,
+    "gm1": 30e-3, "gm3": 50e-3, "rt": 500.0, "lt": 18e-9, "ct": TUNED_CT, "gt3": 0.0, "af": 0.8,
     "gmc": 25e-3, "rc": 4.0, "lc": 1e-9, "vocm": 0.6,
+    "share": 0.3, "share_cm": 0.4, "rt_low": 420.0, "lt_low": 18e-9, "ct_low": TUNED_CT,
+    "gt3_low": 0.0, "rc_low": 3.0, "lc_low": 1.2e-9,
 }
 
-# stepped tone from 14 dB below the cubic's 1 dB point, as the bench places it
+# the tank's cubic alone, as the transistors compress
+TANK_CUBIC = dict(PARAMETERS, gm3=0.0, gt3=4e-4, gt3_low=6e-4)
+
+# short tone, 2 dB steps from 3 dB below the point
 STEP_DB = 2
-STEPS = 12
+STEPS = 5
 
 
 def cubic_points(values):
     return model_fit.cubic_points(values["gm1"], values["gm3"], values["rin"], RSOURCE)
+
+
+def tank_point(values, suffix):
+    """1 dB point of a tuned tank with the cubic across it, in available power."""
+    share = values["share"] if suffix else 1.0
+    rise = 10 ** (1 / 20)
+    conductance = 1 / values["rt" + suffix]
+    amplitude = math.sqrt((rise - 1) * conductance / (0.75 * values["gt3" + suffix]))
+    vpin = amplitude * rise * conductance / (share * values["gm1"])
+    return model_fit.pin_to_dbm(vpin, values["rin"], RSOURCE)
+
+
+def model_points(values):
+    if values["gt3"] == 0:
+        return cubic_points(values)[1], cubic_points(values)[1]
+    return tank_point(values, ""), tank_point(values, "_low")
 
 
 @pytest.fixture(scope="module")
@@ -49,11 +71,11 @@ def osdi(tmp_path_factory):
     return target
 
 
-def run_model(folder, osdi, values):
-    """The model bench's model deck, with a given card, at tt."""
+def run_model(folder, osdi, values, deck="model_va.sp"):
+    """A deck of the model bench, with a given card, at tt."""
     text = (KIT / "libs.tech/ngspice/.spiceinit").read_text()
     (folder / ".spiceinit").write_text(text + f"\nosdi '{osdi}'\n")
-    start = 2 * math.floor((cubic_points(values)[1] - 14) / 2)
+    high, low = (round(point) - 3 for point in model_points(values))
     card = " ".join(f"{name}={value:.9g}" for name, value in values.items())
     (folder / "model.sp").write_text("\n".join([
         "* model deck at tt, given parameters",
@@ -62,16 +84,17 @@ def run_model(folder, osdi, values):
         ".param vdd=1.2",
         f".model ribtune_fit ribtune_model {card}",
         f".param vocm_fit={values['vocm']}",
-        f".param f0={FREQ} t0=5e-9 n_per=20 n_steps={STEPS} p_start={start} p_step={STEP_DB}",
-        ".param f_low=899e6 f_high=901e6 p_two=-40",
-        f".include {ROOT}/benches/model_va.sp",
+        f".param f0={FREQ} t0=5e-9 n_lead=3 n_per=10 n_steps={STEPS} p_step={STEP_DB}",
+        f".param p_start_high={high} p_start_low={low}",
+        ".param f_low=899e6 f_high=901e6 p_two=-40 p_two_low=-30",
+        f".include {ROOT}/benches/{deck}",
     ]) + "\n")
     environment = dict(os.environ, PDK="ihp-sg13g2", SPICE_USERINIT_DIR=str(folder))
     done = subprocess.run(["ngspice", "-b", "model.sp"], cwd=folder, env=environment,
                           capture_output=True, text=True, timeout=300)
     assert done.returncode == 0, done.stdout + done.stderr
     assert not re.search(r"(?m)^Error", done.stdout + done.stderr), done.stdout + done.stderr
-    return start, parse_figures("\n".join(re.findall(r"(?m)^\w+ = \S+$", done.stdout)))
+    return (high, low), parse_figures("\n".join(re.findall(r"(?m)^\w+ = \S+$", done.stdout)))
 
 
 def reduce(capsys, *argv):
@@ -82,8 +105,16 @@ def reduce(capsys, *argv):
 @pytest.fixture(scope="module")
 def nominal(tmp_path_factory, osdi):
     folder = tmp_path_factory.mktemp("nominal")
-    start, figures = run_model(folder, osdi, PARAMETERS)
-    return folder, start, figures
+    starts, figures = run_model(folder, osdi, PARAMETERS)
+    return folder, starts, figures
+
+
+@pytest.fixture(scope="module")
+def tank_cubic(tmp_path_factory, osdi):
+    folder = tmp_path_factory.mktemp("tank_cubic")
+    _, figures = run_model(folder, osdi, TANK_CUBIC)
+    starts, _ = run_model(folder, osdi, TANK_CUBIC, deck="model_va_tone.sp")
+    return folder, starts, figures
 
 
 # --------------------------------------------------------------------------
@@ -96,11 +127,20 @@ def test_gain_at_resonance(nominal):
     assert figures["gain_db"] == pytest.approx(expected, abs=0.01)
 
 
-def test_common_mode_rejection(nominal):
+def test_low_gain_share_and_tank(nominal):
+    # a factor of 2 in the share is 6 dB
     _, _, figures = nominal
-    load = abs(complex(PARAMETERS["rc"], 2 * math.pi * FREQ * PARAMETERS["lc"]))
-    common = 20 * math.log10(PARAMETERS["gmc"] * load * PARAMETERS["af"])
-    assert figures["cmrr_db"] == pytest.approx(figures["gain_db"] - common, abs=0.01)
+    expected = 20 * math.log10(PARAMETERS["share"] * PARAMETERS["gm1"] * PARAMETERS["rt_low"] * PARAMETERS["af"])
+    assert figures["gain_low_db"] == pytest.approx(expected, abs=0.01)
+
+
+@pytest.mark.parametrize("suffix", ["", "_low"])
+def test_common_mode_rejection(nominal, suffix):
+    _, _, figures = nominal
+    load = abs(complex(PARAMETERS["rc" + suffix], 2 * math.pi * FREQ * PARAMETERS["lc" + suffix]))
+    share = PARAMETERS["share_cm"] if suffix else 1.0
+    common = 20 * math.log10(share * PARAMETERS["gmc"] * load * PARAMETERS["af"])
+    assert figures[f"cmrr{suffix}_db"] == pytest.approx(figures[f"gain{suffix}_db"] - common, abs=0.01)
 
 
 def test_noise_voltage_is_in_volts_per_root_hertz(nominal, run_script):
@@ -113,23 +153,34 @@ def test_noise_voltage_is_in_volts_per_root_hertz(nominal, run_script):
 
 
 # --------------------------------------------------------------------------
-# Cubic term
+# Cubic terms
 # --------------------------------------------------------------------------
 
-def test_two_tone_intercept_of_the_cubic(nominal, capsys):
+def test_two_tone_intercept_of_the_input_cubic(nominal, capsys):
     folder, _, _ = nominal
-    result = reduce(capsys, "iip3", folder / "model_two_tone.txt", "--tones", 899e6, 901e6,
+    result = reduce(capsys, "iip3", folder / "model_two_tone_high", "--tones", 899e6, 901e6,
                     "--window", 1e-6, "--level-dbm", -40)
     # a factor of 2 in gm3 or in rin moves the intercept by 3 dB or more
     assert result["iip3_dbm"] == pytest.approx(cubic_points(PARAMETERS)[0], abs=0.2)
 
 
-def test_cubic_compresses(nominal, capsys):
-    folder, start, _ = nominal
-    result = reduce(capsys, "compress", folder / "model_step.txt", "--freq", FREQ, "--t0", 5e-9,
-                    "--periods", 20, "--settle", 8, "--start-dbm", start, "--step-db", STEP_DB,
-                    "--steps", STEPS)
-    assert result["model_ip1db_dbm"] == pytest.approx(cubic_points(PARAMETERS)[1], abs=0.2)
+@pytest.mark.parametrize("mode, suffix", [("high", ""), ("low", "_low")])
+def test_tank_cubic_compresses(tank_cubic, capsys, mode, suffix):
+    # a factor of 2 in gt3 moves the point by 3 dB, in the share by 6 dB
+    folder, starts, figures = tank_cubic
+    start = starts[0] if mode == "high" else starts[1]
+    result = reduce(capsys, "compress", folder / f"model_window_{mode}", "--freq", FREQ, "--t0", 5e-9,
+                    "--periods", 10, "--settle", 5, "--start-dbm", start, "--step-db", STEP_DB,
+                    "--steps", STEPS, "--reference-gain-db", figures[f"source_gain{suffix}_db"])
+    assert result["ip1db_dbm"] == pytest.approx(tank_point(TANK_CUBIC, suffix), abs=0.3)
+
+
+def test_estimate_of_the_tank_cubic_agrees(tank_cubic, capsys):
+    arguments = ["estimate", "--freq", FREQ, "--share", 1]
+    for name in ("rin", "gm1", "gm3", "gt3", "rt", "lt", "ct"):
+        arguments += [f"--{name}", TANK_CUBIC[name]]
+    result = reduce(capsys, *arguments)
+    assert result["estimate_ip1db_dbm"] == pytest.approx(tank_point(TANK_CUBIC, ""), abs=0.01)
 
 
 def test_operating_point_at_the_output_common_mode(tmp_path, osdi):

@@ -13,6 +13,12 @@ T {en inverter} 200 240 0 0 0.25 0.25 {layer=8}
 T {en inverter} 500 240 0 0 0.25 0.25 {layer=8}
 T {reference and trim legs} 180 310 0 0 0.4 0.4 {}
 T {bench current entry, 8 units of 2 um} 200 540 0 0 0.25 0.25 {layer=8}
+T {L = 2 um for stronger inversion, so the
+legs' own Vds moves their current little} 200 560 0 0 0.25 0.25 {layer=8}
+T {L = 2 um, as MB0} 500 560 0 0 0.25 0.25 {layer=8}
+T {L = 2 um, as MB0} 800 560 0 0 0.25 0.25 {layer=8}
+T {L = 2 um, as MB0} 1100 560 0 0 0.25 0.25 {layer=8}
+T {L = 2 um, as MB0} 1400 560 0 0 0.25 0.25 {layer=8}
 T {trim base, 6 units (0.75)} 500 540 0 0 0.25 0.25 {layer=8}
 T {trim0 step, 1 unit (0.125)} 800 540 0 0 0.25 0.25 {layer=8}
 T {trim1 step, 2 units (0.25)} 1100 540 0 0 0.25 0.25 {layer=8}
@@ -23,15 +29,20 @@ T {trim0 switch} 500 840 0 0 0.25 0.25 {layer=8}
 T {trim1 switch} 800 840 0 0 0.25 0.25 {layer=8}
 T {enable, pair reference} 1100 840 0 0 0.25 0.25 {layer=8}
 T {enable, sink reference} 1400 840 0 0 0.25 0.25 {layer=8}
+T {8 um, a small drop, so the leg keeps its Vds} 200 860 0 0 0.25 0.25 {layer=8}
+T {8 um, a small drop, so the leg keeps its Vds} 500 860 0 0 0.25 0.25 {layer=8}
+T {8 um, a small drop, so the leg keeps its Vds} 800 860 0 0 0.25 0.25 {layer=8}
+T {16 um, a small drop in series with the legs} 1100 860 0 0 0.25 0.25 {layer=8}
+T {16 um, a small drop in series with MB4} 1400 860 0 0 0.25 0.25 {layer=8}
 T {pmos mirrors} 180 910 0 0 0.4 0.4 {}
-T {mirror diode, about 0.6 V of Vsg at ss_cold} 200 1140 0 0 0.25 0.25 {layer=8}
+T {mirror diode, about 0.65 V of Vsg at ss_cold} 200 1140 0 0 0.25 0.25 {layer=8}
 T {feeds the replica, 1:1} 500 1140 0 0 0.25 0.25 {layer=8}
 T {mirror off when disabled} 800 1140 0 0 0.25 0.25 {layer=8}
 T {sink mirror diode} 1100 1140 0 0 0.25 0.25 {layer=8}
 T {feeds the sink diode, 1:1} 1400 1140 0 0 0.25 0.25 {layer=8}
 T {mirror off when disabled} 1700 1140 0 0 0.25 0.25 {layer=8}
 T {sink diode and replica link} 180 1210 0 0 0.4 0.4 {}
-T {sink diode, sinks copy it about 1:10 with DIBL} 200 1440 0 0 0.25 0.25 {layer=8}
+T {sink diode, the sinks M9 and M10 copy it 6:1} 200 1440 0 0 0.25 0.25 {layer=8}
 T {replica diode link, transmission gate} 500 1440 0 0 0.25 0.25 {layer=8}
 T {replica diode link, transmission gate} 800 1440 0 0 0.25 0.25 {layer=8}
 T {disable clamps} 180 1510 0 0 0.4 0.4 {}
@@ -39,6 +50,18 @@ T {pair gates to vss when disabled} 200 1740 0 0 0.25 0.25 {layer=8}
 T {replica drain to vss when disabled} 500 1740 0 0 0.25 0.25 {layer=8}
 T {vcas switch, triode, no stacked source} 800 1740 0 0 0.25 0.25 {layer=8}
 T {vcas to vss when disabled} 1100 1740 0 0 0.25 0.25 {layer=8}
+T {4 fingers of 24 um, interdigitated with MP1,
+L = 2 um for less channel-length modulation
+between the diode and its copy} 200 1160 0 0 0.25 0.25 {layer=8}
+T {4 fingers of 24 um, interdigitated with MP0,
+L = 2 um as MP0} 500 1160 0 0 0.25 0.25 {layer=8}
+T {4 fingers of 24 um, interdigitated with MP4,
+L = 2 um as MP0} 1100 1160 0 0 0.25 0.25 {layer=8}
+T {4 fingers of 24 um, interdigitated with MP3,
+L = 2 um as MP0} 1400 1160 0 0 0.25 0.25 {layer=8}
+T {4 fingers of 25 um, the sinks' finger width, because
+at this bias the copied current depends on it} 200 1460 0 0 0.25 0.25 {layer=8}
+T {2 fingers of 10 um, to keep the extracted netlist small} 800 1760 0 0 0.25 0.25 {layer=8}
 T {decoupling} 180 1810 0 0 0.4 0.4 {}
 T {rg decoupling, small so the bench current
 settles it} 200 2040 0 0 0.25 0.25 {layer=8}
@@ -219,7 +242,7 @@ C {lab_pin.sym} 520 140 0 0 {name=l6 sig_type=std_logic lab=en}
 C {lab_pin.sym} 580 190 0 1 {name=l7 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 640 140 0 1 {name=l8 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 260 440 0 0 {name=MB0
-l=1u
+l=2u
 w=16u
 ng=8
 m=1
@@ -230,7 +253,7 @@ C {lab_pin.sym} 220 440 0 0 {name=l10 sig_type=std_logic lab=ibias}
 C {lab_pin.sym} 280 490 0 1 {name=l11 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 340 440 0 1 {name=l12 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 560 440 0 0 {name=MB1
-l=1u
+l=2u
 w=12u
 ng=6
 m=1
@@ -241,7 +264,7 @@ C {lab_pin.sym} 520 440 0 0 {name=l14 sig_type=std_logic lab=ibias}
 C {lab_pin.sym} 580 490 0 1 {name=l15 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 640 440 0 1 {name=l16 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 860 440 0 0 {name=MB2
-l=1u
+l=2u
 w=2u
 ng=1
 m=1
@@ -252,7 +275,7 @@ C {lab_pin.sym} 820 440 0 0 {name=l18 sig_type=std_logic lab=ibias}
 C {lab_pin.sym} 880 490 0 1 {name=l19 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 940 440 0 1 {name=l20 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1160 440 0 0 {name=MB3
-l=1u
+l=2u
 w=4u
 ng=2
 m=1
@@ -263,7 +286,7 @@ C {lab_pin.sym} 1120 440 0 0 {name=l22 sig_type=std_logic lab=ibias}
 C {lab_pin.sym} 1180 490 0 1 {name=l23 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1240 440 0 1 {name=l24 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1460 440 0 0 {name=MB4
-l=1u
+l=2u
 w=16u
 ng=8
 m=1
@@ -275,7 +298,7 @@ C {lab_pin.sym} 1480 490 0 1 {name=l27 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1540 440 0 1 {name=l28 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 260 740 0 0 {name=MS1
 l=0.13u
-w=2u
+w=8u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -286,7 +309,7 @@ C {lab_pin.sym} 280 790 0 1 {name=l31 sig_type=std_logic lab=t6}
 C {lab_pin.sym} 340 740 0 1 {name=l32 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 560 740 0 0 {name=MS2
 l=0.13u
-w=2u
+w=8u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -297,7 +320,7 @@ C {lab_pin.sym} 580 790 0 1 {name=l35 sig_type=std_logic lab=t1}
 C {lab_pin.sym} 640 740 0 1 {name=l36 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 860 740 0 0 {name=MS3
 l=0.13u
-w=2u
+w=8u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -308,7 +331,7 @@ C {lab_pin.sym} 880 790 0 1 {name=l39 sig_type=std_logic lab=t2}
 C {lab_pin.sym} 940 740 0 1 {name=l40 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1160 740 0 0 {name=MS4
 l=0.13u
-w=4u
+w=16u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -319,7 +342,7 @@ C {lab_pin.sym} 1180 790 0 1 {name=l43 sig_type=std_logic lab=tsum}
 C {lab_pin.sym} 1240 740 0 1 {name=l44 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1460 740 0 0 {name=MS5
 l=0.13u
-w=4u
+w=16u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -329,9 +352,9 @@ C {lab_pin.sym} 1420 740 0 0 {name=l46 sig_type=std_logic lab=en}
 C {lab_pin.sym} 1480 790 0 1 {name=l47 sig_type=std_logic lab=t8}
 C {lab_pin.sym} 1540 740 0 1 {name=l48 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 260 1040 0 0 {name=MP0
-l=1u
-w=48u
-ng=8
+l=2u
+w=96u
+ng=4
 m=1
 model=sg13_lv_pmos
 spiceprefix=X}
@@ -340,9 +363,9 @@ C {lab_pin.sym} 220 1040 0 0 {name=l50 sig_type=std_logic lab=pg}
 C {lab_pin.sym} 280 990 0 1 {name=l51 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 340 1040 0 1 {name=l52 sig_type=std_logic lab=vdd}
 C {sg13g2_pr/sg13_lv_pmos.sym} 560 1040 0 0 {name=MP1
-l=1u
-w=48u
-ng=8
+l=2u
+w=96u
+ng=4
 m=1
 model=sg13_lv_pmos
 spiceprefix=X}
@@ -362,9 +385,9 @@ C {lab_pin.sym} 820 1040 0 0 {name=l58 sig_type=std_logic lab=en}
 C {lab_pin.sym} 880 990 0 1 {name=l59 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 940 1040 0 1 {name=l60 sig_type=std_logic lab=vdd}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1160 1040 0 0 {name=MP3
-l=1u
-w=48u
-ng=8
+l=2u
+w=96u
+ng=4
 m=1
 model=sg13_lv_pmos
 spiceprefix=X}
@@ -373,9 +396,9 @@ C {lab_pin.sym} 1120 1040 0 0 {name=l62 sig_type=std_logic lab=pk}
 C {lab_pin.sym} 1180 990 0 1 {name=l63 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1240 1040 0 1 {name=l64 sig_type=std_logic lab=vdd}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1460 1040 0 0 {name=MP4
-l=1u
-w=48u
-ng=8
+l=2u
+w=96u
+ng=4
 m=1
 model=sg13_lv_pmos
 spiceprefix=X}
@@ -396,8 +419,8 @@ C {lab_pin.sym} 1780 990 0 1 {name=l71 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1840 1040 0 1 {name=l72 sig_type=std_logic lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 260 1340 0 0 {name=MK0
 l=0.3u
-w=80u
-ng=8
+w=100u
+ng=4
 m=1
 model=sg13_lv_nmos
 spiceprefix=X}
@@ -452,7 +475,7 @@ C {lab_pin.sym} 640 1640 0 1 {name=l92 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 860 1640 0 0 {name=MV1
 l=0.13u
 w=20u
-ng=4
+ng=2
 m=1
 model=sg13_lv_pmos
 spiceprefix=X}

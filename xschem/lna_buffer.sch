@@ -20,6 +20,14 @@ T {holds the sinks off when disabled} 800 540 0 0 0.25 0.25 {layer=8}
 T {follower supply switch, cuts the sinks' leakage
 when disabled, about 60 mV at 2 mA} 1100 540 0 0 0.25 0.25 {layer=8}
 T {follower drain decoupling} 1400 540 0 0 0.25 0.25 {layer=8}
+T {16 fingers of 11.25 um, drawn as four
+units of four} 200 270 0 0 0.25 0.25 {layer=8}
+T {16 fingers, as M7} 500 270 0 0 0.25 0.25 {layer=8}
+T {24 fingers of 25 um, MK0's finger width, so
+the sinks copy MK0's current density} 800 270 0 0 0.25 0.25 {layer=8}
+T {24 fingers, as M9} 1100 270 0 0 0.25 0.25 {layer=8}
+T {12 fingers of 10 um, the height of the
+follower row} 1100 600 0 0 0.25 0.25 {layer=8}
 N 280 90 280 110 {lab=vdf}
 N 220 140 240 140 {lab=dp}
 N 280 170 280 190 {lab=outp}
@@ -65,7 +73,7 @@ C {iopin.sym} 1500 180 0 0 {name=p_vss lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 260 140 0 0 {name=M7
 l=0.13u
 w=180u
-ng=36
+ng=16
 m=1
 model=sg13_lv_nmos
 spiceprefix=X}
@@ -76,7 +84,7 @@ C {lab_pin.sym} 340 140 0 1 {name=l4 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 560 140 0 0 {name=M8
 l=0.13u
 w=180u
-ng=36
+ng=16
 m=1
 model=sg13_lv_nmos
 spiceprefix=X}
@@ -87,7 +95,7 @@ C {lab_pin.sym} 640 140 0 1 {name=l8 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 860 140 0 0 {name=M9
 l=0.3u
 w=600u
-ng=80
+ng=24
 m=1
 model=sg13_lv_nmos
 spiceprefix=X}
@@ -98,7 +106,7 @@ C {lab_pin.sym} 940 140 0 1 {name=l12 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1160 140 0 0 {name=M10
 l=0.3u
 w=600u
-ng=80
+ng=24
 m=1
 model=sg13_lv_nmos
 spiceprefix=X}
@@ -142,7 +150,7 @@ C {lab_pin.sym} 940 440 0 1 {name=l28 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1160 440 0 0 {name=M14
 l=0.13u
 w=120u
-ng=24
+ng=12
 m=1
 model=sg13_lv_pmos
 spiceprefix=X}

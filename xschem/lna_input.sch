@@ -21,7 +21,10 @@ T {uncoupled, so common mode sees the full value} 2000 240 0 0 0.25 0.25 {layer=
 T {gate bias} 180 310 0 0 0.4 0.4 {}
 T {gate bias, 3.5 kohm, settles by 0.9 us at ss_cold} 200 540 0 0 0.25 0.25 {layer=8}
 T {gate bias, matched to R1} 900 540 0 0 0.25 0.25 {layer=8}
-T {wire loads outside the drawn core} 180 610 0 0 0.4 0.4 {}
+T {wire loads between the drawn blocks and the passives} 180 610 0 0 0.4 0.4 {}
+T {These stay with lna_core, lna_buffer and lna_bias drawn, because they stand for the
+wiring from the drawn blocks' edges to the lumped transformers, coils and resistors,
+which no drawn block holds. Each block's own wiring is in its extraction.} 180 650 0 0 0.25 0.25 {layer=8}
 T {estimated wire from the core's edge to T1 and Cg1} 200 840 0 0 0.25 0.25 {layer=8}
 T {estimated wire from the core's edge to T1 and Cg2} 500 840 0 0 0.25 0.25 {layer=8}
 T {estimated wire from the core's edge to L1 and Cg1} 800 840 0 0 0.25 0.25 {layer=8}

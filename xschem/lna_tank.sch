@@ -17,7 +17,10 @@ the rejection} 800 240 0 0 0.25 0.25 {layer=8}
 T {damper half, matched to Rd1} 1100 240 0 0 0.25 0.25 {layer=8}
 T {damper centre to vss, damps the common-mode
 resonance of (1-k)L near 8 GHz, open at 900 MHz} 1100 540 0 0 0.25 0.25 {layer=8}
-T {wire loads outside the drawn core} 180 310 0 0 0.4 0.4 {}
+T {wire loads between the drawn blocks and the passives} 180 310 0 0 0.4 0.4 {}
+T {These stay with lna_core, lna_buffer and lna_bias drawn, because they stand for the
+wiring from the drawn blocks' edges to the lumped transformers, coils and resistors,
+which no drawn block holds. Each block's own wiring is in its extraction.} 180 350 0 0 0.25 0.25 {layer=8}
 T {estimated wire from the core's edge to T2 and the
 follower} 200 540 0 0 0.25 0.25 {layer=8}
 T {estimated wire from the core's edge to T2 and the

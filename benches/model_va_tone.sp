@@ -1,0 +1,25 @@
+* ==========================================================================
+* model_va_tone.sp  Verilog-A model: the short stepped tone, both modes
+* ==========================================================================
+
+.include model_va_fixture.spice
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+
+foreach low 0 1
+  set mode = high
+  if $low > 0
+    set mode = low
+    alter vmode dc=1
+  end
+  run
+  let vsrc = v(sig)
+  let vout = v(outp) - v(outn)
+  set file = model_window_$mode
+  wrdata $file vsrc vout
+end
+.endc
+.end

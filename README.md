@@ -138,13 +138,27 @@ sweep has not been shortened yet.
 
 ![Gain and match in both gain modes at the five corners](doc/plots/gain_modes.png)
 
-The drawn core is shown below (`make layout-png`). The input row and the
-cascode row are common-centroid rows of 5 um fingers with the replica at
-their centre, and the steering cascodes MG1 and MG2 sit above them in
-14 fingers of 20 um each, mirrored about the centre, all in one guard
-ring. The core extracts to 198 devices.
+Every active block is drawn, each by its own Magic script under `layout/`
+with the kit's device generator, and shown below (`make layout-png`). The
+following table gives their size. lna_input and lna_tank hold the
+transformers, coils and their capacitors and resistors, and stay as
+schematics around the lumped passive models.
+
+| block | area | extracted devices | drawing |
+|---|---|---|---|
+| lna_core | 109 um by 42 um | 198 | input and cascode rows of 5 um fingers in common centroid with the replica at their centre, steering cascodes MG1 and MG2 above them in 14 fingers of 20 um, one guard ring |
+| lna_buffer | 112 um by 34 um | 100 | followers M7 and M8 in one common-centroid row of 11.25 um fingers beside one row of the sinks M9 and M10 in 25 um fingers, each output one short strap (51 fF of wiring each) |
+| lna_bias | 248 um by 81 um | 74 | the bench-current mirror MB0 to MB4 in one common-centroid row of 25 units, the PMOS mirrors as interdigitated pairs, the switches, enable logic and steer driver beside them, and four cap_cmim decouplers |
+
+The devices whose gates carry no signal (the sinks, the supply switch, the
+steering cascodes, the mirrors) are drawn with fingers of 10 to 25 um, so
+that the whole drawn set extracts to 372 devices.
 
 ![lna_core layout](doc/plots/lna_core_layout.png)
+
+![lna_buffer layout](doc/plots/lna_buffer_layout.png)
+
+![lna_bias layout](doc/plots/lna_bias_layout.png)
 
 ## 2. Getting started
 
@@ -157,13 +171,13 @@ under `PDK_ROOT` (default `/opt/pdk`).
 | ngspice 45 | every bench, with the kit's OSDI models |
 | xschem | netlisting the leaf schematics |
 | OpenVAF | compiling the Verilog-A model for ngspice |
-| Magic | drawing lna_core with the kit's device generator, and its extraction |
-| KLayout, Netgen | DRC and LVS of the drawn core, run by signoff; KLayout's Python module for the layout picture |
+| Magic | drawing lna_core, lna_buffer and lna_bias with the kit's device generator, and their extraction |
+| KLayout, Netgen | DRC and LVS of the drawn blocks, run by signoff; KLayout's Python module for the layout pictures |
 | tclsh | run, netlist and layout scripts |
 | Python 3 with venv | S-parameter, noise, compression and settling reduction and the model's fits (numpy, scikit-rf, matplotlib, pytest, at the versions pinned in `requirements.txt`) |
 
 Two commands do all the set-up on a fresh machine. Both install the Python
-packages, netlist the schematics and draw the core first. The packages go
+packages, netlist the schematics and draw the blocks first. The packages go
 into a virtual environment under `build/venv`, because Debian's python3
 refuses installs outside one, and make puts its `bin` first on PATH, so
 that signoff's post commands and the command benches use it too. A
@@ -176,8 +190,8 @@ make check    # the tests, then the whole sign-off (what .ci/run calls)
 ```
 
 Other targets are `make sim BENCH=ac CORNER=ss_hot` for one bench at one
-corner while designing, `make layout` for build/layout/lna_core.mag and
-.gds, `make model` for build/model/ribtune.osdi, `make records` for the runs kept in `doc/runs`, `make crossings` for
+corner while designing, `make layout` for the .mag and .gds of the three
+drawn blocks under build/layout, `make model` for build/model/ribtune.osdi, `make records` for the runs kept in `doc/runs`, `make crossings` for
 the crossing runs alone, and `make plots` and `make layout-png` for the
 pictures in `doc/plots`.
 
@@ -209,20 +223,22 @@ high-gain twins.
 
 | bench | analysis | figures |
 |---|---|---|
-| function | 1.2 us transient from rest, en at 10 ns, tone at 1 us | gain_db, idd_ma, idd_off_ua, settle_mv |
+| function | transient from rest, en at 10 ns, a 60-period tone from 1 us, gain over its last 20 periods | gain_db, idd_ma, idd_off_ua, settle_mv |
 | ac | AC, differential, common-mode, then supply ripple drive in high gain, then differential and common-mode drive in low gain after alterparam and reset | gain_min_db, cmrr_db, gain_imbalance_db, phase_error_deg, supply_dm_db, supply_cm_db, gain_step_db, cmrr_low_db, gain_low_min_db |
 | noise, noise_low | .noise at 900 MHz, source at 290 K | nf_db |
 | sparam, sparam_low | four-port .sp, 0.1 to 10 GHz, reduced with scikit-rf | s11_max_db, k_min, k_cm_min, mu_min, sdd21_900_db |
-| p1db, p1db_low | stepped tone from the settled bias in 2 dB steps of 20 periods, -30 to -6 dBm in high gain and -16 to +8 dBm in low gain | ip1db_dbm, m3_vds_peak_v, sink_vds_min_v |
-| switch | 400 ns transient from the settled bias under a -40 dBm tone, low_gain raised at 100 ns and lowered at 250 ns, reduced by `rf/settle.py` | settle_ns, settle_rise_ns, settle_fall_ns, idd_low_ma, idd_high_ma, step_db |
+| p1db, p1db_low | stepped tone from the settled bias in 2 dB steps of 12 periods, the last 6 measured, starting 3 periods early at its first level, -30 to -8 dBm in high gain and -16 to +2 dBm in low gain | ip1db_dbm, m3_vds_peak_v, sink_vds_min_v |
+| switch | 280 ns transient from the settled bias under a -40 dBm tone, low_gain raised at 40 ns and lowered at 160 ns, so each state lasts 120 ns, reduced by `rf/settle.py` | settle_ns, settle_rise_ns, settle_fall_ns, idd_low_ma, idd_high_ma, step_db |
 | absmax, absmax_low, absmax_off | stepped tone in high gain, low gain and with en low, every net of lna_core and lna_buffer saved, reduced by `rf/absmax.py` (records only) | absmax_dbm |
 | xfmr | AC on the passive models | q_900, k_900, srf_ghz |
 | ac_uncoupled | ac bench with T1 and T2 split into uncoupled coils | gain_min_db, cmrr_db |
 | ac_imbalance | ac bench with each transformer's windings 2 percent apart in L and 5 percent in R, both signs | cmrr, gain imbalance, phase error, gain and supply figures of each sign |
-| model | command bench `benches/model.tcl`: block benches at the run's corner, fit, then the transistors and the model through one source, load and gain measure | gain_error_db, gain_transistor_db, gain_model_db, model_cmrr_db, iip3_dbm, model_ip1db_dbm, model_nf_db, transistor_nf_db, fit_* |
+| model | command bench `benches/model.tcl`: block benches in both gain modes at the run's corner, fit, then the transistors and the model through one source, load and gain measure, and one short stepped tone on both | gain_error_db, ip1db_error_db, their values in each mode, the gain, step, rejection and 1 dB point of the transistors and the model in both modes, iip3_dbm, iip3_low_dbm, model_nf_db, transistor_nf_db, fit_* |
 | curves, curves_uncoupled | AC and .noise sweeps for `make plots`, with transformers and with uncoupled coils | curve_points |
 | core | DC on the extracted lna_core alone (`signoff/lna_core.toml`) | mirror_error_pct |
 | netcap | extracted capacitance of gp and gn, sp and sn, dp and dn (`signoff/lna_core.toml`) | cap_*_ff, cap_*_diff_pct |
+| buffer | AC on the extracted lna_buffer alone, inputs at vdd, into the mixer load, vbn from a diode of MK0's size fed 100 uA (`signoff/lna_buffer.toml`) | gain_db |
+| bias | DC on the extracted lna_bias alone at the four trim codes, rd into a stand-in for the replica (`signoff/lna_bias.toml`) | trim_error_pct, i_rd_code*_ua |
 
 Every small-signal bench prints its operating-point supply current and
 V(vcas), and writes no figure outside its window. The function bench
@@ -258,17 +274,33 @@ low gain is averaged from the end of that settling to the falling edge.
 The model `model/ribtune.va` is compiled by `make model` with OpenVAF. It
 has an input resistance rin across the pins, an input-referred white noise
 voltage vn, a differential transconductance gm1 v - gm3 v^3 into a parallel
-R, L, C tank, a follower gain af, and a common-mode path gmc into Rc in
-series with Lc. The model bench fits rin, gm1 and gmc at 900 MHz on the
-input network with the core and bias (drains held at vdd), gm3 from a
-stepped tone against the pin voltage, the tank from its impedance across
-877.5 to 922.5 MHz with the buffer and the biased core as its load, af on
-the buffer into the mixer load, and vn from .noise of the whole amplifier.
-It composes those blocks in its own decks, never through
-`spice/ribtune.spice`, so a slip in the top moves the transistor gain and
-not the model's.
+R, L, C tank with a conductance gt3 v^3 across it, a follower gain af, and
+a common-mode path gmc into Rc in series with Lc. Its pin low_gain acts
+through a logistic function of V(low_gain) around vdd/2 (OpenVAF compiles
+transition() but does not honour it). In low gain both transconductances
+are scaled by their shares of the pair's current that reach the drains
+(share and share_cm), and the tank and common-mode load take their
+low-gain values, because M3's lower output resistance damps the tank.
 
-Four faults are planted, each a patch applied to a copy.
+The model bench fits rin, gm1 and gmc at 900 MHz on the input network with
+the core and bias (drains held at vdd), gm3 from a stepped tone against
+the pin voltage, and the low-gain shares from the same block with
+low_gain high. The tank is fitted in both modes from its impedance across
+877.5 to 922.5 MHz with the buffer and the biased core as its load, and
+gt3 from a stepped differential current into dp and dn at 900 MHz. The
+followers compress before the tank, so gt3 is set where the block's
+output has fallen 1 dB. af comes from the buffer into the mixer load and
+vn from .noise of the whole amplifier. The bench composes those blocks in
+its own decks, never through `spice/ribtune.spice`, so a slip in the top
+moves the transistor gain and not the model's. It then runs one short
+stepped tone in each mode on the whole transistor amplifier and on the
+model, from 2.5 dB below the model's own estimated 1 dB point to 5 dB past
+it, each against its own ac gain, and prints ip1db_error_db, the larger of
+the two modes' differences of the 1 dB points. The row model_ip1db of
+`signoff/ribtune.toml`, the project's own, holds it to 2 dB at every
+corner.
+
+Five faults are planted, each a patch applied to a copy.
 `tests/faults/t2_reversed_dots.patch` reverses T2's secondary, so
 differential current sees (1-k)L, the tank tunes near 2.7 GHz, and the
 sign-off shows the gain row failing.
@@ -282,12 +314,19 @@ as a designer who reads MG as a second cascode might. The step falls to
 0.08 dB at tt and the sign-off shows the gain_step row failing.
 `tests/faults/m1_finger_on_m2_drain.patch` takes the drain of one M1 unit
 of the drawn core to M2's drain, and `signoff/lna_core.toml` shows LVS
-failing.
+failing. `tests/faults/trim_bits_swapped.patch` swaps the gates of the
+trim switches MS2 and MS3 between trim0 and trim1, in the schematic and
+the drawing of lna_bias alike, and `signoff/lna_bias.toml` shows the trim
+row failing at every corner.
 
 The reduction and fitting scripts under `rf/` and `scripts/netcap.py` have
-their own tests under `tests/`, the model's gain and IIP3 are held to their
-formulas on the compiled model, with known answers, both orders wherever a worst is
-picked, and missing or garbled input. `tests/test_bench_bias.py` shows
+their own tests under `tests/`. The model's gain in both modes, its
+rejection, IIP3 and its 1 dB point from the cubic across the tank in both
+modes are held to their formulas on the compiled model, and the fits of
+gt3 and of the low-gain shares to known answers that a factor of 2 would
+miss. The tests cover both orders wherever a worst is picked, and missing
+or garbled input, among them a tank tone with its drive and output
+swapped, which the fit must refuse. `tests/test_bench_bias.py` shows
 that the ac, noise, noise_low, sparam and sparam_low benches print no
 figure without the bench current, `tests/test_kit_devices.py` that the kit's rhigh and the bench
 source make the expected thermal noise in .noise and that the schematic
@@ -304,7 +343,7 @@ cannot find.
 | `doc/design_notes.rst` | design failures met, with cause and fix |
 | `doc/crossings.rst` | the crossings of the corner ranges, which bench stands for which block, and their results |
 | `doc/runs/` | recorded runs outside CI, written by `make records`, with each bench's run time in `run_times.txt` |
-| `doc/plots/` | gain and S11 (also in both gain modes), noise figure, compression and rejection at the five corners (`make plots`), and the layout of lna_core (`make layout-png`) |
+| `doc/plots/` | gain and S11 (also in both gain modes), noise figure, compression and rejection at the five corners (`make plots`), and the layouts of lna_core, lna_buffer and lna_bias (`make layout-png`) |
 | `signoff/pending` | every row, part and fault not met or not built yet |
 
 ## 6. References
