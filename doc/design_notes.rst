@@ -294,8 +294,11 @@ is mended in the committed schematic, layout script, bench or fit.
        follower that drives that much capacitance at 900 MHz swings its
        own current by about 40 percent at the 1 dB point, and 250 fF per
        output added to the schematic gave the same loss.
-     - The sinks are one compact common-centroid row beside the
-       followers, so each output is one short strap.
+     - The sinks are one compact row of 25 um fingers beside the
+       followers, each output is one short strap, and the finger strips
+       are contacted over their middle half without the generator's via
+       stacks. Each output now carries 51 fF, and the p1db bench gives
+       -18.7 dBm at ss_cold.
    * - F24
      - The model's first cubic across the tank, fitted by least squares
        over every step, left its 1 dB point up to 0.5 dB from the tank

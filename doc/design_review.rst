@@ -15,7 +15,7 @@ drawn. No requirement was eased. The gain step was reviewed the same way
 before it was built (R16 to R20). The table gives the failing case, its
 severity, the fix and the test or run in this project that covers it.
 Figures named below come from ``signoff run signoff/ribtune.toml`` with
-the extracted core unless a record is named.
+lna_core, lna_buffer and lna_bias extracted unless a record is named.
 
 .. list-table:: Review findings
    :header-rows: 1
@@ -35,7 +35,7 @@ the extracted core unless a record is named.
        5 nH per winding with the damper across dp and dn. The loaded Q is
        5.4 at tt, not the plan's 2.5 to 3, because the pair's gm is 40 mS
        per half rather than 58 mS (design notes, F11 and F12), and the
-       rejection is 35.6 dB at the worst corner with the extracted core.
+       rejection is 35.6 dB at the worst corner with the drawn blocks.
      - ``ac.cmrr_db`` at every corner (row cmrr) and over 30 mismatch
        samples (row cmrr_mismatch), and the recorded uncoupled-coil
        comparison in ``doc/runs/ac_uncoupled.txt``.
@@ -108,9 +108,10 @@ the extracted core unless a record is named.
      - serious once the core is drawn
      - Pair of 200 um per half in 5 um fingers with a cap_cmim across gate
        and source, 1.2 us transients at most.
-     - The extracted core has 170 devices. Each bench's run time on one
-       core at tt and ss_cold with the extracted core is recorded in
-       ``doc/runs/run_times.txt``.
+     - The extracted core has 198 devices, and with lna_buffer (100) and
+       lna_bias (74) drawn the whole set has 372. Each bench's run time on
+       one core at tt and ss_cold with the three blocks extracted is
+       recorded in ``doc/runs/run_times.txt``.
    * - R10
      - The replica carries no copy of Ls's DC resistance, so the pair runs
        a few percent below N times the replica current.
@@ -144,17 +145,18 @@ the extracted core unless a record is named.
        beside the p1db bench's.
      - The model bench's ``iip3_dbm`` and ``model_ip1db_dbm`` beside
        ``p1db.ip1db_dbm`` in the datasheet, and ``tests/test_model_va.py``,
-       which holds the compiled model's IIP3 to its cubic term. The model's
-       1 dB point lies 14 to 23 dB above the transistors', because they
-       compress at the drains and followers, so the model's IIP3 covers
-       the input pair only.
+       which holds the compiled model's IIP3 to its cubic term. The model
+       now also has a cubic across its tank, fitted where the drains and
+       followers compress, and the row model_ip1db holds its 1 dB point
+       within 2 dB of the transistors' in both modes (0.52 dB at worst),
+       so its IIP3 stands for the whole amplifier.
    * - R13
      - No block bench carries the core's own drain capacitance and output
        conductance, so the model's tank resonates about 15 MHz high.
      - costs margin on the model row
      - The tank block is loaded by the biased core with its gates at AC
        ground.
-     - The model row at every corner, 0.10 to 0.34 dB. The tank block
+     - The model row at every corner, 0.04 to 0.31 dB. The tank block
        carries the biased core, and its fit runs over 877.5 to 922.5 MHz
        (design notes, F16).
    * - R14
@@ -165,18 +167,18 @@ the extracted core unless a record is named.
      - Every finger is contacted at both ends. The resistance is stated
        per half beside the extracted noise figure, with its cost of about
        0.05 dB.
-     - The noise figure's margin at the worst corner (2.99 dB at ss_hot
+     - The noise figure's margin at the worst corner (3.00 dB at ss_hot
        against 4.5 dB), stated in the README beside the gate resistance.
    * - R15
      - 40 times the replica's current plus 15 percent is 9.2 mA for the
        pair and 11.5 mA in all. p1db on a finger-split core already took
        188 s at tt.
      - minor
-     - 11.5 mA stated. p1db starts at -30 dBm with 20 periods a step and
-       still ends at -6 dBm, at least 3 dB past the 1 dB point at every
-       corner.
+     - 11.5 mA stated. p1db starts at -30 dBm with 12 periods a step from
+       a settled first step and still ends at -8 dBm, at least 3 dB past
+       the 1 dB point at every corner.
      - ``doc/runs/run_times.txt``, each bench at tt and ss_cold on one
-       core with the extracted core.
+       core with the three blocks extracted.
    * - R16
      - The low-gain noise figure at the slow hot corners reaches 9.5 to
        10.4 dB with a step near 13 dB, because the noise after the split
@@ -185,7 +187,7 @@ the extracted core unless a record is named.
      - serious, the row as first drafted fails
      - The step is aimed near 11 dB (MG at 280 um, design notes, F18),
        and the row nf_low holds the noise figure to 12 dB.
-     - ``noise_low.nf_db`` at every corner (row nf_low), 8.36 dB worst at
+     - ``noise_low.nf_db`` at every corner (row nf_low), 8.32 dB worst at
        ss_hot. Before the core was redrawn, noise_low ran on the schematic
        at ss_hot_bcs and gave 7.92 dB (record
        ``doc/runs/noise_low_schematic.txt``).
@@ -195,10 +197,16 @@ the extracted core unless a record is named.
        drains misses the low-gain gain by 0.7 to 1.0 dB.
      - costs margin on the step window and the model row
      - MG sized from an ac run at tt, not from the width ratio (design
-       notes, F18). The model's low-gain mode is still to be built.
-     - ``ac.gain_step_db`` at every corner (row gain_step), 10.55 dB at
-       ss_hot to 11.63 dB. The model's low-gain mode is listed in
-       ``signoff/pending`` (model_low_gain).
+       notes, F18). The model has the pin low_gain, with the shares of
+       the pair's current fitted on block 1 in low gain and the tank
+       fitted on block 2 in both modes, so M3's low-gain output
+       resistance is in the low-gain tank.
+     - ``ac.gain_step_db`` at every corner (row gain_step), 10.51 dB at
+       ss_hot to 11.74 dB. The model bench's ``gain_error_db`` is the
+       larger of the two modes' errors (row model), 0.03 dB at worst in
+       low gain and 0.31 dB in high gain, and it prints the model's
+       step beside the transistors' (``step_model_db``,
+       ``step_transistor_db``).
    * - R18
      - x1 rises in low gain, so the pair carries more current than the
        replica sets, and the supply current rises with it.
@@ -217,11 +225,13 @@ the extracted core unless a record is named.
      - costs margin on cmrr_low
      - steer is decoupled to vss by a 60 um square cap_cmim (5.4 pF) in
        lna_bias, driven by an 8 um PMOS and a 4 um NMOS that settle it
-       within the switch bench's 20 ns. The model's own low-gain
-       rejection comes with its low-gain mode.
-     - ``ac.cmrr_low_db`` at every corner (row cmrr_low), 34.25 dB worst
+       within the switch bench's 20 ns. gmc has its own low-gain share
+       (share_cm), fitted on block 1 with low_gain high.
+     - ``ac.cmrr_low_db`` at every corner (row cmrr_low), 34.4 dB worst
        at ss_hot_bcs, and ``switch.settle_ns`` (row switch), 15.6 ns
-       worst at ss_hot and ss_cold.
+       worst at ss_hot. The model bench prints the model's low-gain
+       rejection beside the transistors' (``model_cmrr_low_db``,
+       ``cmrr_low_transistor_db``), 1.7 dB below them at worst.
    * - R20
      - The core had no vdd pin for MG's drains and no steer pin.
      - minor

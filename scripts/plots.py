@@ -24,7 +24,7 @@ CORNERS = ("tt", "ss_hot", "ss_cold", "ff_cold", "ss_hot_bcs")
 NAMES   = [f"S_{row}_{column}" for row in range(1, 5) for column in range(1, 5)]
 STEP    = re.compile(r"^step\s+(\S+) dBm\s+gain (\S+) dB")
 OUT     = Path("doc/plots")
-NOTE    = ("extracted lna_core, other blocks schematic, at the locked corners; "
+NOTE    = ("extracted lna_core, lna_buffer and lna_bias, lna_input and lna_tank schematic, at the locked corners; "
            "make plots, scripts/plots.py")
 
 

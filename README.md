@@ -45,65 +45,79 @@ signal does.
 The table below gives the worst value of each row of the specification
 over its five corners (tt, ss_hot, ss_cold, ff_cold and ss_hot_bcs, the
 crossing where the first tank lost its gain), from `signoff run
-signoff/ribtune.toml` (the `make signoff` target) on 2026-12-23. In that
-run lna_core is simulated from its extracted layout (capacitance only),
-and the other blocks from their schematic netlists with the kit's
-passives, junction areas and estimated wire loads, so every source below
-is the extracted core with the other blocks on their schematics.
+signoff/ribtune.toml` (the `make signoff` target, run by `.ci/run`) on
+2026-12-23. In that run lna_core, lna_buffer and lna_bias are simulated
+from their extracted layouts (capacitance only), and lna_input and
+lna_tank from their schematic netlists with the kit's passives, junction
+areas and the estimated wire loads from the drawn blocks' edges to the
+transformers and coils, so every source below is the three extracted
+blocks with the two passive blocks on their schematics.
 
 | row | limit | worst | where |
 |---|---|---|---|
 | gain of a -40 dBm tone, enabled from rest (function_tt) | at least 15 dB | 23.26 dB | tt |
-| the same at every corner (function) | at least 15 dB | 19.12 dB | ss_hot_bcs |
-| differential gain, 880 to 920 MHz | at least 15 dB | 18.28 dB | ss_hot_bcs |
-| noise figure at 900 MHz | at most 4.5 dB | 3.03 dB | ss_hot |
+| the same at every corner (function) | at least 15 dB | 19.25 dB | ss_hot |
+| differential gain, 880 to 920 MHz | at least 15 dB | 18.37 dB | ss_hot |
+| noise figure at 900 MHz | at most 4.5 dB | 3.00 dB | ss_hot |
 | differential S11, 880 to 920 MHz | at most -8 dB | -14.0 dB | ss_hot_bcs |
-| common-mode rejection at 900 MHz | at least 20 dB | 35.7 dB | ss_hot_bcs |
-| the same over 30 mismatch samples | at least 20 dB | 39.7 dB | tt |
-| input 1 dB compression | at least -25 dBm | -17.6 dBm | ss_cold |
-| Rollett K, 0.1 to 10 GHz | above 1 | 126 | ff_cold |
-| supply current | at most 12 mA | 9.97 mA | tt |
-| model against transistors, gain at 900 MHz (high gain) | at most 1 dB | 0.32 dB | ff_cold |
-| stretch: noise figure at tt | at most 3.5 dB | 1.83 dB | tt |
-| stretch: common-mode rejection | at least 30 dB | 35.7 dB | ss_hot_bcs |
+| common-mode rejection at 900 MHz | at least 20 dB | 35.6 dB | ss_hot |
+| the same over 30 mismatch samples | at least 20 dB | 39.8 dB | tt |
+| input 1 dB compression | at least -25 dBm | -18.7 dBm | ss_cold |
+| Rollett K, 0.1 to 10 GHz | above 1 | 132 | ff_cold |
+| supply current | at most 12 mA | 9.98 mA | tt |
+| model against transistors, gain at 900 MHz, the larger of both modes | at most 1 dB | 0.31 dB | ff_cold |
+| model against transistors, input 1 dB point, the larger of both modes (the project's row model_ip1db) | at most 2 dB | 0.52 dB | ss_hot |
+| stretch: noise figure at tt | at most 3.5 dB | 1.82 dB | tt |
+| stretch: common-mode rejection | at least 30 dB | 35.6 dB | ss_hot |
 
 The low-gain rows hold at the same five corners in the same run, as the
 following table gives.
 
 | row | limit | worst | where |
 |---|---|---|---|
-| gain step at 900 MHz (gain_step) | 10 to 14 dB | 10.55 dB (up to 11.63 dB) | ss_hot |
-| common-mode rejection at 900 MHz (cmrr_low) | at least 20 dB | 34.3 dB | ss_hot_bcs |
-| noise figure at 900 MHz (nf_low) | at most 12 dB | 8.36 dB | ss_hot |
-| differential S11, 880 to 920 MHz (s11_low) | at most -8 dB | -13.0 dB | ss_hot_bcs |
-| Rollett K, 0.1 to 10 GHz (k_low) | above 1 | 1421 | ff_cold |
-| input 1 dB compression (ip1db_low) | at least -10 dBm | -6.97 dBm | ss_cold |
+| gain step at 900 MHz (gain_step) | 10 to 14 dB | 10.51 dB (up to 11.74 dB) | ss_hot |
+| common-mode rejection at 900 MHz (cmrr_low) | at least 20 dB | 34.4 dB | ss_hot_bcs |
+| noise figure at 900 MHz (nf_low) | at most 12 dB | 8.32 dB | ss_hot |
+| differential S11, 880 to 920 MHz (s11_low) | at most -8 dB | -12.9 dB | ss_hot_bcs |
+| Rollett K, 0.1 to 10 GHz (k_low) | above 1 | 1493 | ff_cold |
+| input 1 dB compression (ip1db_low) | at least -10 dBm | -7.88 dBm | ss_cold |
 | settling after a low_gain edge (switch) | at most 100 ns | 15.6 ns | ss_hot |
-| supply current in low gain (idd_low) | at most 12 mA | 10.36 mA | tt |
+| supply current in low gain (idd_low) | at most 12 mA | 10.37 mA | tt |
 
-The sign-off ends SIGNOFF PASS. `signoff/pending` lists the parts not
-built yet: the drawings of lna_buffer and lna_bias, whose locked rows
-have no configuration until they are drawn, and the model's low-gain
-mode. The drawn core's own configuration, `signoff run
-signoff/lna_core.toml`, ends SIGNOFF PASS in the same session: zero DRC
-errors, an LVS match, and the core alone at 3.7 percent mirror error at
-tt and 9.0 percent at ss_hot against the specification's 15 percent.
+The sign-off ends SIGNOFF PASS, and `signoff/pending` is empty. Each
+drawn block is also judged alone by its own configuration, and each ends
+SIGNOFF PASS in the same `make signoff` with zero DRC errors and an LVS
+match, as the following table gives.
+
+| configuration | row | limit | worst | where |
+|---|---|---|---|---|
+| `signoff/lna_core.toml` | mirror error, 100 uA into the replica | at most 15 % | 9.0 % | ss_hot |
+| `signoff/lna_buffer.toml` | buffer gain into the mixer load | at least -2.5 dB | -1.94 dB | ss_hot |
+| `signoff/lna_bias.toml` | largest trim-code deviation | at most 10 % | 6.57 % | ff_cold |
+
+The first drawing of lna_buffer put about 283 fF of wiring on each output
+and took the whole amplifier's 1 dB point from -17.6 to -22.8 dBm at
+ss_cold, while the buffer's own gain row passed (design notes, F23). The
+committed drawing carries 51 fF on each output, and the p1db bench gives
+-18.7 dBm at ss_cold, against -17.6 dBm in the previous sign-off with the
+schematic buffer and bias and a sweep of 20 periods a step.
 
 The Verilog-A model `model/ribtune.va` takes its parameters from block
-benches at each corner and agrees with the transistors on gain at 900 MHz
-in high gain within 0.08 to 0.32 dB. It has no low_gain pin yet, so the
-model row covers the high-gain mode alone. Two-tone IIP3 is recorded on
-the model only, from +9.3 dBm at ss_hot_bcs to +14.0 dBm at tt. The
-model's 1 dB point lies 13.0 to 21.1 dB above the transistors' (-13.0 to
--17.6 dBm from the p1db bench), because the transistors compress at the drains and the followers, which
-the model's cubic input term does not contain. The model's IIP3 covers
-the input pair's cubic term only, so it is optimistic for the whole
-amplifier.
+benches at each corner, in both gain modes. It agrees with the
+transistors on gain at 900 MHz within 0.31 dB in high gain and 0.03 dB
+in low gain, on the gain step within 0.28 dB, and on the
+input 1 dB point within 0.49 dB in high gain and 0.52 dB in low
+gain. Its common-mode rejection reads 1.1 to 2.0 dB below the
+transistors' in both modes. With its cubic across the tank fitted where the drains and
+followers compress, its two-tone IIP3 stands for the whole amplifier:
+-11.7 to -7.0 dBm in high gain and -0.6 to +2.9 dBm in low gain (899 and 901 MHz,
+-40 dBm and -30 dBm each). The datasheet gives every figure at every
+corner.
 
 The extraction leaves out the gate resistance. Each 5 um finger is
 contacted at both ends, about 22 ohm as a distributed gate, so each
 40-finger half carries about 0.6 ohm, which costs about 0.05 dB of noise
-figure. The worst noise figure of 3.03 dB leaves 1.5 dB to the limit.
+figure. The worst noise figure of 3.00 dB leaves 1.5 dB to the limit.
 
 The transformer is what holds the rejection. The recorded run
 `doc/runs/ac_uncoupled.txt` replaces T1 and T2 by uncoupled coils of 1.8L
@@ -122,7 +136,8 @@ The absolute maximum input is the highest 2 dB step of a 900 MHz tone at
 which no device of lna_core or lna_buffer has more than the kit's 1.5 V
 between any two of its terminals (records `doc/runs/absmax.txt`,
 `absmax_low.txt` and `absmax_off.txt`, made by `make records` with the
-extracted core). It is -28 dBm in high gain and -18 dBm in low gain, both
+extracted core before lna_buffer and lna_bias were drawn, so with their
+schematics; they have not been made again with the drawn blocks). It is -28 dBm in high gain and -18 dBm in low gain, both
 set at ff_cold by the drain-to-bulk voltage of the cascodes M3 and M4,
 whose drains sit at vdd (1.32 V there) and swing about it. With en low,
 as under a nearby transmitter, it is -2 dBm, set at ff_cold by M4's drain
@@ -131,10 +146,12 @@ compression limit and 12 dB below the 1 dB point at ff_cold, because the
 1.5 V is held here between every pair of terminals, junctions included.
 The low-gain mode raises the rating by 10 dB.
 
-Each bench's run time on one core with the extracted core is recorded in
-`doc/runs/run_times.txt`. Every bench stays under about 3 minutes except
-p1db_low at ss_cold, which takes 206 s, past the 3 minutes aimed at; its
-sweep has not been shortened yet.
+Each bench's run time on one core with the three blocks extracted is
+recorded in `doc/runs/run_times.txt`, made while no other run used the
+machine. The drawn buffer and bias more than doubled the transient
+benches' times, so their periods were cut (design notes, F26), never their
+time step. At ss_cold the switch bench takes 121 s,
+the function and model benches 117 s each, p1db 106 s and p1db_low 99 s.
 
 ![Gain and match in both gain modes at the five corners](doc/plots/gain_modes.png)
 
@@ -249,14 +266,14 @@ never on the pin gain, and the sweep must reach 3 dB past it.
 The sparam bench also prints the Rollett factor of the common-mode block
 (k_cm_min) and the Edwards-Sinsky mu of the differential block (mu_min),
 because differential K shows only differential stability. The lowest
-common-mode K is 4.5 at ff_cold with the extracted core, and 42 in low
-gain. The ac bench's supply figures are the ripple on vdd that reaches the
+common-mode K is 5.7 at ff_cold with the three blocks extracted, and 51
+in low gain. The ac bench's supply figures are the ripple on vdd that reaches the
 differential and the common-mode output. T2's centre sits at vdd, so the
-ripple reaches the output common mode almost unattenuated (-2.5 dB at
+ripple reaches the output common mode almost unattenuated (-2.7 dB at
 tt). The differential part comes from the drawn core's asymmetry and,
 over the 30 mismatch samples (`doc/runs/ac_mismatch.txt`), from mismatch.
-It was -47 dB at tt with the first drawing of the core and is -30.7 dB
-with the redrawn one. The extraction shows why: the x1 buses of the
+It was -47 dB at tt with the first drawing of the core and is -30.6 dB
+with the redrawn one and the drawn buffer and bias. The extraction shows why: the x1 buses of the
 steering row couple unequally to the other half's nets (13.5 fF from dp
 to x1n against 2.2 fF from dn to x1p, and 12.2 fF from x1p to sn against
 0.6 fF from x1n to sp), so the common mode that the supply drives through
