@@ -325,3 +325,24 @@ is mended in the committed schematic, layout script, bench or fit.
        settled first step and with fewer steps, the function bench's tone
        at 60 periods, the switch bench's states at 120 ns, and the model
        bench's tones at 8 periods. The time step is unchanged.
+   * - F27
+     - DRC reported Metal2 and Metal3 minimum-area errors (M2.d, M3.d) at
+       the via stacks from lna_buffer's straps to its guard ring and well
+       tap.
+     - A single cut left 0.09 um2 of Metal2 and Metal3, under the
+       0.144 um2 minimum.
+     - The cuts are stretched to 0.2 by 0.6 um.
+   * - F28
+     - DRC reported ten latch-up errors (LU.a) in the redrawn lna_bias.
+     - The PMOS mirrors' 24 um fingers left the lower end of their row
+       about 24.5 um from the only well tap, more than 20 um.
+     - A second well-tap strip runs under the PMOS row.
+   * - F29
+     - The bias bench printed a trim figure from a code whose operating
+       point had failed.
+     - ngspice turned the failed operating point into a transient one,
+       and the window checks, written to void a code, let missing
+       vectors through.
+     - The transient fallback is off (optran), a marker node flags
+       vectors left from the previous code, and every window is a
+       positive check that must pass.

@@ -169,7 +169,13 @@ schematics around the lumped passive models.
 
 The devices whose gates carry no signal (the sinks, the supply switch, the
 steering cascodes, the mirrors) are drawn with fingers of 10 to 25 um, so
-that the whole drawn set extracts to 372 devices.
+that the whole drawn set extracts to 372 devices. lna_buffer's finger
+strips are contacted over their middle half only, without the generator's
+via stacks, which keeps each output at 51 fF. The capacitance-only
+extraction leaves out the source resistance that this adds, estimated at
+about 1.5 percent of the sinks' current at 1.4 mA (7 ohm per square
+assumed for silicided active) and under 0.5 ohm for each follower, while
+MK0 in lna_bias is contacted over its whole length.
 
 ![lna_core layout](doc/plots/lna_core_layout.png)
 
