@@ -23,9 +23,10 @@ def available_dbm(vsrc_peak, rsource):
     return 10 * math.log10(vsrc_peak ** 2 / 2 / (4 * rsource) / 1e-3)
 
 
-def one_db_point(levels, gains):
-    """Source level where the gain first falls 1 dB below the first step."""
-    drops = gains[0] - np.asarray(gains)
+def one_db_point(levels, gains, reference=None):
+    """Source level where the gain first falls 1 dB below the first step,
+    or below reference when one is given (the caller checks the first step)."""
+    drops = (gains[0] if reference is None else reference) - np.asarray(gains)
     for index in range(1, len(drops)):
         if drops[index] >= COMPRESSION_DB:
             fraction = (COMPRESSION_DB - drops[index - 1]) / (drops[index] - drops[index - 1])

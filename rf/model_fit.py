@@ -433,12 +433,7 @@ def compression(args):
         if drops[0] >= COMPRESSION_DB:
             raise DataError(f"gain is already {drops[0]:.2f} dB below the ac gain at the first step, "
                             f"{levels[0]:.2f} dBm: the 1 dB point lies below the window")
-        index, point = None, None
-        for step in range(1, len(drops)):
-            if drops[step] >= COMPRESSION_DB:
-                fraction = (COMPRESSION_DB - drops[step - 1]) / (drops[step] - drops[step - 1])
-                index, point = step, levels[step - 1] + fraction * (levels[step] - levels[step - 1])
-                break
+        index, point = one_db_point(levels, gains, args.reference_gain_db)
     if index is None:
         raise DataError(f"gain never falls {COMPRESSION_DB:g} dB below the reference "
                         f"up to {levels[-1]:.2f} dBm")
