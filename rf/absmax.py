@@ -4,6 +4,7 @@
 
 import argparse
 import itertools
+import re
 from pathlib import Path
 
 import numpy as np
@@ -13,10 +14,14 @@ from compress import LEVEL_TOLERANCE_DB, available_dbm, check_sweep, sweep_optio
 from tone import phasor
 from wrdata import DataError
 
-KIT_VMAX     = 1.5
 MOS_MODELS   = ("sg13_lv_nmos", "sg13_lv_pmos")
 TERMINALS    = ("drain", "gate", "source", "bulk")
 PAIRS        = tuple(itertools.combinations(range(len(TERMINALS)), 2))
+# safe operating limit of each terminal pair, as the kit's model cards name it
+PAIR_LIMITS  = {("drain", "gate"): "VGD_MAX", ("drain", "source"): "VDS_MAX",
+                ("drain", "bulk"): "VDB_MAX", ("gate", "source"): "VGS_MAX",
+                ("gate", "bulk"): "VGB_MAX", ("source", "bulk"): "VSB_MAX"}
+LIMIT_VALUE  = re.compile(r"\b(V[GDS][SDB]_MAX)\s*=\s*(\S+)", re.IGNORECASE)
 # Sample times are written to a few significant digits, so the run may end
 # a small fraction of a period before the nominal end of the sweep.
 EDGE_PERIODS = 1e-3
@@ -150,21 +155,49 @@ def device_columns(top_path, block_paths, ground):
 
 
 # --------------------------------------------------------------------------
+# Safe operating limits
+# --------------------------------------------------------------------------
+
+def kit_limits(path):
+    """Limit of each terminal pair from the model cards, the lowest where cards differ."""
+    try:
+        text = Path(path).read_text(encoding="ascii", errors="replace")
+    except OSError as error:
+        raise DataError(f"{path}: cannot read ({error.strerror})") from error
+    found = {}
+    for name, value in LIMIT_VALUE.findall(text):
+        try:
+            number = float(value)
+        except ValueError:
+            raise DataError(f"{path}: {name} = {value} is not a number") from None
+        if not 0 < number < 10:
+            raise DataError(f"{path}: {name} = {value} is no voltage limit")
+        found.setdefault(name.upper(), []).append(number)
+    limits = {}
+    for pair, name in PAIR_LIMITS.items():
+        if name not in found:
+            raise DataError(f"{path}: no {name}, the limit of {pair[0]} to {pair[1]}")
+        limits[pair] = min(found[name])
+    return limits
+
+
+# --------------------------------------------------------------------------
 # Terminal voltages
 # --------------------------------------------------------------------------
 
-def worst_pair(devices, vectors, window):
-    """Largest voltage across two terminals of one device in a window."""
-    best = (-1.0, None, None)
+def worst_pair(devices, vectors, window, limits):
+    """Voltage, limit, device and pair of the pair nearest or furthest past its limit."""
+    best = (-np.inf, 0.0, 0.0, None, None)
     length = int(window.sum())
     for device, _, columns in devices:
         voltages = [np.zeros(length) if column is None else vectors[column][window]
                     for column in columns]
         for first, second in PAIRS:
+            pair = (TERMINALS[first], TERMINALS[second])
             value = float(np.max(np.abs(voltages[first] - voltages[second])))
-            if value > best[0]:
-                best = (value, device, f"{TERMINALS[first]} to {TERMINALS[second]}")
-    return best
+            if value - limits[pair] > best[0]:
+                best = (value - limits[pair], value, limits[pair], device, f"{pair[0]} to {pair[1]}")
+    return best[1:]
 
 
 def main(argv=None):
@@ -173,10 +206,13 @@ def main(argv=None):
     parser.add_argument("--top", required=True)
     parser.add_argument("--block", action="append", required=True)
     parser.add_argument("--ground", action="append", default=[])
+    parser.add_argument("--limits", required=True,
+                        help="model card file that holds the VGS_MAX to VSB_MAX limits")
     sweep_options(parser)
     args = parser.parse_args(argv)
     check_sweep(args)
 
+    limits = kit_limits(args.limits)
     ground = {net.lower() for net in args.ground}
     devices = device_columns(args.top, args.block, ground)
     time, vectors = wrdata.read(args.file, names=("vsrc",), scale="time")
@@ -212,21 +248,23 @@ def main(argv=None):
         if not window.any():
             raise DataError(f"step {step}: no samples between {start:.6e} and {end:.6e} s")
         levels.append(nominal)
-        results.append(worst_pair(devices, vectors, window))
+        results.append(worst_pair(devices, vectors, window, limits))
 
-    # highest step below the limit
-    passing = [step for step, (value, _, _) in enumerate(results) if value > KIT_VMAX]
-    for step, (value, device, pair) in enumerate(results):
-        line = f"step {levels[step]:6.1f} dBm  largest {value:.3f} V  {device} {pair}"
+    # highest step below the limits
+    print(f"limits from {args.limits}: " + ", ".join(
+        f"{PAIR_LIMITS[pair]} {value:g} V" for pair, value in limits.items()))
+    passing = [step for step, (value, limit, _, _) in enumerate(results) if value > limit]
+    for step, (value, limit, device, pair) in enumerate(results):
+        line = f"step {levels[step]:6.1f} dBm  largest {value:.3f} V  {device} {pair}  limit {limit:g} V"
         if passing and step == passing[0]:
-            line += f"  (past {KIT_VMAX:g} V)"
+            line += "  (past it)"
         print(line)
 
     if not passing:
-        raise DataError(f"no device passes {KIT_VMAX:g} V up to {levels[-1]:.1f} dBm, "
+        raise DataError(f"no device passes its limit up to {levels[-1]:.1f} dBm, "
                         "so the maximum lies above the sweep")
     if passing[0] == 0:
-        raise DataError(f"the first step, {levels[0]:.1f} dBm, already passes {KIT_VMAX:g} V, "
+        raise DataError(f"the first step, {levels[0]:.1f} dBm, already passes a limit, "
                         "so the maximum lies below the sweep")
     print(f"absmax_dbm = {levels[passing[0] - 1]:.4f}")
     return 0

@@ -18,10 +18,10 @@ LIMITS   = Path("signoff/ribtune.limits.toml")
 CONFIG   = Path("signoff/ribtune.toml")
 CROSSING = Path("crossings/crossings.toml")
 OUT      = Path("doc/datasheet.md")
-KIT_VMAX = 1.5
-PAST     = re.compile(r"^step\s+(\S+) dBm\s+largest (\S+) V\s+(.+?)\s+\(past ")
+PAST     = re.compile(r"^step\s+(\S+) dBm\s+largest (\S+) V\s+(.+?)\s+limit (\S+) V\s+\(past it\)")
 HEADING  = re.compile(r"^(\w+) (\w+) reduction:$")
-ABSMAX   = (("absmax", "high gain"), ("absmax_low", "low gain"), ("absmax_off", "disabled, en low"))
+ABSMAX   = (("absmax", "high gain"), ("absmax_low", "low gain"), ("absmax_lp", "low power, high gain"),
+            ("absmax_off", "disabled, en low"))
 VALUE    = re.compile(r"^(\w+) = (\S+)$")
 RECORD   = re.compile(r"^(\w+) (\w+): (\w+=.*)$")
 PLAIN    = re.compile(r"^(.*): simulated from the SPICE netlist, with no layout extracted$")
@@ -116,15 +116,15 @@ def absolute_maximum(name, corners):
         if heading:
             corner = heading[2] if heading[1] == name else None
         elif corner and (match := PAST.match(line)):
-            past[corner] = (float(match[1]), match[3])
+            past[corner] = (float(match[1]), match[3], float(match[4]))
 
     found = {}
     for corner in corners:
         level = figure(figures, name, corner, "absmax_dbm")
         if corner not in past:
-            fail(f"{path}: the {corner} reduction has no step past {KIT_VMAX:g} V")
+            fail(f"{path}: the {corner} reduction has no step past the kit's limit")
         if past[corner][0] <= level:
-            fail(f"{path}: at {corner} the step past {KIT_VMAX:g} V lies at or below absmax_dbm")
+            fail(f"{path}: at {corner} the step past the kit's limit lies at or below absmax_dbm")
         found[corner] = (level, *past[corner])
     return found, commands
 
@@ -478,13 +478,17 @@ def main():
     cold_hot = [corner["name"] for corner in corner_list if corner["temp"] in (-40, 85)]
     ratings = {name: absolute_maximum(name, corners if name != "absmax_off" else cold_hot)
                for name, _ in ABSMAX}
+    limits = sorted({limit for found, _ in ratings.values() for _, _, _, limit in found.values()})
     lines += ["", "## 9. Absolute maximum input", "",
               "The absolute maximum input is the highest step of a 900 MHz tone, stepped in 2 dB of available "
-              "power from the 100 ohm source, at which no device of lna_core or lna_buffer has more than the "
-              f"kit's {KIT_VMAX:g} V between any two of its terminals. Each step lasts 20 periods, and every net "
+              "power from the 100 ohm source, at which no device of lna_core or lna_buffer passes the kit's safe "
+              "operating limit between any two of its terminals. The kit's sg13_lv model cards state those limits "
+              "as the parameters VGS_MAX, VGD_MAX, VGB_MAX, VDS_MAX, VDB_MAX and VSB_MAX "
+              f"({' and '.join(f'{limit:g} V' for limit in limits)} in the records), which the reduction reads "
+              "from the kit's model file. Each step lasts 20 periods, and every net "
               "of both blocks is taken over the whole step. The disabled amplifier is driven with en held low "
               "for the whole run, as by a nearby transmitter or blocker, at the corners of -40 and 85 C. The "
-              "following table gives the highest such step at each corner.", ""]
+"following table gives the highest such step at each corner.", ""]
     lines += table(["mode"] + corners + ["unit"],
                    [[label] + [f"{ratings[name][0][corner][0]:g}" if corner in ratings[name][0] else ""
                                for corner in corners] + ["dBm"]
@@ -495,12 +499,12 @@ def main():
     body, commands = [], []
     for name, label in ABSMAX:
         found, run = ratings[name]
-        lowest = min(level for level, _, _ in found.values())
-        setting = [corner for corner, (level, _, _) in found.items() if level == lowest]
+        lowest = min(level for level, _, _, _ in found.values())
+        setting = [corner for corner, (level, _, _, _) in found.items() if level == lowest]
         causes = "; ".join(f"{found[corner][2]} at {found[corner][1]:g} dBm" for corner in setting)
         body.append([label, f"{lowest:g}", ", ".join(setting), causes, f"doc/runs/{name}.txt"])
         commands += run
-    lines += table(["mode", "absolute maximum input (dBm)", "corner", f"first past {KIT_VMAX:g} V", "record"], body)
+    lines += table(["mode", "absolute maximum input (dBm)", "corner", "first past its limit", "record"], body)
     lines += ["", "The records were made by the commands below (`make records`).", "", "```"] + commands + ["```"]
 
     lines += ["", "## 10. Stability and start-up", "",

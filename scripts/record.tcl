@@ -18,13 +18,14 @@ set runs [list \
     {noise_low_schematic    signoff/ribtune.toml   noise_low     {{--corner ss_hot_bcs --schematic --samples 0}}} \
     {absmax                 signoff/ribtune.toml   absmax        {{--corner tt,ss_hot,ss_cold,ff_cold,ss_hot_bcs --samples 0 -j 2}}} \
     {absmax_low             signoff/ribtune.toml   absmax_low    {{--corner tt,ss_hot,ss_cold,ff_cold,ss_hot_bcs --samples 0 -j 2}}} \
+    {absmax_lp              signoff/ribtune.toml   absmax_lp     {{--corner tt,ss_hot,ss_cold,ff_cold,ss_hot_bcs --samples 0 -j 2}}} \
     {absmax_off             signoff/ribtune.toml   absmax_off    {{--corner ss_cold,ff_cold,ss_hot,ss_hot_bcs --samples 0 -j 2}}} \
     [list crossings         crossings/crossings.toml {function ac noise sparam p1db} \
         [list [list --corner [join $crossings ,] --samples 0 -j 4]]] \
 ]
 
 # benches timed one run at a time on one core, at tt and ss_cold
-set timed {function ac noise noise_low sparam sparam_low p1db p1db_low switch model}
+set timed {function ac noise noise_low sparam sparam_low p1db p1db_low switch model ac_lp noise_lp sparam_lp p1db_lp power}
 
 proc command_output {command} {
     set status [catch {exec {*}$command 2>@1} output]

@@ -59,3 +59,12 @@ def test_schematic_mos_has_junction_capacitance(tmp_path):
     # about 0.18 fF per um of gate width on the drain, more on the source
     assert 20 < value(log, "cjd_ff") < 80
     assert 20 < value(log, "cjs_ff") < 120
+
+
+def test_lv_mos_safe_operating_limits():
+    # The absolute maximum input is rated against these, read from the file
+    # that benches name in signoff/ribtune.toml.
+    import absmax
+    kit = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
+    limits = absmax.kit_limits(kit / "libs.tech/ngspice/models/sg13g2_moslv_parm.lib")
+    assert set(limits.values()) == {1.6}

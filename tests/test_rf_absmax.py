@@ -12,6 +12,7 @@ from wrdata import DataError
 CASES     = REPOSITORY / "tests/cases"
 TOP       = CASES / "absmax_top.spice"
 BLOCKS    = (CASES / "absmax_amp.spice", CASES / "absmax_fol.spice")
+LIMITS    = CASES / "absmax_limits.lib"
 
 FREQ      = 900e6
 PERIOD    = 1 / FREQ
@@ -49,8 +50,9 @@ def sweep(tones, steps=STEPS, start_dbm=START_DBM):
     return time, vectors
 
 
-def command(path, steps=STEPS, top=TOP, blocks=BLOCKS, ground=("vss",), start_dbm=START_DBM):
-    arguments = [str(path), "--top", str(top)]
+def command(path, steps=STEPS, top=TOP, blocks=BLOCKS, ground=("vss",), start_dbm=START_DBM,
+            limits=LIMITS):
+    arguments = [str(path), "--top", str(top), "--limits", str(limits)]
     for block in blocks:
         arguments += ["--block", str(block)]
     for net in ground:
@@ -89,8 +91,9 @@ def test_known_step_and_device(wrdata_file, capsys):
         assert steps[index][0] == pytest.approx(START_DBM + index * STEP_DB)
         assert steps[index][1] == pytest.approx(expected, abs=2e-3)
         assert steps[index][2] == "absmax_amp XM1 drain to bulk"
-    assert "past 1.5 V" in output.splitlines()[8]
-    assert "past" not in output.splitlines()[7]
+    lines = [line for line in output.splitlines() if line.startswith("step")]
+    assert lines[8].endswith("limit 1.5 V  (past it)")
+    assert "past" not in lines[7]
 
 
 @pytest.mark.parametrize("tones, value, device", [
@@ -216,3 +219,50 @@ def test_block_without_devices_fails(wrdata_file, tmp_path):
     path = wrdata_file("absmax.txt", "time", *sweep({"mid": 0.1}))
     with pytest.raises(DataError, match="holds no sg13_lv_nmos"):
         absmax.main(command(path, blocks=(block, BLOCKS[1])))
+
+
+# --------------------------------------------------------------------------
+# Limits from the model cards
+# --------------------------------------------------------------------------
+
+def test_each_pair_takes_its_own_limit(wrdata_file, tmp_path, capsys):
+    # With VDB_MAX at 1.6 V, XM1 drain to bulk (0.9 V + a) passes at step 9
+    # (a = 0.794 V), while drain to source (0.7 V + a) stays under 1.5 V.
+    limits = tmp_path / "limits.lib"
+    limits.write_text(LIMITS.read_text().replace("VDB_MAX = 1.5", "VDB_MAX = 1.6"))
+    path = wrdata_file("absmax.txt", "time", *sweep({"mid": 0.1}))
+    assert absmax.main(command(path, limits=limits)) == 0
+    output = capsys.readouterr().out
+    assert parse_figures(output) == {"absmax_dbm": START_DBM + 8 * STEP_DB}
+    lines = [line for line in output.splitlines() if line.startswith("step")]
+    assert "absmax_amp XM1 drain to bulk  limit 1.6 V  (past it)" in lines[9]
+
+
+@pytest.mark.parametrize("first, second", [("1.6", "1.5"), ("1.5", "1.6")])
+def test_lowest_card_value_is_taken(tmp_path, first, second):
+    text = LIMITS.read_text()
+    text = text.replace("VDS_MAX = 1.6", f"VDS_MAX = {first}", 1).replace("VDS_MAX = 1.5", f"VDS_MAX = {second}", 1)
+    limits = tmp_path / "limits.lib"
+    limits.write_text(text)
+    found = absmax.kit_limits(limits)
+    assert found[("drain", "source")] == 1.5
+    assert set(found.values()) == {1.5}
+
+
+@pytest.mark.parametrize("old, new, reason", [
+    ("VSB_MAX = 1.5", "VSX_MAX = 1.5", "no VSB_MAX"),
+    ("VGD_MAX = 1.5", "VGD_MAX = 1.x", "is not a number"),
+    ("VGS_MAX = 1.5", "VGS_MAX = 0", "no voltage limit"),
+], ids=["missing", "garbled", "zero"])
+def test_garbled_limits_fail(tmp_path, old, new, reason):
+    limits = tmp_path / "limits.lib"
+    limits.write_text(LIMITS.read_text().replace(old, new))
+    with pytest.raises(DataError, match=reason):
+        absmax.kit_limits(limits)
+
+
+def test_missing_limits_file_fails(wrdata_file, tmp_path, run_script):
+    path = wrdata_file("absmax.txt", "time", *sweep({"mid": 0.1}))
+    result = run_script("absmax", *command(path, limits=tmp_path / "absent.lib"))
+    assert result.returncode == 2
+    assert "cannot read" in result.stderr
