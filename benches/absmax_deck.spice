@@ -1,7 +1,7 @@
 * ==========================================================================
 * absmax_deck.spice  every core and buffer net under a stepped tone
 * ==========================================================================
-* The deck that includes this file sets low, en_start, t_en, p_start and
+* The deck that includes this file sets low, lp, en_start, t_en, p_start and
 * n_steps. The nets of ribtune are written under their own names and the
 * blocks' inner nets under their full paths, as rf/absmax.py expects.
 

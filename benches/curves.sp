@@ -2,7 +2,7 @@
 * curves.sp  gain, rejection and noise curves for the datasheet
 * ==========================================================================
 
-.param en_start={vdd} t_en=0 code=2 low=0
+.param en_start={vdd} t_en=0 code=2 low=0 lp=0
 .include ../spice/ribtune.spice
 .include fixture.spice
 .include source.spice
@@ -10,6 +10,7 @@
 Vsig   sig    0      dc 0 ac 1
 Vcm    cm     0      dc 0 ac 0
 Vlg    lg_s   0      {vdd*low}
+Vlp    lp_s   0      {vdd*lp}
 
 .control
 set num_threads=1
@@ -18,13 +19,7 @@ set wr_vecnames
 
 * bias window
 op
-let idd_op = -i(vdd)
-let vcas_op = v(xdut.vcas)
-print idd_op vcas_op
-set bias_ok = 0
-if (idd_op > 6m) & (idd_op < 14m) & (vcas_op > vdd - 0.05) & (vcas_op < vdd + 0.01)
-  set bias_ok = 1
-end
+.include window.spice
 if $bias_ok = 0
   echo "bias outside its window: no figure"
   quit

@@ -5,7 +5,7 @@
 * 900 MHz tone from 1.0 us for 60 periods, gain over the last 20. The tank
 * settles within a few periods, so 40 periods lead the measured ones.
 
-.param en_start=0 t_en=10n code=2
+.param en_start=0 t_en=10n code=2 lp=0
 .param f0=900meg t_tone=1u
 .param a_src={sqrt(8*100*1e-7)}
 .include ../spice/ribtune.spice
@@ -15,6 +15,7 @@
 Vsig   sig    0      dc 0 sin(0 {a_src} {f0} {t_tone})
 Vcm    cm     0      dc 0
 Vlg    lg_s   0      dc 0
+Vlp    lp_s   0      {vdd*lp}
 
 .option method=gear reltol=1e-4
 .tran 20p {t_tone + 60/f0} 0 50p

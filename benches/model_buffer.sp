@@ -11,6 +11,8 @@ Vdd    vdd    0      {vdd}
 Ib     0      ibias  dc 100u
 Ren    vdd    en     1k
 Rlg    0      low_gain  1k
+Vlp    lp_s   0      0
+Rlp    lp_s   low_power 1k
 Vtr1   tr1_s  0      {vdd*floor(code/2)}
 Rtr1   tr1_s  trim1  1k
 Vtr0   tr0_s  0      {vdd*(code-2*floor(code/2))}
@@ -18,7 +20,7 @@ Rtr0   tr0_s  trim0  1k
 
 * blocks
 Xbuf   dp dn outp outn vbn en vdd 0                  lna_buffer
-Xbias  ibias en low_gain trim1 trim0 rg rd vcas steer vbn vdd 0  lna_bias
+Xbias  ibias en low_gain low_power trim1 trim0 rg rd vcas steer vbn vdd 0  lna_bias
 .include load.spice
 
 * drains driven at their operating point

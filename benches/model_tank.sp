@@ -26,6 +26,8 @@ Ib     0      ibias  dc 100u
 Ren    vdd    en     1k
 Vlg    lg_s   0      {vdd*low}
 Rlg    lg_s   low_gain  1k
+Vlp    lp_s   0      0
+Rlp    lp_s   low_power 1k
 Vtr1   tr1_s  0      {vdd*floor(code/2)}
 Rtr1   tr1_s  trim1  1k
 Vtr0   tr0_s  0      {vdd*(code-2*floor(code/2))}
@@ -36,7 +38,7 @@ Xin    inp inn gp gn sp sn rg 0                      lna_input
 Xcore  gp gn sp sn dp dn vcas steer rg rd vdd 0     lna_core
 Xtank  dp dn vdd 0                                   lna_tank
 Xbuf   dp dn outp outn vbn en vdd 0                  lna_buffer
-Xbias  ibias en low_gain trim1 trim0 rg rd vcas steer vbn vdd 0  lna_bias
+Xbias  ibias en low_gain low_power trim1 trim0 rg rd vcas steer vbn vdd 0  lna_bias
 .include load.spice
 
 * gates at AC ground, input pins at rest

@@ -14,6 +14,7 @@
 Vsig   sig    0      dc 0 ac 1
 Vcm    cm     0      dc 0 ac 0
 Vlg    lg_s   0      {vdd*low}
+Vlp    lp_s   0      0
 
 .control
 set num_threads=1

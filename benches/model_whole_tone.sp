@@ -13,6 +13,7 @@
 
 Vsig   sig    tone   dc 0
 Vcm    cm     0      dc 0
+Vlp    lp_s   0      0
 
 .option method=gear reltol=1e-4
 .tran 10p {t_end} 0 20p

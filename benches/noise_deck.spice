@@ -2,7 +2,7 @@
 * noise_deck.spice  noise figure at 900 MHz, 100 ohm source at 290 K
 * ==========================================================================
 * Default solver on purpose, because KLU breaks .noise. The deck that
-* includes this file sets the gain mode, low.
+* includes this file sets the gain and power modes, low and lp.
 
 .param en_start={vdd} t_en=0 code=2
 .include ../spice/ribtune.spice
@@ -12,19 +12,14 @@
 Vsig   sig    0      dc 0 ac 1
 Vcm    cm     0      dc 0
 Vlg    lg_s   0      {vdd*low}
+Vlp    lp_s   0      {vdd*lp}
 
 .control
 set num_threads=1
 
 * bias window
 op
-let idd_op = -i(vdd)
-let vcas_op = v(xdut.vcas)
-print idd_op vcas_op
-set bias_ok = 0
-if (idd_op > 6m) & (idd_op < 14m) & (vcas_op > vdd - 0.05) & (vcas_op < vdd + 0.01)
-  set bias_ok = 1
-end
+.include window.spice
 
 * input-referred noise against the differential source voltage
 noise v(outp,outn) vsig lin 3 899meg 901meg

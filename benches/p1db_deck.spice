@@ -2,8 +2,8 @@
 * p1db_deck.spice  stepped single tone from the settled bias
 * ==========================================================================
 * The sinks' sources sit at vss, so the output nodes are their Vds. The
-* deck that includes this file sets the gain mode, low, the first step,
-* p_start, and the number of steps, n_steps.
+* deck that includes this file sets the gain and power modes, low and lp,
+* the first step, p_start, and the number of steps, n_steps.
 
 .param en_start={vdd} t_en=0 code=2
 .param f0=900meg t0=5n n_lead=3 n_per=12

@@ -3,7 +3,8 @@
 * ==========================================================================
 * Ports 1 and 2 at inp and inn give the input its DC path. Ports 3 and 4
 * sit behind ideal DC blocks, with the mixer load left on the outputs.
-* The deck that includes this file sets the gain mode, low.
+* The deck that includes this file sets the gain and power modes, low and
+* lp.
 
 .param en_start={vdd} t_en=0 code=2
 .include ../spice/ribtune.spice
@@ -16,19 +17,14 @@ Cblk4  outn   p4     1
 V3     p3     0      dc 0 ac 1 portnum 3 z0 50
 V4     p4     0      dc 0 ac 1 portnum 4 z0 50
 Vlg    lg_s   0      {vdd*low}
+Vlp    lp_s   0      {vdd*lp}
 
 .control
 set num_threads=1
 
 * bias window
 op
-let idd_op = -i(vdd)
-let vcas_op = v(xdut.vcas)
-print idd_op vcas_op
-set bias_ok = 0
-if (idd_op > 6m) & (idd_op < 14m) & (vcas_op > vdd - 0.05) & (vcas_op < vdd + 0.01)
-  set bias_ok = 1
-end
+.include window.spice
 
 sp dec 300 0.1g 10g
 set wr_singlescale

@@ -2,7 +2,7 @@
 * switch.sp  gain step settling under a -40 dBm tone
 * ==========================================================================
 
-.param en_start={vdd} t_en=0 code=2
+.param en_start={vdd} t_en=0 code=2 lp=0
 .param f0=900meg p_dbm=-40
 .param t_low=40n t_high=160n t_stop=280n
 .include ../spice/ribtune.spice
@@ -13,6 +13,7 @@
 Vsig   sig    0      dc 0 sin(0 {sqrt(800*pow(10, p_dbm/10 - 3))} {f0})
 Vcm    cm     0      dc 0
 Vlg    lg_s   0      pulse(0 {vdd} {t_low} 1n 1n {t_high - t_low - 1n} 1)
+Vlp    lp_s   0      {vdd*lp}
 
 .option method=gear reltol=1e-4
 .tran 10p {t_stop} 0 20p
@@ -22,13 +23,7 @@ set num_threads=1
 
 * bias window in high gain
 op
-let idd_op = -i(vdd)
-let vcas_op = v(xdut.vcas)
-print idd_op vcas_op
-set bias_ok = 0
-if (idd_op > 6m) & (idd_op < 14m) & (vcas_op > vdd - 0.05) & (vcas_op < vdd + 0.01)
-  set bias_ok = 1
-end
+.include window.spice
 
 * tone with low_gain raised and lowered
 if $bias_ok = 1

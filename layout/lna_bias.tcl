@@ -11,8 +11,8 @@ set top            lna_bias
 
 # guard ring, which is the cell outline, with its lower left corner at 0 0
 set ring_w         0.46
-set ring_right     248.06
-set ring_top       80.8
+set ring_right     278.06
+set ring_top       84.4
 
 # Mirror row, MB0 to MB4 in unit fingers of 2 um, centred on MB2
 set mirror_x       46.0
@@ -23,20 +23,20 @@ set dummy_pitch    3.6
 # lower edges of the NMOS row and the PMOS row, and the stack lines below
 # them where each route down changes from Metal2 to Metal4
 set lower_edge     11.5
-set upper_edge     52.0
+set upper_edge     55.6
 set lower_stack    11.0
-set upper_stack    49.9
+set upper_stack    53.5
 set stagger        0.9
 
 # Substrate strip above the NMOS row, and well taps above and below the
 # PMOS row. The 24 um mirror fingers need both well taps, because no P+
 # may lie more than 20 um from one (LU.a).
 set substrate_y    {38.2 38.66}
-set substrate_end  49.0
-set tap_y          {77.4 77.86}
-set lower_tap_y    {50.96 51.42}
-set tap_x          {2.5 74.0}
-set well           {1.99 50.42 74.5 78.4}
+set substrate_end  64.0
+set tap_y          {81.0 81.46}
+set lower_tap_y    {54.56 55.02}
+set tap_x          {2.5 119.0}
+set well           {1.99 54.02 119.5 82.0}
 
 # Tracks, Metal3, listed upward from the first. Every branch here carries
 # at most 0.12 mA at any corner, the hot ones included (code 3 at ff_cold),
@@ -49,43 +49,43 @@ set well           {1.99 50.42 74.5 78.4}
 # and the steer driver carry more only while they charge Cv and Cs, for a
 # few ns after an edge of en or low_gain.
 set track_space    0.3
-set channel(lower)  {5.1  ibias t8 t2 t1 t6 tsum vss}
-set channel(middle) {39.2 low_gain trim0 trim1 en enb rd rg pg pk vbn vcas stn sx steer vdd}
-set channel(upper)  {78.7 vdd}
+set channel(lower)  {4.5  ibias t8 t5 t2 t1 t6 tsum vss}
+set channel(middle) {39.2 low_gain low_power trim0 trim1 en enb lpb lp_on lpn lq rd rs rg pg pk vbn vcas stn sx steer vdd}
+set channel(upper)  {82.3 vdd}
 array set track_w {
     lower,vss      0.5
     upper,vdd      1.0
 }
 
 # vdd from the middle channel to the upper one, between pairs and MP2
-set vdd_link_x     46.1
-set vdd_pin_x      {45.8 46.4}
+set vdd_link_x     74.4
+set vdd_pin_x      {74.1 74.7}
 set vss_pin_y      {20.0 20.6}
 
 # decoupling capacitors, each by the centre of its MIM, and the gaps
 # beside them where the top plates are tapped
 #   name  size  x      y
 set capacitors {
-    Cb    30    110.1  17.56
-    Cr    30    110.1  50.76
-    Cv    50    155.3  27.56
-    Cs    60    215.5  32.56
+    Cb    30    140.1  17.56
+    Cr    30    140.1  50.76
+    Cv    50    185.3  27.56
+    Cs    60    245.5  32.56
 }
 set plate_surround 0.6
 
 #   net    x       tap y   capacitor
 set taps {
-    vbn    92.5    17.56   Cb
-    rg     91.5    50.76   Cr
-    vcas   127.7   27.56   Cv
-    steer  183.3   32.56   Cs
+    vbn    122.5   17.56   Cb
+    rg     121.5   50.76   Cr
+    vcas   157.7   27.56   Cv
+    steer  213.3   32.56   Cs
 }
 
 # bottom plates on Metal5 down to the guard ring, one for each column
 set plates {
-    {94.5  125.7 66.36}
-    {129.7 180.9 53.16}
-    {184.9 246.1 63.16}
+    {124.5 155.7 66.36}
+    {159.7 210.9 53.16}
+    {214.9 276.1 63.16}
 }
 
 # --------------------------------------------------------------------------
@@ -102,9 +102,12 @@ set types {
     small_n   nmos  1    0.13  1
     half_n    nmos  0.5  0.13  1
     sink      nmos  25   0.3   4
+    replica_p pmos  10   2     20
     mirror_p  pmos  24   2     8
     small_p   pmos  1    0.13  1
+    nor_p     pmos  2    0.13  1
     gate_p    pmos  4    0.13  1
+    switch_p  pmos  10   0.13  1
     vcas_p    pmos  10   0.13  2
     driver_p  pmos  4    0.13  2
 }
@@ -112,8 +115,8 @@ set types {
 # The mirror row, listed outward from MB2 on each side, with a dummy at
 # each end. Each unit takes its source on the left strip and its drain on
 # the right one.
-set mirror_half {MB3 MB0 MB4 MB1 MB0 MB4 MB1 MB0 MB4 MB1 MB0 MB4}
-array set mirror_drain {MB0 ibias MB1 t6 MB2 t1 MB3 t2 MB4 t8}
+set mirror_half {MB3 MB0 MB4 MB1 MB0 MB5 MB1 MB0 MB4 MB1 MB0 MB5}
+array set mirror_drain {MB0 ibias MB1 t6 MB2 t1 MB3 t2 MB4 t8 MB5 t5}
 
 # Each strip, left to right, goes up to the channel above its row (rise),
 # down to the one below (drop, or drop2 one step lower so that the pads of
@@ -137,22 +140,36 @@ set lower_row {
     MN3     small_n   41.0   {{stn rise} {sx rise}}                          {en 1}
     MN4     small_n   44.0   {{vss drop} {sx rise}}                          {low_gain -1}
     MN6     wide      47.0   {{vss drop} {steer rise}}                       {stn -1}
+    MS6     trim      50.0   {{t5 drop} {t8 drop2}}                          {lpn 1}
+    ML2     half_n    53.0   {{vss drop} {lpb rise}}                         {low_power -1}
+    ML5     half_n    56.0   {{vss drop} {lp_on rise}}                       {lpb -1}
+    ML6     half_n    59.0   {{vss drop} {lp_on rise}}                       {enb -1}
+    ML8     half_n    62.0   {{vss drop} {lpn rise}}                         {lp_on -1}
 }
 
-# MP0 and MP1 share one device of 8 fingers, as do MP3 and MP4: the
-# drains of the first pair of fingers and of the last are the diode, the
-# two middle pairs are the output, so both share one centroid.
+# MP0, MP1 and MP6 share one device of 20 fingers, whose drains pair the
+# fingers: five pairs are the diode (pg), two the output kept in low power
+# (rd) and three the output cut there (rs). The order puts the three
+# centroids within 0.3 pair of the middle. MP3 and MP4 share one device of
+# 8 fingers: the drains of the first pair of fingers and of the last are
+# the diode, the two middle pairs are the output, so both share one
+# centroid.
 set upper_row {
-    MP01    mirror_p  13.0   {{vdd rise} {pg diode} {vdd rise} {rd drop} {vdd rise} {rd drop} {vdd rise} {pg diode} {vdd rise}} {}
-    MP34    mirror_p  35.5   {{vdd rise} {pk diode} {vdd rise} {vbn drop} {vdd rise} {vbn drop} {vdd rise} {pk diode} {vdd rise}} {}
-    MP2     small_p   48.0   {{vdd rise} {pg drop}}                          {en -1}
-    MP5     small_p   51.0   {{vdd rise} {pk drop}}                          {en -1}
-    MI1     small_p   54.0   {{vdd rise} {enb drop}}                         {en -1}
-    MT2     gate_p    57.0   {{rd drop} {rg drop2}}                          {enb 1}
-    MV1     vcas_p    61.0   {{vdd rise} {vcas drop} {vdd rise}}             {enb -1}
-    MN1     small_p   65.0   {{vdd rise} {stn drop}}                         {en -1}
-    MN2     small_p   68.0   {{vdd rise} {stn drop}}                         {low_gain -1}
-    MN5     driver_p  72.0   {{vdd rise} {steer drop} {vdd rise}}            {stn -1}
+    MP016   replica_p 27.3   {{vdd rise} {rs drop} {vdd rise} {pg diode} {vdd rise} {rd drop} {vdd rise} {pg diode} {vdd rise} {pg diode} {vdd rise} {rs drop} {vdd rise} {pg diode} {vdd rise} {rd drop} {vdd rise} {pg diode} {vdd rise} {rs drop} {vdd rise}} {}
+    MP34    mirror_p  63.8   {{vdd rise} {pk diode} {vdd rise} {vbn drop} {vdd rise} {vbn drop} {vdd rise} {pk diode} {vdd rise}} {}
+    MP2     small_p   76.3   {{vdd rise} {pg drop}}                          {en -1}
+    MP5     small_p   79.3   {{vdd rise} {pk drop}}                          {en -1}
+    MI1     small_p   82.3   {{vdd rise} {enb drop}}                         {en -1}
+    MT2     gate_p    85.3   {{rd drop} {rg drop2}}                          {enb 1}
+    MV1     vcas_p    89.3   {{vdd rise} {vcas drop} {vdd rise}}             {enb -1}
+    MN1     small_p   93.3   {{vdd rise} {stn drop}}                         {en -1}
+    MN2     small_p   96.3   {{vdd rise} {stn drop}}                         {low_gain -1}
+    MN5     driver_p  100.3  {{vdd rise} {steer drop} {vdd rise}}            {stn -1}
+    MP7     switch_p  104.3  {{rs drop} {rd drop2}}                          {lp_on 1}
+    ML1     small_p   107.3  {{vdd rise} {lpb drop}}                         {low_power -1}
+    ML3     nor_p     110.3  {{vdd rise} {lq drop}}                          {lpb -1}
+    ML4     nor_p     113.3  {{lq drop} {lp_on drop2}}                       {enb 1}
+    ML7     small_p   116.3  {{vdd rise} {lpn drop}}                         {lp_on -1}
 }
 
 # --------------------------------------------------------------------------
@@ -568,8 +585,8 @@ proc pins {} {
 
     set index 1
     foreach {net channel} {
-        ibias lower  en middle  low_gain middle  trim1 middle  trim0 middle
-        rg middle  rd middle  vcas middle  steer middle  vbn middle
+        ibias lower  en middle  low_gain middle  low_power middle  trim1 middle
+        trim0 middle  rg middle  rd middle  vcas middle  steer middle  vbn middle
     } {
         lassign [track $channel $net] y0 y1
         reach $channel $net 0
@@ -579,8 +596,8 @@ proc pins {} {
 
     lassign $vdd_pin_x x0 x1
     rect metal3 $x0 [lindex [track upper vdd] 1] $x1 $ring_top
-    pin vdd 11 metal3 $x0 [expr {$ring_top - 0.6}] $x1 $ring_top
-    pin vss 12 metal1 0 [lindex $vss_pin_y 0] $ring_w [lindex $vss_pin_y 1]
+    pin vdd 12 metal3 $x0 [expr {$ring_top - 0.6}] $x1 $ring_top
+    pin vss 13 metal1 0 [lindex $vss_pin_y 0] $ring_w [lindex $vss_pin_y 1]
 }
 
 # --------------------------------------------------------------------------
@@ -624,11 +641,11 @@ proc draw_bias {} {
     # checks
     select top cell
     set count [llength [instance list children]]
-    if {$count != 55} {
-        error "expected 27 mirror units, 24 devices and 4 capacitors, found $count"
+    if {$count != 65} {
+        error "expected 27 mirror units, 34 devices and 4 capacitors, found $count"
     }
-    if {[port last] != 12} {
-        error "expected 12 ports, found [port last]"
+    if {[port last] != 13} {
+        error "expected 13 ports, found [port last]"
     }
 
     # generated cells are written too

@@ -2,7 +2,7 @@
 * ribtune.spice  whole LNA, composed from the leaf netlists
 * ==========================================================================
 
-.subckt ribtune inp inn outp outn ibias en low_gain trim1 trim0 vdd vss
+.subckt ribtune inp inn outp outn ibias en low_gain low_power trim1 trim0 vdd vss
 
 * block 1, input network and core
 Xin   inp inn gp gn sp sn rg vss                     lna_input
@@ -15,6 +15,6 @@ Xtank dp dn vdd vss                                  lna_tank
 Xbuf  dp dn outp outn vbn en vdd vss                 lna_buffer
 
 * block 4, replica bias, enable, trims and gain step
-Xbias ibias en low_gain trim1 trim0 rg rd vcas steer vbn vdd vss  lna_bias
+Xbias ibias en low_gain low_power trim1 trim0 rg rd vcas steer vbn vdd vss  lna_bias
 
 .ends ribtune

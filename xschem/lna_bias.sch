@@ -22,7 +22,7 @@ T {L = 2 um, as MB0} 1400 560 0 0 0.25 0.25 {layer=8}
 T {trim base, 6 units (0.75)} 500 540 0 0 0.25 0.25 {layer=8}
 T {trim0 step, 1 unit (0.125)} 800 540 0 0 0.25 0.25 {layer=8}
 T {trim1 step, 2 units (0.25)} 1100 540 0 0 0.25 0.25 {layer=8}
-T {sink reference copy, 8 units} 1400 540 0 0 0.25 0.25 {layer=8}
+T {sink reference copy, 4 units, always on} 1400 540 0 0 0.25 0.25 {layer=8}
 T {trim and enable switches} 180 610 0 0 0.4 0.4 {}
 T {dummy switch, matches the trim legs} 200 840 0 0 0.25 0.25 {layer=8}
 T {trim0 switch} 500 840 0 0 0.25 0.25 {layer=8}
@@ -36,7 +36,7 @@ T {16 um, a small drop in series with the legs} 1100 860 0 0 0.25 0.25 {layer=8}
 T {16 um, a small drop in series with MB4} 1400 860 0 0 0.25 0.25 {layer=8}
 T {pmos mirrors} 180 910 0 0 0.4 0.4 {}
 T {mirror diode, about 0.65 V of Vsg at ss_cold} 200 1140 0 0 0.25 0.25 {layer=8}
-T {feeds the replica, 1:1} 500 1140 0 0 0.25 0.25 {layer=8}
+T {replica leg kept in low power, 2 of 5 pairs (0.4)} 500 1140 0 0 0.25 0.25 {layer=8}
 T {mirror off when disabled} 800 1140 0 0 0.25 0.25 {layer=8}
 T {sink mirror diode} 1100 1140 0 0 0.25 0.25 {layer=8}
 T {feeds the sink diode, 1:1} 1400 1140 0 0 0.25 0.25 {layer=8}
@@ -50,10 +50,10 @@ T {pair gates to vss when disabled} 200 1740 0 0 0.25 0.25 {layer=8}
 T {replica drain to vss when disabled} 500 1740 0 0 0.25 0.25 {layer=8}
 T {vcas switch, triode, no stacked source} 800 1740 0 0 0.25 0.25 {layer=8}
 T {vcas to vss when disabled} 1100 1740 0 0 0.25 0.25 {layer=8}
-T {4 fingers of 24 um, interdigitated with MP1,
+T {10 fingers of 10 um, interdigitated with MP1 and MP6,
 L = 2 um for less channel-length modulation
-between the diode and its copy} 200 1160 0 0 0.25 0.25 {layer=8}
-T {4 fingers of 24 um, interdigitated with MP0,
+between the diode and its copies} 200 1160 0 0 0.25 0.25 {layer=8}
+T {4 fingers of 10 um, interdigitated with MP0,
 L = 2 um as MP0} 500 1160 0 0 0.25 0.25 {layer=8}
 T {4 fingers of 24 um, interdigitated with MP4,
 L = 2 um as MP0} 1100 1160 0 0 0.25 0.25 {layer=8}
@@ -75,6 +75,26 @@ T {nand stack, low_gain} 1100 2340 0 0 0.25 0.25 {layer=8}
 T {steer pull-up, settles Cs in 20 ns} 1400 2340 0 0 0.25 0.25 {layer=8}
 T {steer pull-down} 1700 2340 0 0 0.25 0.25 {layer=8}
 T {steer decoupling, 5.4 pF against MG's gate} 2000 2340 0 0 0.25 0.25 {layer=8}
+T {low-power control} 180 2410 0 0 0.4 0.4 {}
+T {low_power inverter} 200 2640 0 0 0.25 0.25 {layer=8}
+T {low_power inverter} 500 2640 0 0 0.25 0.25 {layer=8}
+T {nor stack, low_power} 800 2640 0 0 0.25 0.25 {layer=8}
+T {2 um, two in series} 800 2660 0 0 0.25 0.25 {layer=8}
+T {nor stack, en} 1100 2640 0 0 0.25 0.25 {layer=8}
+T {2 um, two in series} 1100 2660 0 0 0.25 0.25 {layer=8}
+T {nor, low_power} 1400 2640 0 0 0.25 0.25 {layer=8}
+T {nor, en} 1700 2640 0 0 0.25 0.25 {layer=8}
+T {lp_on inverter} 2000 2640 0 0 0.25 0.25 {layer=8}
+T {lp_on inverter} 2300 2640 0 0 0.25 0.25 {layer=8}
+T {legs cut in low power} 180 2710 0 0 0.4 0.4 {}
+T {sink reference copy, 4 units cut} 200 2940 0 0 0.25 0.25 {layer=8}
+T {in low power (0.5 kept)} 200 2960 0 0 0.25 0.25 {layer=8}
+T {sink leg switch} 500 2940 0 0 0.25 0.25 {layer=8}
+T {8 um, as the trim switches} 500 2960 0 0 0.25 0.25 {layer=8}
+T {replica leg cut in low power, 3 pairs} 800 2940 0 0 0.25 0.25 {layer=8}
+T {6 fingers of 10 um, interdigitated with MP0} 800 2960 0 0 0.25 0.25 {layer=8}
+T {replica leg switch} 1100 2940 0 0 0.25 0.25 {layer=8}
+T {10 um, a small drop at ss_cold} 1100 2960 0 0 0.25 0.25 {layer=8}
 N 280 170 280 190 {lab=enb}
 N 220 140 240 140 {lab=en}
 N 280 90 280 110 {lab=vdd}
@@ -207,11 +227,60 @@ N 1780 2270 1780 2290 {lab=vss}
 N 1780 2240 1840 2240 {lab=vss}
 N 2060 2190 2060 2210 {lab=steer}
 N 2060 2270 2060 2290 {lab=vss}
+N 280 2490 280 2510 {lab=vdd}
+N 220 2540 240 2540 {lab=low_power}
+N 280 2570 280 2590 {lab=lpb}
+N 280 2540 340 2540 {lab=vdd}
+N 580 2490 580 2510 {lab=lpb}
+N 520 2540 540 2540 {lab=low_power}
+N 580 2570 580 2590 {lab=vss}
+N 580 2540 640 2540 {lab=vss}
+N 880 2490 880 2510 {lab=vdd}
+N 820 2540 840 2540 {lab=lpb}
+N 880 2570 880 2590 {lab=lq}
+N 880 2540 940 2540 {lab=vdd}
+N 1180 2490 1180 2510 {lab=lq}
+N 1120 2540 1140 2540 {lab=enb}
+N 1180 2570 1180 2590 {lab=lp_on}
+N 1180 2540 1240 2540 {lab=vdd}
+N 1480 2490 1480 2510 {lab=lp_on}
+N 1420 2540 1440 2540 {lab=lpb}
+N 1480 2570 1480 2590 {lab=vss}
+N 1480 2540 1540 2540 {lab=vss}
+N 1780 2490 1780 2510 {lab=lp_on}
+N 1720 2540 1740 2540 {lab=enb}
+N 1780 2570 1780 2590 {lab=vss}
+N 1780 2540 1840 2540 {lab=vss}
+N 2080 2490 2080 2510 {lab=vdd}
+N 2020 2540 2040 2540 {lab=lp_on}
+N 2080 2570 2080 2590 {lab=lpn}
+N 2080 2540 2140 2540 {lab=vdd}
+N 2380 2490 2380 2510 {lab=lpn}
+N 2320 2540 2340 2540 {lab=lp_on}
+N 2380 2570 2380 2590 {lab=vss}
+N 2380 2540 2440 2540 {lab=vss}
+N 280 2790 280 2810 {lab=t5}
+N 220 2840 240 2840 {lab=ibias}
+N 280 2870 280 2890 {lab=vss}
+N 280 2840 340 2840 {lab=vss}
+N 580 2790 580 2810 {lab=t8}
+N 520 2840 540 2840 {lab=lpn}
+N 580 2870 580 2890 {lab=t5}
+N 580 2840 640 2840 {lab=vss}
+N 880 2790 880 2810 {lab=vdd}
+N 820 2840 840 2840 {lab=pg}
+N 880 2870 880 2890 {lab=rs}
+N 880 2840 940 2840 {lab=vdd}
+N 1180 2790 1180 2810 {lab=rs}
+N 1120 2840 1140 2840 {lab=lp_on}
+N 1180 2870 1180 2890 {lab=rd}
+N 1180 2840 1240 2840 {lab=vdd}
 C {ipin.sym} 20 20 0 0 {name=p_ibias lab=ibias}
 C {ipin.sym} 20 60 0 0 {name=p_en lab=en}
 C {ipin.sym} 20 100 0 0 {name=p_low_gain lab=low_gain}
-C {ipin.sym} 20 140 0 0 {name=p_trim1 lab=trim1}
-C {ipin.sym} 20 180 0 0 {name=p_trim0 lab=trim0}
+C {ipin.sym} 20 140 0 0 {name=p_low_power lab=low_power}
+C {ipin.sym} 20 180 0 0 {name=p_trim1 lab=trim1}
+C {ipin.sym} 20 220 0 0 {name=p_trim0 lab=trim0}
 C {opin.sym} 2100 20 0 0 {name=p_rg lab=rg}
 C {iopin.sym} 2100 60 0 0 {name=p_rd lab=rd}
 C {opin.sym} 2100 100 0 0 {name=p_vcas lab=vcas}
@@ -287,8 +356,8 @@ C {lab_pin.sym} 1180 490 0 1 {name=l23 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1240 440 0 1 {name=l24 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1460 440 0 0 {name=MB4
 l=2u
-w=16u
-ng=8
+w=8u
+ng=4
 m=1
 model=sg13_lv_nmos
 spiceprefix=X}
@@ -353,8 +422,8 @@ C {lab_pin.sym} 1480 790 0 1 {name=l47 sig_type=std_logic lab=t8}
 C {lab_pin.sym} 1540 740 0 1 {name=l48 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 260 1040 0 0 {name=MP0
 l=2u
-w=96u
-ng=4
+w=100u
+ng=10
 m=1
 model=sg13_lv_pmos
 spiceprefix=X}
@@ -364,7 +433,7 @@ C {lab_pin.sym} 280 990 0 1 {name=l51 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 340 1040 0 1 {name=l52 sig_type=std_logic lab=vdd}
 C {sg13g2_pr/sg13_lv_pmos.sym} 560 1040 0 0 {name=MP1
 l=2u
-w=96u
+w=40u
 ng=4
 m=1
 model=sg13_lv_pmos
@@ -592,3 +661,135 @@ m=1
 spiceprefix=X}
 C {lab_pin.sym} 2060 2190 0 1 {name=l131 sig_type=std_logic lab=steer}
 C {lab_pin.sym} 2060 2290 0 1 {name=l132 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 260 2540 0 0 {name=ML1
+l=0.13u
+w=1u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X}
+C {lab_pin.sym} 280 2490 0 1 {name=l133 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 220 2540 0 0 {name=l134 sig_type=std_logic lab=low_power}
+C {lab_pin.sym} 280 2590 0 1 {name=l135 sig_type=std_logic lab=lpb}
+C {lab_pin.sym} 340 2540 0 1 {name=l136 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 560 2540 0 0 {name=ML2
+l=0.13u
+w=0.5u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X}
+C {lab_pin.sym} 580 2490 0 1 {name=l137 sig_type=std_logic lab=lpb}
+C {lab_pin.sym} 520 2540 0 0 {name=l138 sig_type=std_logic lab=low_power}
+C {lab_pin.sym} 580 2590 0 1 {name=l139 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 640 2540 0 1 {name=l140 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 860 2540 0 0 {name=ML3
+l=0.13u
+w=2u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X}
+C {lab_pin.sym} 880 2490 0 1 {name=l141 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 820 2540 0 0 {name=l142 sig_type=std_logic lab=lpb}
+C {lab_pin.sym} 880 2590 0 1 {name=l143 sig_type=std_logic lab=lq}
+C {lab_pin.sym} 940 2540 0 1 {name=l144 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1160 2540 0 0 {name=ML4
+l=0.13u
+w=2u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X}
+C {lab_pin.sym} 1180 2490 0 1 {name=l145 sig_type=std_logic lab=lq}
+C {lab_pin.sym} 1120 2540 0 0 {name=l146 sig_type=std_logic lab=enb}
+C {lab_pin.sym} 1180 2590 0 1 {name=l147 sig_type=std_logic lab=lp_on}
+C {lab_pin.sym} 1240 2540 0 1 {name=l148 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1460 2540 0 0 {name=ML5
+l=0.13u
+w=0.5u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X}
+C {lab_pin.sym} 1480 2490 0 1 {name=l149 sig_type=std_logic lab=lp_on}
+C {lab_pin.sym} 1420 2540 0 0 {name=l150 sig_type=std_logic lab=lpb}
+C {lab_pin.sym} 1480 2590 0 1 {name=l151 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1540 2540 0 1 {name=l152 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1760 2540 0 0 {name=ML6
+l=0.13u
+w=0.5u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X}
+C {lab_pin.sym} 1780 2490 0 1 {name=l153 sig_type=std_logic lab=lp_on}
+C {lab_pin.sym} 1720 2540 0 0 {name=l154 sig_type=std_logic lab=enb}
+C {lab_pin.sym} 1780 2590 0 1 {name=l155 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1840 2540 0 1 {name=l156 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2060 2540 0 0 {name=ML7
+l=0.13u
+w=1u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X}
+C {lab_pin.sym} 2080 2490 0 1 {name=l157 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 2020 2540 0 0 {name=l158 sig_type=std_logic lab=lp_on}
+C {lab_pin.sym} 2080 2590 0 1 {name=l159 sig_type=std_logic lab=lpn}
+C {lab_pin.sym} 2140 2540 0 1 {name=l160 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2360 2540 0 0 {name=ML8
+l=0.13u
+w=0.5u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X}
+C {lab_pin.sym} 2380 2490 0 1 {name=l161 sig_type=std_logic lab=lpn}
+C {lab_pin.sym} 2320 2540 0 0 {name=l162 sig_type=std_logic lab=lp_on}
+C {lab_pin.sym} 2380 2590 0 1 {name=l163 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2440 2540 0 1 {name=l164 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 260 2840 0 0 {name=MB5
+l=2u
+w=8u
+ng=4
+m=1
+model=sg13_lv_nmos
+spiceprefix=X}
+C {lab_pin.sym} 280 2790 0 1 {name=l165 sig_type=std_logic lab=t5}
+C {lab_pin.sym} 220 2840 0 0 {name=l166 sig_type=std_logic lab=ibias}
+C {lab_pin.sym} 280 2890 0 1 {name=l167 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 340 2840 0 1 {name=l168 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 560 2840 0 0 {name=MS6
+l=0.13u
+w=8u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X}
+C {lab_pin.sym} 580 2790 0 1 {name=l169 sig_type=std_logic lab=t8}
+C {lab_pin.sym} 520 2840 0 0 {name=l170 sig_type=std_logic lab=lpn}
+C {lab_pin.sym} 580 2890 0 1 {name=l171 sig_type=std_logic lab=t5}
+C {lab_pin.sym} 640 2840 0 1 {name=l172 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 860 2840 0 0 {name=MP6
+l=2u
+w=60u
+ng=6
+m=1
+model=sg13_lv_pmos
+spiceprefix=X}
+C {lab_pin.sym} 880 2790 0 1 {name=l173 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 820 2840 0 0 {name=l174 sig_type=std_logic lab=pg}
+C {lab_pin.sym} 880 2890 0 1 {name=l175 sig_type=std_logic lab=rs}
+C {lab_pin.sym} 940 2840 0 1 {name=l176 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1160 2840 0 0 {name=MP7
+l=0.13u
+w=10u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X}
+C {lab_pin.sym} 1180 2790 0 1 {name=l177 sig_type=std_logic lab=rs}
+C {lab_pin.sym} 1120 2840 0 0 {name=l178 sig_type=std_logic lab=lp_on}
+C {lab_pin.sym} 1180 2890 0 1 {name=l179 sig_type=std_logic lab=rd}
+C {lab_pin.sym} 1240 2840 0 1 {name=l180 sig_type=std_logic lab=vdd}
