@@ -1,5 +1,5 @@
 # ==========================================================================
-# lna_bias.tcl  bench-current mirror, trims, enable and steer driver
+# lna_bias.tcl  bench-current mirror, trims, enable, power mode and steer driver
 # ==========================================================================
 
 # --------------------------------------------------------------------------
@@ -14,7 +14,7 @@ set ring_w         0.46
 set ring_right     278.06
 set ring_top       84.4
 
-# Mirror row, MB0 to MB4 in unit fingers of 2 um, centred on MB2
+# Mirror row, MB0 to MB5 in unit fingers of 2 um, centred on MB2
 set mirror_x       46.0
 set mirror_y       2.9
 set mirror_pitch   3.2

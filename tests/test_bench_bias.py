@@ -13,13 +13,17 @@ CASES = ROOT / "tests" / "cases"
 FOLDERS = ("benches", "spice", "signoff", "rf", "build/xschem", "build/layout", "build/model")
 
 # small-signal benches, the file each writes for its reduction, and its figures
+AC_FIGURES = ("gain_min_db", "cmrr_db", "gain_imbalance_db", "phase_error_deg",
+              "supply_dm_db", "supply_cm_db", "gain_step_db", "cmrr_low_db")
 BENCHES = {
-    "ac": (None, ("gain_min_db", "cmrr_db", "gain_imbalance_db", "phase_error_deg",
-                  "supply_dm_db", "supply_cm_db", "gain_step_db", "cmrr_low_db")),
+    "ac": (None, AC_FIGURES),
+    "ac_lp": (None, AC_FIGURES),
     "noise": ("noise.txt", ("nf_db",)),
     "noise_low": ("noise.txt", ("nf_db",)),
+    "noise_lp": ("noise.txt", ("nf_db",)),
     "sparam": ("sparam.txt", ("s11_max_db", "k_min")),
     "sparam_low": ("sparam.txt", ("s11_max_db", "k_min")),
+    "sparam_lp": ("sparam.txt", ("s11_max_db", "k_min")),
 }
 
 

@@ -1,6 +1,6 @@
 v {xschem version=3.4.7 file_version=1.2
 * ----------------------------------------------------------------------
-* lna_bias.sch  bias generator with trim and enable
+* lna_bias.sch  bias generator with trim, enable and power mode
 * ----------------------------------------------------------------------
 }
 G {}
@@ -35,7 +35,7 @@ T {8 um, a small drop, so the leg keeps its Vds} 800 860 0 0 0.25 0.25 {layer=8}
 T {16 um, a small drop in series with the legs} 1100 860 0 0 0.25 0.25 {layer=8}
 T {16 um, a small drop in series with MB4} 1400 860 0 0 0.25 0.25 {layer=8}
 T {pmos mirrors} 180 910 0 0 0.4 0.4 {}
-T {mirror diode, about 0.65 V of Vsg at ss_cold} 200 1140 0 0 0.25 0.25 {layer=8}
+T {mirror diode, about 0.61 V of Vsg at ss_cold} 200 1140 0 0 0.25 0.25 {layer=8}
 T {replica leg kept in low power, 2 of 5 pairs (0.4)} 500 1140 0 0 0.25 0.25 {layer=8}
 T {mirror off when disabled} 800 1140 0 0 0.25 0.25 {layer=8}
 T {sink mirror diode} 1100 1140 0 0 0.25 0.25 {layer=8}
@@ -76,16 +76,16 @@ T {steer pull-up, settles Cs in 20 ns} 1400 2340 0 0 0.25 0.25 {layer=8}
 T {steer pull-down} 1700 2340 0 0 0.25 0.25 {layer=8}
 T {steer decoupling, 5.4 pF against MG's gate} 2000 2340 0 0 0.25 0.25 {layer=8}
 T {low-power control} 180 2410 0 0 0.4 0.4 {}
-T {low_power inverter} 200 2640 0 0 0.25 0.25 {layer=8}
-T {low_power inverter} 500 2640 0 0 0.25 0.25 {layer=8}
+T {low_power inverter, minimum size} 200 2640 0 0 0.25 0.25 {layer=8}
+T {low_power inverter, minimum size} 500 2640 0 0 0.25 0.25 {layer=8}
 T {nor stack, low_power} 800 2640 0 0 0.25 0.25 {layer=8}
 T {2 um, two in series} 800 2660 0 0 0.25 0.25 {layer=8}
 T {nor stack, en} 1100 2640 0 0 0.25 0.25 {layer=8}
 T {2 um, two in series} 1100 2660 0 0 0.25 0.25 {layer=8}
-T {nor, low_power} 1400 2640 0 0 0.25 0.25 {layer=8}
-T {nor, en} 1700 2640 0 0 0.25 0.25 {layer=8}
-T {lp_on inverter} 2000 2640 0 0 0.25 0.25 {layer=8}
-T {lp_on inverter} 2300 2640 0 0 0.25 0.25 {layer=8}
+T {nor, low_power, minimum size} 1400 2640 0 0 0.25 0.25 {layer=8}
+T {nor, en, minimum size} 1700 2640 0 0 0.25 0.25 {layer=8}
+T {lp_on inverter, minimum size} 2000 2640 0 0 0.25 0.25 {layer=8}
+T {lp_on inverter, minimum size} 2300 2640 0 0 0.25 0.25 {layer=8}
 T {legs cut in low power} 180 2710 0 0 0.4 0.4 {}
 T {sink reference copy, 4 units cut} 200 2940 0 0 0.25 0.25 {layer=8}
 T {in low power (0.5 kept)} 200 2960 0 0 0.25 0.25 {layer=8}
@@ -94,7 +94,7 @@ T {8 um, as the trim switches} 500 2960 0 0 0.25 0.25 {layer=8}
 T {replica leg cut in low power, 3 pairs} 800 2940 0 0 0.25 0.25 {layer=8}
 T {6 fingers of 10 um, interdigitated with MP0} 800 2960 0 0 0.25 0.25 {layer=8}
 T {replica leg switch} 1100 2940 0 0 0.25 0.25 {layer=8}
-T {10 um, a small drop at ss_cold} 1100 2960 0 0 0.25 0.25 {layer=8}
+T {10 um, 74 mV of drop at ss_cold in full power} 1100 2960 0 0 0.25 0.25 {layer=8}
 N 280 170 280 190 {lab=enb}
 N 220 140 240 140 {lab=en}
 N 280 90 280 110 {lab=vdd}
