@@ -40,18 +40,20 @@ set strap_end     50.3
 set feeder_x      26.0
 set feeder_half   1.2
 
-# channel between the rows, Metal3
-set x1p_track     {3.3 3.7}
+# channel between the rows, Metal3. x1p takes the lower track on the left
+# and x1n the lower one on the right, and rg and rd run the full width, so
+# that each track sees its mirror image's neighbours.
+set x1_lo_track   {3.3 3.7}
 set rg_track      {4.1 4.4}
 set rd_track      {4.8 5.1}
-set x1n_track     {5.5 5.9}
+set x1_hi_track   {5.5 5.9}
 set x1_end        50.6
 
 # In low gain each steering cascode takes about 2.85 mA from its x1 track,
 # more than a Metal3 track carries, so Metal4 buses over the channel carry
-# it to the risers.
-set x1p_bus       {2.69 4.49}
-set x1n_bus       {4.91 6.71}
+# it to the risers. The buses swap at the centre like the straps.
+set x1_lo_bus     {2.69 4.49}
+set x1_hi_bus     {4.91 6.71}
 
 # above the cascode row, Metal3
 set vcas_track    {12.8 13.2}
@@ -100,9 +102,13 @@ set outward(right) {B A A B B A A B B A A B B A A B B A A B}
 # sources there and its drain in the middle. The ring then adds to the gate
 # to source capacitance and not to the Miller capacitance.
 
+# Each strap next to the channel carries the half of the x1 bus beside it
+# (sp under x1p on the left, dn over x1n), because a strap of the other half
+# there turns the common mode of x1 into a differential signal.
+
 #   row      centre      gate tie  A on the left takes  strap on
 set rows {
-    input    0           down      lo                   outer
+    input    0           down      hi                   outer
     cascode  $cascode_y  up        hi                   middle
 }
 
@@ -249,14 +255,16 @@ proc row {unit name row_y gate_direction left_a strips} {
 # middle strips of the input row and outer strips of the cascode row, and
 # each track to its bus halfway to the next unit inward
 proc x1_columns {} {
-    global outward outer_strip pitch
+    global outward outer_strip pitch x1_end
 
     foreach side {left right} {
-        set inward [expr {$side eq "left" ? $pitch / 2.0 : -$pitch / 2.0}]
+        set sign   [expr {$side eq "left" ? -1 : 1}]
+        set inward [expr {-$sign * $pitch / 2.0}]
         set index 0
         foreach type $outward($side) {
             set x [unit_x $side $index]
-            set y [middle [expr {$type eq "A" ? $::x1p_track : $::x1n_track}]]
+            set first [expr {($type eq "A") == ($side eq "left")}]
+            set y [middle [expr {$first ? $::x1_lo_track : $::x1_hi_track}]]
             foreach {strip row} [list $x input [expr {$x - $outer_strip}] cascode \
                                       [expr {$x + $outer_strip}] cascode] {
                 column_strip $strip $row $y
@@ -265,11 +273,16 @@ proc x1_columns {} {
             small_via via3 [expr {$x + $inward}] $y
             incr index
         }
+
+        # tracks end at the innermost via3, clear of the replica's stubs
+        set inner [expr {$sign * ($::first_unit - $pitch / 2.0 - 0.15)}]
+        set outer [expr {$sign * $x1_end}]
+        track metal3 [min $inner $outer] [max $inner $outer] $::x1_lo_track
+        track metal3 [min $inner $outer] [max $inner $outer] $::x1_hi_track
     }
-    track metal3 -$::x1_end $::x1_end $::x1p_track
-    track metal3 -$::x1_end $::x1_end $::x1n_track
-    track metal4 -$::x1_end $::x1_end $::x1p_bus
-    track metal4 -$::x1_end $::x1_end $::x1n_bus
+
+    # x1p rides the jumper, as sp and dp do above and below it
+    twist metal4 metal5 via4 $::x1_lo_bus $::x1_hi_bus $x1_end 1.1 0.4 1.2 lo
 }
 
 # dummies at the row ends, every terminal on the guard ring
@@ -306,14 +319,14 @@ proc replica_column {replica} {
     small_via via1 0.7 2.85
     rect metal2 0.55 2.7 0.85 [expr {$y + 0.15}]
     small_via via2 0.7 $y
-    track metal3 $ring_left 0.85 $::rg_track
+    track metal3 $ring_left $::x1_end $::rg_track
 
     # rd from the cascode drain
     set y [middle $::rd_track]
     rect metal2 [expr {$replica_strip - 0.1}] [expr {$y - 0.15}] \
                 [expr {$replica_strip + 0.1}] [expr {$cascode_y - $strip_end + 0.07}]
     small_via via2 $replica_strip $y
-    track metal3 $ring_left [expr {$replica_strip + 0.15}] $::rd_track
+    track metal3 $ring_left $::x1_end $::rd_track
 
     # cascode gate on vcas
     gate_tie 0 $cascode_y up $::vcas_track
@@ -336,7 +349,8 @@ proc replica_column {replica} {
 proc steering {device} {
     global mg_x mg_y mg_pitch mg_strips mg_source mg_drain riser_x feeder_half
 
-    foreach name {MG1 MG2} sign {-1 1} bus [list $::x1p_bus $::x1n_bus] {
+    set bus $::x1_lo_bus
+    foreach name {MG1 MG2} sign {-1 1} {
         set centre [expr {$sign * $mg_x}]
         unit $device $name $centre $mg_y
 
@@ -368,26 +382,35 @@ proc steering {device} {
 # Pairs of routes
 # --------------------------------------------------------------------------
 
-# Two routes that swap tracks at x = 0. The one low on the left stays on
-# its layer through a vertical step, and the other crosses it on the
-# jumper layer.
-proc twist {layer jumper cut lo hi end step gap via_w} {
+# Two routes that swap tracks at x = 0. One stays on its layer through a
+# vertical step, and the other, by default the one high on the left,
+# crosses it on the jumper layer.
+proc twist {layer jumper cut lo hi end step gap via_w {jumps hi}} {
     lassign $lo lo0 lo1
     lassign $hi hi0 hi1
     set gap_end [expr {$step + $gap}]
     set via_in  [expr {$gap_end + 0.1}]
     set via_out [expr {$via_in + $via_w}]
     set reach   [expr {$via_out + 0.1}]
+    if {$jumps eq "hi"} {
+        lassign [list $lo $hi] stay_left jump_left
+    } else {
+        lassign [list $hi $lo] stay_left jump_left
+    }
+    set stay_right $jump_left
+    set jump_right $stay_left
 
-    track $layer -$end $step $lo
+    track $layer -$end $step $stay_left
     rect  $layer -$step $lo0 $step $hi1
-    track $layer -$step $end $hi
+    track $layer -$step $end $stay_right
 
-    track $layer -$end -$gap_end $hi
-    track $layer $gap_end $end $lo
+    track $layer -$end -$gap_end $jump_left
+    track $layer $gap_end $end $jump_right
     rect  $jumper -$reach $lo0 $reach $hi1
-    via   $cut -$via_out [expr {$hi0 + 0.1}] -$via_in [expr {$hi1 - 0.1}]
-    via   $cut $via_in [expr {$lo0 + 0.1}] $via_out [expr {$lo1 - 0.1}]
+    via   $cut -$via_out [expr {[lindex $jump_left 0] + 0.1}] \
+               -$via_in  [expr {[lindex $jump_left 1] - 0.1}]
+    via   $cut $via_in   [expr {[lindex $jump_right 0] + 0.1}] \
+               $via_out  [expr {[lindex $jump_right 1] - 0.1}]
 }
 
 proc pairs {} {
@@ -412,9 +435,9 @@ proc feeders {} {
     foreach sign {-1 1} {
         set x0 [expr {$sign * $feeder_x - $feeder_half}]
         set x1 [expr {$sign * $feeder_x + $feeder_half}]
-        rect metal5 $x0 $ring_bottom $x1 [lindex $strap_lo 1]
-        via  via4 [expr {$x0 + 0.1}] [expr {[lindex $strap_lo 0] + 0.1}] \
-                  [expr {$x1 - 0.1}] [expr {[lindex $strap_lo 1] - 0.1}]
+        rect metal5 $x0 $ring_bottom $x1 [lindex $strap_hi 1]
+        via  via4 [expr {$x0 + 0.1}] [expr {[lindex $strap_hi 0] + 0.1}] \
+                  [expr {$x1 - 0.1}] [expr {[lindex $strap_hi 1] - 0.1}]
         rect metal5 $x0 [lindex $drain_strap 0] $x1 $ring_top
         via  via4 [expr {$x0 + 0.1}] [expr {[lindex $drain_strap 0] + 0.1}] \
                   [expr {$x1 - 0.1}] [expr {[lindex $drain_strap 1] - 0.1}]
