@@ -375,7 +375,7 @@ proc steering {device} {
     # one drain strap for both, and its stub to the vdd pin
     track metal4 -$::mg_drain_end $::mg_drain_end $mg_drain
     rect metal4 -$::vdd_half [lindex $mg_drain 0] $::vdd_half $::ring_top
-    track metal3 $::ring_left [expr {$mg_x + 0.15}] $::steer_track
+    track metal3 $::ring_left $::x1_end $::steer_track
 }
 
 # --------------------------------------------------------------------------

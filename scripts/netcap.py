@@ -8,7 +8,7 @@ import re
 import sys
 from pathlib import Path
 
-PAIRS  = (("g", "gp", "gn"), ("s", "sp", "sn"), ("d", "dp", "dn"))
+PAIRS  = (("g", "gp", "gn"), ("s", "sp", "sn"), ("d", "dp", "dn"), ("x1", "x1p", "x1n"))
 SCALE  = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6,
           "n": 1e-9, "p": 1e-12, "f": 1e-15, "a": 1e-18}
 NUMBER = re.compile(r"^([+-]?(?:\d+\.?\d*|\.\d+)(?:e[+-]?\d+)?)(meg|[tgkmunpfa])?f?$")
@@ -110,13 +110,58 @@ def net_totals(found):
     return totals
 
 
+def couplings(found):
+    """Coupling capacitance between each two distinct nets, either order."""
+    between = {}
+    for _, node_a, node_b, farads in found:
+        if node_a != node_b:
+            key = frozenset((node_a, node_b))
+            between[key] = between.get(key, 0.0) + farads
+    return between
+
+
+def mirrored_couplings(between):
+    """Each coupling of two net pairs beside its mirror image, p and n swapped.
+
+    Yields (tag_a, tag_b, kind, (net, net), (mirror net, mirror net), farads,
+    mirror farads), with kind 'cross' for a net of one half against one of the
+    other half, and 'same' for two nets of one half.
+    """
+    for index, (tag_a, positive_a, negative_a) in enumerate(PAIRS):
+        for tag_b, positive_b, negative_b in PAIRS[index + 1:]:
+            for kind, first, second in (
+                    ("cross", (positive_a, negative_b), (negative_a, positive_b)),
+                    ("same", (positive_a, positive_b), (negative_a, negative_b))):
+                yield (tag_a, tag_b, kind, first, second,
+                       between.get(frozenset(first), 0.0),
+                       between.get(frozenset(second), 0.0))
+
+
+def shared_couplings(between):
+    """Each half net against every net outside the pairs, beside its mirror."""
+    halves = {net for _, positive, negative in PAIRS for net in (positive, negative)}
+    shared = sorted({net for key in between for net in key} - halves)
+    for _, positive, negative in PAIRS:
+        for net in shared:
+            yield (between.get(frozenset((positive, net)), 0.0),
+                   between.get(frozenset((negative, net)), 0.0))
+
+
+def rule_ratio(farads, mirror):
+    """Difference of a mirrored pair over its allowance, the larger of 10 %
+    of the larger value and 0.5 fF. At most 1 meets the rule."""
+    allowance = max(0.1 * max(farads, mirror), 0.5e-15)
+    return abs(farads - mirror) / allowance
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Capacitance of the core's net pairs.")
     parser.add_argument("netlist")
     parser.add_argument("--cell", default="lna_core")
     args = parser.parse_args(argv)
 
-    totals = net_totals(capacitors(args.netlist, args.cell.lower()))
+    found = capacitors(args.netlist, args.cell.lower())
+    totals = net_totals(found)
     lines = []
     for tag, positive, negative in PAIRS:
         for net in (positive, negative):
@@ -127,6 +172,18 @@ def main(argv=None):
         lines += [f"cap_{positive}_ff = {1e15 * totals[positive]:.4f}",
                   f"cap_{negative}_ff = {1e15 * totals[negative]:.4f}",
                   f"cap_{tag}_diff_pct = {100 * (high - low) / low:.4f}"]
+
+    # mirrored couplings
+    between = couplings(found)
+    worst = 0.0
+    for tag_a, tag_b, kind, first, second, farads, mirror in mirrored_couplings(between):
+        lines += [f"cc_{first[0]}_{first[1]}_ff = {1e15 * farads:.4f}",
+                  f"cc_{second[0]}_{second[1]}_ff = {1e15 * mirror:.4f}",
+                  f"cc_{tag_a}_{tag_b}_{kind}_diff_ff = {1e15 * (farads - mirror):.4f}"]
+        worst = max(worst, rule_ratio(farads, mirror))
+    shared_worst = max((rule_ratio(*pair) for pair in shared_couplings(between)), default=0.0)
+    lines += [f"cc_worst_ratio = {worst:.4f}",
+              f"cc_shared_worst_ratio = {shared_worst:.4f}"]
     print("\n".join(lines))
     return 0
 
