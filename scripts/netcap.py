@@ -121,12 +121,9 @@ def couplings(found):
 
 
 def mirrored_couplings(between):
-    """Each coupling of two net pairs beside its mirror image, p and n swapped.
-
-    Yields (tag_a, tag_b, kind, (net, net), (mirror net, mirror net), farads,
-    mirror farads), with kind 'cross' for a net of one half against one of the
-    other half, and 'same' for two nets of one half.
-    """
+    """Each coupling between two of the pairs beside its mirror image, with p
+    and n swapped. kind is cross for nets of opposite halves and same for two
+    nets of one half."""
     for index, (tag_a, positive_a, negative_a) in enumerate(PAIRS):
         for tag_b, positive_b, negative_b in PAIRS[index + 1:]:
             for kind, first, second in (

@@ -31,12 +31,20 @@ proc command_output {command} {
     return [list $status $output]
 }
 
-proc reductions {fh config benches} {
+# signoff sim lists at most 30 figures of a run, so the log of a command
+# bench is kept too where its summary was cut short
+proc reductions {fh config benches output} {
     set name [file rootname [file tail $config]]
+    set cut [regexp {and [0-9]+ more} $output]
     foreach bench $benches {
         set folder [file join build signoff "$name.sim.[join $benches +]" spec $bench]
-        foreach post [lsort [glob -nocomplain -directory $folder */post.log]] {
-            puts $fh "\n$bench [file tail [file dirname $post]] reduction:"
+        set logs [glob -nocomplain -directory $folder */post.log]
+        if {$cut} {
+            lappend logs {*}[glob -nocomplain -directory $folder */command.log]
+        }
+        foreach post [lsort $logs] {
+            set kind [expr {[file tail $post] eq "post.log" ? "reduction" : "output"}]
+            puts $fh "\n$bench [file tail [file dirname $post]] $kind:"
             set in [open $post]
             puts $fh [string trimright [read $in]]
             close $in
@@ -67,7 +75,7 @@ foreach run $runs {
         puts $fh "\nCommand: [join $command]"
         puts $fh "Exit status: [expr {$status ? {non-zero} : 0}]\n"
         puts $fh $output
-        reductions $fh $config $benches
+        reductions $fh $config $benches $output
         puts $output
         if {$status} { incr failed }
     }

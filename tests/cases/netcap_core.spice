@@ -1,5 +1,5 @@
 * netcap_core.spice  hand-written core netlist with known capacitors
-* gp 15.5 fF, gn 15.81 fF; sp 25.5 fF, sn 26.01 fF; dp 38 fF, dn 39 fF
+* gp 15.5 fF, gn 15.81 fF; sp 25.5 fF, sn 26.01 fF; dp 38 fF, dn 39 fF; x1p and x1n 9 fF
 
 .subckt lna_core gp gn sp sn dp dn vcas rg rd vss
 X0 x1p gp sp vss sg13_lv_nmos ad=0.95p pd=5.38u as=1.7p ps=10.68u w=5u l=0.13u
