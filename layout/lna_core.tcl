@@ -281,7 +281,7 @@ proc x1_columns {} {
         track metal3 [min $inner $outer] [max $inner $outer] $::x1_hi_track
     }
 
-    # x1p rides the jumper, as sp and dp do above and below it
+    # x1p rides the jumper, as sp and dp do below and above it
     twist metal4 metal5 via4 $::x1_lo_bus $::x1_hi_bus $x1_end 1.1 0.4 1.2 lo
 }
 
@@ -375,6 +375,8 @@ proc steering {device} {
     # one drain strap for both, and its stub to the vdd pin
     track metal4 -$::mg_drain_end $::mg_drain_end $mg_drain
     rect metal4 -$::vdd_half [lindex $mg_drain 0] $::vdd_half $::ring_top
+
+    # full width, so that both drain feeders cross it
     track metal3 $::ring_left $::x1_end $::steer_track
 }
 
@@ -435,6 +437,8 @@ proc feeders {} {
     foreach sign {-1 1} {
         set x0 [expr {$sign * $feeder_x - $feeder_half}]
         set x1 [expr {$sign * $feeder_x + $feeder_half}]
+
+        # sp and sn are on the input row's upper strap, past the lower one
         rect metal5 $x0 $ring_bottom $x1 [lindex $strap_hi 1]
         via  via4 [expr {$x0 + 0.1}] [expr {[lindex $strap_hi 0] + 0.1}] \
                   [expr {$x1 - 0.1}] [expr {[lindex $strap_hi 1] - 0.1}]
