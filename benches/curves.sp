@@ -54,5 +54,24 @@ save outp outn inp inn
 ac lin 301 0.5g 2g
 let low_gain = (v(outp) - v(outn)) / (v(inp) - v(inn))
 wrdata curves_low.txt low_gain
+
+* low power, high gain, with its own bias window
+alterparam low = 0
+alterparam lp = 1
+reset
+op
+.include window.spice
+if $bias_ok = 0
+  echo "low-power bias outside its window: no figure"
+  quit
+end
+* plot names depend on the runs before, so step back from the totals
+noise v(outp,outn) vsig lin 41 860meg 940meg
+setplot previous
+wrdata curves_lp_noise.txt inoise_spectrum
+save outp outn inp inn
+ac lin 301 0.5g 2g
+let lp_gain = (v(outp) - v(outn)) / (v(inp) - v(inn))
+wrdata curves_lp.txt lp_gain
 .endc
 .end

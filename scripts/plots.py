@@ -124,6 +124,27 @@ def main():
     axis.set_title("ribtune noise figure, 100 ohm source at 290 K", fontsize=10)
     save(figure, "noise.png")
 
+    # both power modes, gain and noise figure across the band
+    figure, (top, bottom) = plt.subplots(2, 1, figsize=(5.5, 5.0), dpi=90, sharex=True)
+    for corner in CORNERS:
+        freq, gain = curve("curves", corner, "curves_dm.txt", "dm_gain")
+        keep = (freq >= 0.8e9) & (freq <= 1.0e9)
+        line, = top.plot(freq[keep] / 1e9, db(gain[keep]), label=corner)
+        freq, gain = curve("curves", corner, "curves_lp.txt", "lp_gain")
+        top.plot(freq[keep] / 1e9, db(gain[keep]), color=line.get_color(), linestyle="--")
+        for name, style in (("curves_noise.txt", "-"), ("curves_lp_noise.txt", "--")):
+            freq, density = curve("curves", corner, name, "inoise_spectrum")
+            bottom.plot(freq / 1e9, 10 * np.log10(noise_factor(density, 100.0)),
+                        color=line.get_color(), linestyle=style)
+    dress(top, "", "differential gain (dB)")
+    dress(bottom, "frequency (GHz)", "noise figure (dB)")
+    top.axhline(15, color="0.3", linewidth=0.8, linestyle=":")
+    bottom.axhline(4.5, color="0.3", linewidth=0.8, linestyle=":")
+    bottom.set_xlim(0.86, 0.94)
+    top.legend(fontsize=8, title="solid: full power, dashed: low power", title_fontsize=7)
+    top.set_title("ribtune gain and noise figure in both power modes", fontsize=10)
+    save(figure, "power_modes.png")
+
     # output against input power
     figure, axis = plt.subplots(figsize=(5.5, 3.6), dpi=90)
     for corner in CORNERS:
