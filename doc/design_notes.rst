@@ -346,3 +346,70 @@ is mended in the committed schematic, layout script, bench or fit.
      - The transient fallback is off (optran), a marker node flags
        vectors left from the previous code, and every window is a
        positive check that must pass.
+
+7. Failures met restoring the supply rejection and adding low power
+-------------------------------------------------------------------
+
+Each failure below was seen while lna_core's routes were redrawn for the
+supply rows and lna_bias was given the low-power mode, and is mended in
+the committed layout script, schematic or bench.
+
+.. list-table:: Design failures in the redrawn core and the low-power mode
+   :header-rows: 1
+   :widths: 5 30 30 35
+
+   * - No.
+     - Failure
+     - Cause
+     - Fix
+   * - F30
+     - With the steering row drawn, the supply's gain to the differential
+       output was -30.6 dB at tt, against -47 dB with the first core.
+     - Both x1 buses ran the full width with x1p always below x1n, so a
+       strap of the other half lay beside each bus on one side of the
+       centre (sn beside x1p on the left, dp beside x1n on the right),
+       and rg and rd ran only on the left. x1p and x1n carry equal common
+       mode from vdd through MG's drains, and the unequal couplings made
+       it differential. The extraction simulated with every mirrored
+       pair averaged gave -94 dB, which placed the whole loss in the
+       wiring.
+     - The x1 buses swap at the centre with x1p on the Metal5 jumper, as
+       sp and dp are, and the input row's A units take the upper source
+       strap, so every strap beside the channel belongs to the same half
+       as its bus. rg, rd and steer run the full width. Every mirrored
+       pair agrees within 0.38 of its allowance (10 percent or 0.5 fF),
+       and the supply figure is -68.9 dB at tt. dp and dn now differ by
+       0.8 percent in total, mostly from the dp and x1p jumpers side by
+       side.
+   * - F31
+     - The trial's 1.2 mA that did not scale with the bench current
+       belonged to no single branch.
+     - The pair's ratio to the replica rises from 38.7 at 100 uA to 45.9
+       at 40 uA at tt, because the replica's cascode drain sits at rd
+       (about 0.5 V, M6 in triode) while the pair's drains are held from
+       vdd. lna_bias cannot correct that without changing lna_core.
+     - The replica share in low power is set from nf_lp at ss_hot, not
+       from the supply: 0.32 of full power would give about 4.7 dB there
+       (4.42 dB measured at 0.40 and 4.21 dB at 0.45 with the followers
+       at 0.375). The replica runs at 0.4 (3.5 mA in the pair), and the
+       supply row is met by cutting the sink reference.
+   * - F32
+     - With the sink reference at 0.375 of full power, nf_lp read 4.42 dB
+       at ss_hot, 0.08 dB from its limit.
+     - At ss_hot the gain is lowest, so the followers' sinks add about
+       0.1 dB at the output.
+     - The sink reference is cut to 4 of its 8 units (0.5), which gives
+       4.33 dB at ss_hot and 4.78 mA at tt.
+   * - F33
+     - The ac deck's low-gain bias window compared vectors of the first
+       operating point, which a later analysis hides, so the test could
+       pass without reading them.
+     - ngspice looks vectors up in the current plot only.
+     - The window limits are kept as shell variables in
+       ``benches/window.spice``, which every small-signal body includes.
+   * - F34
+     - The curves bench's low-power noise run found no plot named noise3.
+     - Plot numbers depend on the analyses that ran before, so a fixed
+       name was wrong after the ac runs and the reset.
+     - The deck steps back from the integrated-noise plot with setplot
+       previous.
