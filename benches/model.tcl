@@ -26,15 +26,17 @@ set input_step    4
 set input_steps   5
 
 # Block 2, in dB of the tank amplitude that the drive would make on the
-# linear tank, through the output's 1 dB point at every corner. The tank's
-# envelope settles with a time constant of about two periods, and each
-# tone starts three periods early at its first level.
+# linear tank, from three steps of small compression through the output's
+# 1 dB point at every corner. The tank's envelope settles with a time
+# constant of about two periods, which would read the small compression of
+# the low steps 0.05 dB high after 4 periods, so each step settles for 10.
+# Each tone starts three periods early at its first level.
 set lead          3
-set tank_periods  8
-set tank_settle   4
-set tank_start    -3
-set tank_step     2
-set tank_steps    5
+set tank_periods  14
+set tank_settle   10
+set tank_start    -10
+set tank_step     3
+set tank_steps    6
 
 # Short tone on the whole amplifier and on the model, from 2.5 dB below
 # the model's estimated 1 dB point to 5 dB past it, against the ac gain.
@@ -44,12 +46,17 @@ set short_below   2.5
 set short_step    2.5
 set short_steps   4
 
-# two tones on the model, the last microsecond of the run
-set tone_low      899e6
-set tone_high     901e6
-set tone_dbm      -40
-set tone_low_dbm  -30
-set tone_window   1e-6
+# Two tones on the model, and at tt on the whole amplifier, each tone about
+# 13 dB below the mode's 1 dB point at tt. Every product lies on the 8 MHz
+# grid, so the window holds whole periods of each. The tones start from
+# the operating point, and the IIP3 read after 25 ns stays within 0.02 dB.
+set tone_low      896e6
+set tone_high     904e6
+set tone_dbm      -30
+set tone_low_dbm  -20
+set tone_lead     30e-9
+set tone_window   125e-9
+set tone_corner   tt
 
 # --------------------------------------------------------------------------
 # Helpers
@@ -140,7 +147,7 @@ simulate tank \
     [list ".param f0=$freq t0=$t0 n_lead=$lead n_per=$tank_periods n_steps=$tank_steps l_start=$tank_start l_step=$tank_step"] \
     model_tank.sp $outputs
 foreach mode {high low} {
-    set block2($mode) [reduce fit_tank_$mode {rt lt ct gt3 rc lc v_drain} model_fit.py \
+    set block2($mode) [reduce fit_tank_$mode {rt lt ct gt3 gt5 rc lc v_drain} model_fit.py \
         [list tank tank_op_$mode tank_dm_$mode tank_cm_$mode tank_tone_$mode --freq $freq --t0 $t0 \
              --periods $tank_periods --settle $tank_settle --start-db $tank_start \
              --step-db $tank_step --steps $tank_steps]]
@@ -175,8 +182,8 @@ set whole_nf [reduce whole_nf {nf_db} noisefig.py [list whole_noise.txt --freq $
 
 set parameters [dict merge $block1 $block2(high) $block2_low $block3 $noise]
 set card "ribtune_fit ribtune_model"
-foreach name {rin vn gm1 gm3 rt lt ct gt3 af gmc rc lc vocm
-              share share_cm rt_low lt_low ct_low gt3_low rc_low lc_low} {
+foreach name {rin vn gm1 gm3 rt lt ct gt3 gt5 af gmc rc lc vocm
+              share share_cm rt_low lt_low ct_low gt3_low gt5_low rc_low lc_low} {
     append card " $name=[dict get $parameters $name]"
 }
 set fh [open [file join $dir model_card.spice] w]
@@ -192,7 +199,7 @@ foreach mode {high low} suffix {"" _low} share [list 1 [dict get $parameters sha
     foreach name {rin gm1 gm3} {
         lappend arguments --$name [dict get $parameters $name]
     }
-    foreach name {gt3 rt lt ct} {
+    foreach name {gt3 gt5 rt lt ct} {
         lappend arguments --$name [dict get $parameters $name$suffix]
     }
     set estimate [dict get [reduce estimate_$mode {estimate_ip1db_dbm} model_fit.py $arguments] estimate_ip1db_dbm]
@@ -201,17 +208,21 @@ foreach mode {high low} suffix {"" _low} share [list 1 [dict get $parameters sha
 }
 set short [list ".param f0=$freq t0=$t0 n_lead=$lead n_per=$short_periods n_steps=$short_steps p_step=$short_step$levels"]
 
-set log [simulate model \
-    [concat [list ".include [file join $dir model_card.spice]" \
-                 ".param f_low=$tone_low f_high=$tone_high p_two=$tone_dbm p_two_low=$tone_low_dbm"] $short] \
+set tones [list ".param f_low=$tone_low f_high=$tone_high p_two=$tone_dbm p_two_low=$tone_low_dbm t_two=[expr {$tone_lead + $tone_window}]"]
+set log [simulate model [concat [list ".include [file join $dir model_card.spice]"] $tones $short] \
     model_va.sp {model_noise.txt model_two_tone_high model_two_tone_low}]
 set model [figures $log {gain_db cmrr_db gain_low_db cmrr_low_db source_gain_db source_gain_low_db} \
     model_va.sp]
 set model_nf [reduce model_nf {nf_db} noisefig.py [list model_noise.txt --freq $freq --rsource $rsource]]
+
+# each side's IIP3 in each mode
+proc intercept {label file level} {
+    global tone_low tone_high tone_window rsource
+    return [reduce $label {iip3_below_dbm iip3_above_dbm iip3_dbm} intermod.py \
+        [list $file --tones $tone_low $tone_high --window $tone_window --level-dbm $level --rsource $rsource]]
+}
 foreach mode {high low} level [list $tone_dbm $tone_low_dbm] {
-    set iip3($mode) [dict get [reduce model_iip3_$mode {iip3_dbm} model_fit.py \
-        [list iip3 model_two_tone_$mode --tones $tone_low $tone_high --window $tone_window \
-             --level-dbm $level --rsource $rsource]] iip3_dbm]
+    set iip3($mode,model) [intercept model_iip3_$mode model_two_tone_$mode $level]
 }
 
 # --------------------------------------------------------------------------
@@ -219,9 +230,7 @@ foreach mode {high low} level [list $tone_dbm $tone_low_dbm] {
 # --------------------------------------------------------------------------
 
 simulate whole_tone $short model_whole_tone.sp {whole_tone_high whole_tone_low}
-simulate model_tone \
-    [concat [list ".include [file join $dir model_card.spice]" \
-                 ".param f_low=$tone_low f_high=$tone_high p_two=$tone_dbm p_two_low=$tone_low_dbm"] $short] \
+simulate model_tone [concat [list ".include [file join $dir model_card.spice]"] $tones $short] \
     model_va_tone.sp {model_window_high model_window_low}
 foreach mode {high low} suffix {"" _low} {
     set sweep [list --freq $freq --t0 $t0 --periods $short_periods --settle $short_settle \
@@ -232,6 +241,19 @@ foreach mode {high low} suffix {"" _low} {
     set reference [dict get $model source_gain${suffix}_db]
     set ip1db($mode,model) [dict get [reduce model_ip1db_$mode {ip1db_dbm} model_fit.py \
         [concat [list compress model_window_$mode --reference-gain-db $reference] $sweep]] ip1db_dbm]
+}
+
+# --------------------------------------------------------------------------
+# Two tones on the whole amplifier, at one corner
+# --------------------------------------------------------------------------
+
+# The transistors' run takes about as long as the rest of the bench, so it
+# is made at tt only, where its row stands.
+if {$corner eq $tone_corner} {
+    simulate whole_two_tone $tones model_whole_two_tone.sp {whole_two_tone_high whole_two_tone_low}
+    foreach mode {high low} level [list $tone_dbm $tone_low_dbm] {
+        set iip3($mode,transistor) [intercept whole_iip3_$mode whole_two_tone_$mode $level]
+    }
 }
 
 # --------------------------------------------------------------------------
@@ -268,8 +290,21 @@ puts "ip1db_transistor_dbm = $ip1db(high,transistor)"
 puts "model_ip1db_dbm = $ip1db(high,model)"
 puts "ip1db_low_transistor_dbm = $ip1db(low,transistor)"
 puts "model_ip1db_low_dbm = $ip1db(low,model)"
-puts "iip3_dbm = $iip3(high)"
-puts "iip3_low_dbm = $iip3(low)"
+puts "iip3_dbm = [dict get $iip3(high,model) iip3_dbm]"
+puts "iip3_low_dbm = [dict get $iip3(low,model) iip3_dbm]"
+if {[info exists iip3(high,transistor)]} {
+    set iip3_errors {}
+    foreach mode {high low} suffix {"" _low} {
+        foreach side {below above} {
+            set error [difference [dict get $iip3($mode,model) iip3_${side}_dbm] \
+                           [dict get $iip3($mode,transistor) iip3_${side}_dbm]]
+            lappend iip3_errors $error
+            puts "iip3${suffix}_${side}_error_db = [format %.4f $error]"
+        }
+        puts "iip3${suffix}_transistor_dbm = [dict get $iip3($mode,transistor) iip3_dbm]"
+    }
+    puts "iip3_error_db = [format %.4f [tcl::mathfunc::max {*}$iip3_errors]]"
+}
 puts "model_nf_db = [dict get $model_nf nf_db]"
 puts "transistor_nf_db = [dict get $whole_nf nf_db]"
 
@@ -282,6 +317,7 @@ foreach {name key scale} {
     fit_lt_nh         lt        1e9
     fit_ct_pf         ct        1e12
     fit_gt3_ma_v3     gt3       1e3
+    fit_gt5_ma_v5     gt5       1e3
     fit_af            af        1
     fit_gmc_ms        gmc       1e3
     fit_rc_ohm        rc        1
@@ -294,6 +330,7 @@ foreach {name key scale} {
     fit_lt_low_nh     lt_low    1e9
     fit_ct_low_pf     ct_low    1e12
     fit_gt3_low_ma_v3 gt3_low   1e3
+    fit_gt5_low_ma_v5 gt5_low   1e3
     fit_rc_low_ohm    rc_low    1
     fit_lc_low_nh     lc_low    1e9
 } {

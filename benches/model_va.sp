@@ -3,6 +3,7 @@
 * ==========================================================================
 
 .include model_va_fixture.spice
+.csparam two_time={t_two}
 
 .control
 set num_threads=1
@@ -69,10 +70,10 @@ foreach low 0 1
     wrdata model_noise.txt inoise_spectrum
   end
 
-  * two tones, the last microsecond
+  * two tones
   alter vuse dc=0
   alter vtwo dc=1
-  tran 10p 1.03u 0 10p
+  tran 10p $&two_time 0 10p
   let vsrc = v(sig)
   let vout = v(outp) - v(outn)
   set file = model_two_tone_$mode

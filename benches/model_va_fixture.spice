@@ -2,14 +2,11 @@
 * model_va_fixture.spice  Verilog-A model between the ac bench's source and load
 * ==========================================================================
 * The including deck defines the model card ribtune_fit, its output common
-* mode vocm_fit, the two tones (f_low, f_high, p_two in high gain and
-* p_two_low in low gain, each tone) and the stepped tone's parameters. The
-* pins that the model does not use are terminated in 10 kohm. The ac drive,
-* the two tones and the stepped tone are in series, each enabled by its own
-* node, so that every run shares one netlist.
-
-.param a_two={sqrt(800*pow(10, p_two/10 - 3))}
-.param a_two_low={sqrt(800*pow(10, p_two_low/10 - 3))}
+* mode vocm_fit, the two tones' parameters (two_tone.spice, and their run
+* time t_two) and the stepped tone's parameters. The pins that the model
+* does not use are terminated in 10 kohm. The ac drive, the two tones and
+* the stepped tone are in series, each enabled by its own node, so that
+* every run shares one netlist.
 
 * supply and model
 Vdd    vdd    0      {vdd}
@@ -23,9 +20,9 @@ Rtrim0 trim0  0      10k
 
 * source: ac drive, two tones and the stepped tone in series
 .include source.spice
+.include two_tone.spice
 .include model_tone.spice
 Vsig   sig    two    dc 0 ac 1
-Btwo   two    tone   v = v(use_two) * ((v(mode) > 0.5) ? a_two_low : a_two) * (sin(2*pi*f_low*time) + sin(2*pi*f_high*time))
 Vtwo   use_two  0    dc 0
 Vcm    cm     0      dc 0 ac 0
 

@@ -32,6 +32,7 @@ parameter real rt    = 500     from (0:inf);     // ohm
 parameter real lt    = 18n     from (0:inf);     // H
 parameter real ct    = 1.7p    from (0:inf);     // F
 parameter real gt3   = 0;                        // A/V^3 across the tank
+parameter real gt5   = 0;                        // A/V^5 across the tank
 parameter real af    = 0.8     from [0:inf);
 
 // common-mode path
@@ -47,6 +48,7 @@ parameter real rt_low    = 500     from (0:inf);
 parameter real lt_low    = 18n     from (0:inf);
 parameter real ct_low    = 1.7p    from (0:inf);
 parameter real gt3_low   = 0;
+parameter real gt5_low   = 0;
 parameter real rc_low    = 4       from (0:inf);
 parameter real lc_low    = 1n      from (0:inf);
 
@@ -56,7 +58,7 @@ parameter real vswitch   = 20m     from (0:inf);
 // output
 parameter real vocm  = 0.6;                      // V above vss
 
-real vd, vc, low, dm_share, cm_share, gt, inverse_lt, cap, gt_cubic, rcm, lcm;
+real vd, vc, vt, vt3, vt5, low, dm_share, cm_share, gt, inverse_lt, cap, gt_cubic, gt_fifth, rcm, lcm;
 
 analog begin
 
@@ -75,12 +77,16 @@ analog begin
     inverse_lt = 1 / lt + low * (1 / lt_low - 1 / lt);
     cap        = ct + low * (ct_low - ct);
     gt_cubic   = gt3 + low * (gt3_low - gt3);
+    gt_fifth   = gt5 + low * (gt5_low - gt5);
     rcm        = rc + low * (rc_low - rc);
     lcm        = lc + low * (lc_low - lc);
 
     // differential transconductance into the tank, which compresses too
+    vt  = V(tank, vss);
+    vt3 = vt * vt * vt;
+    vt5 = vt3 * vt * vt;
     I(tank, vss) <+ dm_share * (gm1 * vd - gm3 * vd * vd * vd);
-    I(tank, vss) <+ gt * V(tank, vss) + gt_cubic * V(tank, vss) * V(tank, vss) * V(tank, vss);
+    I(tank, vss) <+ gt * vt + gt_cubic * vt3 + gt_fifth * vt5;
     I(tank, vss) <+ ddt(cap * V(tank, vss));
     V(tank_coil) <+ ddt(I(tank_coil) / inverse_lt);
 

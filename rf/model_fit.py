@@ -26,15 +26,13 @@ MIN_TANK_POINTS    = 5
 TANK_TOLERANCE     = 0.05
 CUBIC_TOLERANCE    = 1e-3
 GM1_AGREEMENT      = 0.02
-# The tank's tone must pass this output compression, and its cubic must
-# follow the compression of every step up to there to within TANK_CUBIC_DB.
+# The tank's tone must pass this output compression, with enough steps
+# below it for the third-order term, and its polynomial must follow the
+# compression of every step up to there to within TANK_FIT_DB.
 TANK_COMPRESSION_DB = 1.0
 TANK_LAST_STEP_DB   = 3.0
-TANK_CUBIC_DB       = 1.0
-# An IM3 product this close to the empty bins beside it is numerical noise.
-MIN_IM3_ABOVE_DB   = 20.0
-# Whole periods of every tone in the window, to this fraction of a period.
-PERIOD_TOLERANCE   = 1e-6
+MIN_TANK_LOW_STEPS  = 2
+TANK_FIT_DB         = 1.0
 # Frequencies carry nine significant digits, so range edges get this slack.
 EDGE_TOLERANCE     = 1e-7
 
@@ -223,18 +221,30 @@ def reduce_input(args):
     print(f"cubic_ip1db_dbm = {ip1db:.4f}")
 
 
-def tank_cubic(drive, output, z_f0, follower):
-    """gt3 of a conductance i = gt3 v^3 across the tank, from a stepped current.
+def conductance_excess(current, amplitude, y0):
+    """Real admittance beyond Y0 that lets current make amplitude on the tank."""
+    magnitude = current / amplitude
+    if magnitude < abs(y0.imag):
+        raise DataError(f"{current:.4g} A makes {amplitude:.4g} V, below the tank's own susceptance")
+    return math.sqrt(magnitude ** 2 - y0.imag ** 2) - y0.real
 
-    drive and output are the phasors of each step, z_f0 the ac impedance at
-    the frequency and follower the ac gain from the tank to the outputs.
-    The followers compress before the tank, so the cubic across the tank
-    carries both. For a cubic conductance the tank's fundamental admittance
-    is Y0 + (3/4) gt3 A^2. gt3 is set so that the cubic compresses the
-    output by 1 dB at the same drive as the block, found between the two
-    steps around that point, because the followers' knee is sharper than a
-    cubic's and a fit over every step would move the point. Returns gt3 and
-    each step's compression and the cubic's.
+
+def tank_terms(drive, output, z_f0, follower):
+    """gt3 and gt5 of a conductance i = gt3 v^3 + gt5 v^5 across the tank.
+
+    drive and output are the phasors of each step of a stepped current,
+    z_f0 the ac impedance at the frequency and follower the ac gain from
+    the tank to the outputs. The followers compress before the tank, so
+    the terms across the tank carry both, and each step's tank amplitude is
+    its output over the follower gain. At amplitude A the tank's
+    fundamental admittance is Y0 + (3/4) gt3 A^2 + (5/8) gt5 A^4, so the
+    real excess over Y0, divided by A^2, is a line in A^2. Its least-squares
+    fit over every step up to the first past 1 dB takes gt3 from where the
+    low steps put it at small amplitude and gt5 from how far the knee lies
+    above it. A single cubic fitted at the knee would set the small-signal
+    intermodulation by the knee, which is sharper than a cubic's. Returns
+    gt3, gt5 and each step's compression and the polynomial's, up to the
+    first step past 1 dB.
     """
     y0 = 1 / z_f0
     if y0.real <= 0:
@@ -250,29 +260,43 @@ def tank_cubic(drive, output, z_f0, follower):
                         f"{TANK_COMPRESSION_DB:g} dB")
     if compression[last] < -TANK_LAST_STEP_DB:
         raise DataError(f"steps too coarse: output compression jumps to {-compression[last]:.2f} dB")
+    if last < MIN_TANK_LOW_STEPS:
+        raise DataError(f"{last} steps below the 1 dB point, at least {MIN_TANK_LOW_STEPS} needed for "
+                        "the third-order term: the tone starts too high")
 
-    # current at the 1 dB point, between the two steps around it, in dB
-    before, after = compression[last - 1], compression[last]
-    fraction = (-TANK_COMPRESSION_DB - before) / (after - before)
-    point_db = 20 * math.log10(abs(drive[last - 1])) + fraction * (
-        20 * math.log10(abs(drive[last])) - 20 * math.log10(abs(drive[last - 1])))
-    current = 10 ** (point_db / 20)
-    amplitude = current / abs(y0) * 10 ** (-TANK_COMPRESSION_DB / 20)
-    gt3 = (math.sqrt((current / amplitude) ** 2 - y0.imag ** 2) - y0.real) / (0.75 * amplitude ** 2)
-    if gt3 <= 0:
-        raise DataError(f"gt3 = {gt3:.4g} A/V^3 does not compress")
+    # excess / A^2 = (3/4) gt3 + (5/8) gt5 A^2, a line in A^2
+    squares = np.array([(abs(output[step]) / follower) ** 2 for step in range(last + 1)])
+    excess = np.array([conductance_excess(abs(drive[step]), math.sqrt(squares[step]), y0)
+                       for step in range(last + 1)])
+    columns = np.column_stack([np.full(last + 1, 0.75), 0.625 * squares])
+    (gt3, gt5), *_ = np.linalg.lstsq(columns, excess / squares, rcond=None)
 
-    fitted = [20 * math.log10(cubic_tank_amplitude(abs(current), y0, gt3) * abs(y0) / abs(current))
+    fitted = [20 * math.log10(tank_amplitude(abs(current), y0, gt3, gt5) * abs(y0) / abs(current))
               for current in drive[:last + 1]]
-    return gt3, compression[:last + 1], fitted
+    if not all(earlier > later for earlier, later in zip(fitted, fitted[1:])):
+        raise DataError(f"gt3 = {gt3:.4g} A/V^3 and gt5 = {gt5:.4g} A/V^5 do not compress at every step")
+    return gt3, gt5, compression[:last + 1], fitted
 
 
-def cubic_tank_amplitude(current, y0, gt3):
-    """Tank amplitude A with |Y0 + (3/4) gt3 A^2| A equal to current."""
+def tank_amplitude(current, y0, gt3, gt5=0.0):
+    """Tank amplitude A with |Y0 + (3/4) gt3 A^2 + (5/8) gt5 A^4| A equal to current.
+
+    The admittance must grow with A over the bracket, which every fit
+    that compresses gives.
+    """
+    def response(amplitude):
+        return abs(y0 + 0.75 * gt3 * amplitude ** 2 + 0.625 * gt5 * amplitude ** 4) * amplitude
+
     low, high = 0.0, current / abs(y0)
+    for _ in range(60):
+        if response(high) >= current:
+            break
+        low, high = high, 2 * high
+    else:
+        raise DataError(f"the tank never carries {current:.4g} A")
     for _ in range(100):
         amplitude = (low + high) / 2
-        if abs(y0 + 0.75 * gt3 * amplitude ** 2) * amplitude > current:
+        if response(amplitude) > current:
             high = amplitude
         else:
             low = amplitude
@@ -281,7 +305,7 @@ def cubic_tank_amplitude(current, y0, gt3):
 
 def reduce_tank(args):
     """Block 2: parallel R, L, C over the band, series Rc, Lc at the frequency,
-    and gt3 from the stepped differential current."""
+    and gt3 and gt5 from the stepped differential current."""
     _, op = wrdata.read(args.op, names=("vdrain",), min_rows=1)
     freq, dm = read_ac(args.dm, ("zdm", "vout"))
     freq_dm = freq
@@ -334,18 +358,20 @@ def reduce_tank(args):
         levels.append(level)
         drive.append(found[0])
         output.append(found[1])
-    gt3, compression, fitted = tank_cubic(drive, output, zdm, follower)
+    gt3, gt5, compression, fitted = tank_terms(drive, output, zdm, follower)
     worst = max(abs(found_db - cubic_db) for found_db, cubic_db in zip(compression, fitted))
     for level, found_db, cubic_db in zip(levels, compression, fitted):
-        print(f"step {level:6.1f} dBV  output compression {-found_db:.3f} dB  cubic {-cubic_db:.3f} dB")
-    if worst > TANK_CUBIC_DB:
-        raise DataError(f"the cubic misses the output compression by {worst:.2f} dB, above {TANK_CUBIC_DB:g} dB")
+        print(f"step {level:6.1f} dBV  output compression {-found_db:.3f} dB  polynomial {-cubic_db:.3f} dB")
+    if worst > TANK_FIT_DB:
+        raise DataError(f"the polynomial misses the output compression by {worst:.2f} dB, "
+                        f"above {TANK_FIT_DB:g} dB")
 
     print(f"rt = {rt:.6e}")
     print(f"lt = {lt:.6e}")
     print(f"ct = {ct:.6e}")
     print(f"gt3 = {gt3:.6e}")
-    print(f"gt3_misfit_db = {worst:.4f}")
+    print(f"gt5 = {gt5:.6e}")
+    print(f"tank_misfit_db = {worst:.4f}")
     print(f"rc = {zcm.real:.6e}")
     print(f"lc = {zcm.imag / (2 * math.pi * args.freq):.6e}")
     print(f"tank_peak_hz = {peak_hz:.6e}")
@@ -382,38 +408,6 @@ def reduce_noise(args):
 # Model figures
 # --------------------------------------------------------------------------
 
-def two_tone(args):
-    """IIP3 from the last window of a two-tone transient on the model."""
-    time, vectors = read_tran(args.file, ("vsrc", "vout"))
-    low, high = sorted(args.tones)
-    # A cubic makes no fifth-order products, so their bins hold the floor.
-    tones = {"low": low, "high": high, "im3_low": 2 * low - high, "im3_high": 2 * high - low,
-             "empty_low": 3 * low - 2 * high, "empty_high": 3 * high - 2 * low}
-    found = {}
-    for name, freq in tones.items():
-        periods = freq * args.window
-        if abs(periods - round(periods)) > PERIOD_TOLERANCE * periods or freq <= 0:
-            raise DataError(f"{args.window:g} s is not a whole number of periods at {freq:g} Hz")
-        found[name] = abs(phasor(time, vectors["vout"], freq, round(periods)))
-    points = []
-    for side in ("low", "high"):
-        vsrc = abs(phasor(time, vectors["vsrc"], tones[side], round(tones[side] * args.window)))
-        if vsrc == 0 or found[side] == 0 or found[f"im3_{side}"] == 0:
-            raise DataError(f"no tone or no IM3 product at the {side} side")
-        level = available_dbm(vsrc, args.rsource)
-        if abs(level - args.level_dbm) > LEVEL_TOLERANCE_DB:
-            raise DataError(f"{side} tone at {level:.2f} dBm, the run asks for {args.level_dbm:.2f} dBm")
-        floor = max(found["empty_low"], found["empty_high"])
-        above = 20 * math.log10(found[f"im3_{side}"] / floor) if floor > 0 else math.inf
-        if above < MIN_IM3_ABOVE_DB:
-            raise DataError(f"IM3 at the {side} side is {above:.1f} dB above the empty bins, "
-                            f"at least {MIN_IM3_ABOVE_DB:g} dB needed")
-        points.append(level + 10 * math.log10(found[side] / found[f"im3_{side}"]))
-        print(f"{side} tone {level:.2f} dBm  IM3 {20 * math.log10(found[f'im3_{side}'] / found[side]):.2f} dBc  "
-              f"{above:.1f} dB above the empty bins")
-    print(f"iip3_dbm = {sum(points) / 2:.4f}")
-
-
 def compression(args):
     """1 dB point of a stepped tone, output against source.
 
@@ -447,13 +441,14 @@ def estimate(args):
     """1 dB point of the model's equations for one mode, as a single tone.
 
     The pin voltage v gives the tank current share (gm1 v - (3/4) gm3 v^3),
-    and the tank answers with |Y0 + (3/4) gt3 A^2| A. The bench places its
-    short tone around this point and measures both points on simulations.
+    and the tank answers with |Y0 + (3/4) gt3 A^2 + (5/8) gt5 A^4| A. The
+    bench places its short tone around this point and measures both points
+    on simulations.
     """
-    if min(args.gm1, args.rt, args.lt, args.ct, args.rin, args.share) <= 0 or args.gm3 < 0 or args.gt3 < 0:
-        raise DataError("gm1, rt, lt, ct, rin and share must be positive, gm3 and gt3 not negative")
-    if args.gm3 == 0 and args.gt3 == 0:
-        raise DataError("neither cubic is set, the model does not compress")
+    if min(args.gm1, args.rt, args.lt, args.ct, args.rin, args.share) <= 0 or args.gm3 < 0:
+        raise DataError("gm1, rt, lt, ct, rin and share must be positive, gm3 not negative")
+    if args.gm3 == 0 and args.gt3 <= 0 and args.gt5 <= 0:
+        raise DataError("no term compresses, the model does not compress")
     omega = 2 * math.pi * args.freq
     y0 = 1 / args.rt + 1j * (omega * args.ct - 1 / (omega * args.lt))
 
@@ -461,7 +456,7 @@ def estimate(args):
         current = args.share * (args.gm1 * vpin - 0.75 * args.gm3 * vpin ** 3)
         if current <= 0:
             return math.inf
-        amplitude = cubic_tank_amplitude(current, y0, args.gt3)
+        amplitude = tank_amplitude(current, y0, args.gt3, args.gt5)
         return -20 * math.log10(amplitude * abs(y0) / (args.share * args.gm1 * vpin))
 
     # the pin amplitude at 1 dB, by bisection from a tenth of a millivolt
@@ -495,7 +490,7 @@ def main(argv=None):
     command.add_argument("cm_low")
     sweep_options(command)
 
-    command = commands.add_parser("tank", help="block 2: rt, lt, ct, gt3, rc, lc and the drains' bias")
+    command = commands.add_parser("tank", help="block 2: rt, lt, ct, gt3, gt5, rc, lc and the drains' bias")
     command.add_argument("op")
     command.add_argument("dm")
     command.add_argument("cm")
@@ -519,20 +514,13 @@ def main(argv=None):
     command.add_argument("--freq", type=float, required=True)
     command.add_argument("--rsource", type=float, default=100.0)
 
-    command = commands.add_parser("iip3", help="model: two-tone IIP3")
-    command.add_argument("file")
-    command.add_argument("--tones", type=float, nargs=2, required=True)
-    command.add_argument("--window", type=float, required=True)
-    command.add_argument("--level-dbm", type=float, required=True)
-    command.add_argument("--rsource", type=float, default=100.0)
-
     command = commands.add_parser("compress", help="1 dB compression point of a stepped tone")
     command.add_argument("file")
     sweep_options(command)
     command.add_argument("--reference-gain-db", type=float)
 
     command = commands.add_parser("estimate", help="1 dB point of the model's equations, one mode")
-    for name in ("rin", "gm1", "gm3", "gt3", "rt", "lt", "ct", "share"):
+    for name in ("rin", "gm1", "gm3", "gt3", "gt5", "rt", "lt", "ct", "share"):
         command.add_argument(f"--{name}", type=float, required=True)
     command.add_argument("--freq", type=float, required=True)
     command.add_argument("--rsource", type=float, default=100.0)
@@ -541,7 +529,7 @@ def main(argv=None):
     if getattr(args, "freq", 1.0) <= 0 or getattr(args, "rsource", 1.0) <= 0:
         raise DataError("--freq and --rsource must be positive")
     {"input": reduce_input, "tank": reduce_tank, "buffer": reduce_buffer, "noise": reduce_noise,
-     "iip3": two_tone, "compress": compression, "estimate": estimate}[args.command](args)
+     "compress": compression, "estimate": estimate}[args.command](args)
     return 0
 
 

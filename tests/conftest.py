@@ -2,9 +2,13 @@
 # conftest.py  shared helpers of the rf tests
 # ==========================================================================
 
+import os
 import subprocess
 import sys
 from pathlib import Path
+
+# one BLAS thread, because the tests share the machine's cores
+os.environ.setdefault("OPENBLAS_NUM_THREADS", "1")
 
 import numpy as np
 import pytest

@@ -40,13 +40,16 @@ STEP    = 4.0
 STEPS   = 6
 
 # stepped current of block 2, in dB of the linear tank amplitude, into a
-# cubic conductance GT3 across the tank and a follower of gain AF
+# conductance GT3 v^3 + GT5 v^5 across the tank and a follower of gain AF,
+# stepped as the bench steps it
 GT3         = 4.5e-4
+GT3_KNEE    = 1.2e-4
+GT5         = 3.0e-4
 AF          = 0.82
 TANK_PERIODS = 10
 TANK_SETTLE  = 5
-TANK_START   = -4.0
-TANK_STEP    = 2.0
+TANK_START   = -10.0
+TANK_STEP    = 3.0
 TANK_STEPS   = 6
 
 
@@ -59,11 +62,11 @@ def figures(capsys, argv):
 # Block 2: tank
 # --------------------------------------------------------------------------
 
-def tank_tone(gt3=GT3, follower=None, level_error_db=0.0, points=100):
+def tank_tone(gt3=GT3, gt5=0.0, follower=None, level_error_db=0.0, points=100):
     """Drive and output waveforms of block 2's stepped current.
 
-    Each step holds the describing-function solution of the cubic tank at
-    900 MHz, so the fit must give gt3 back. follower maps the tank
+    Each step holds the describing-function solution of the tank at
+    900 MHz, so the fit must give gt3 and gt5 back. follower maps the tank
     amplitude to the output amplitude (AF times it when None).
     """
     omega = 2 * math.pi * FREQ
@@ -78,8 +81,8 @@ def tank_tone(gt3=GT3, follower=None, level_error_db=0.0, points=100):
     for index in range(TANK_STEPS):
         level = TANK_START + index * TANK_STEP
         current = 10 ** ((level + level_error_db) / 20) * abs(y0)
-        amplitude = model_fit.cubic_tank_amplitude(current, y0, gt3)
-        voltage = current / (y0 + 0.75 * gt3 * amplitude ** 2)
+        amplitude = model_fit.tank_amplitude(current, y0, gt3, gt5)
+        voltage = current / (y0 + 0.75 * gt3 * amplitude ** 2 + 0.625 * gt5 * amplitude ** 4)
         out = AF * amplitude if follower is None else follower(amplitude)
         mask = (step == index) & (time >= T0_TONE)
         phase = omega * (time[mask] - T0_TONE)
@@ -119,18 +122,38 @@ def test_tank_fit_returns_known_rlc(wrdata_file, capsys):
 
 def test_tank_cubic_returns_known_gt3(wrdata_file, capsys):
     # A factor of 2 in gt3 moves the output's 1 dB point by 3 dB. The point
-    # is interpolated in dB between steps 2 dB apart, which costs about 2
-    # percent on a cubic.
+    # is interpolated in dB between steps 3 dB apart, which leaves a few
+    # percent of the conductance at the knee in gt5.
     result = figures(capsys, tank_files(wrdata_file))
+    amplitude = 10 ** (-1 / 20)
     assert result["gt3"] == pytest.approx(GT3, rel=0.03)
-    assert result["gt3_misfit_db"] < 0.05
+    assert abs(0.625 * result["gt5"] * amplitude ** 2) < 0.05 * 0.75 * GT3
+    assert result["tank_misfit_db"] < 0.05
 
 
-def test_follower_compression_goes_into_gt3(wrdata_file, capsys):
+def test_tank_fifth_order_returns_known_terms(wrdata_file, capsys):
+    # a knee sharper than a cubic's: the low steps give gt3, the knee gt5
+    tone = tank_tone(gt3=GT3_KNEE, gt5=GT5)
+    result = figures(capsys, tank_files(wrdata_file, tone=tone))
+    assert result["gt3"] == pytest.approx(GT3_KNEE, rel=0.1)
+    assert result["gt5"] == pytest.approx(GT5, rel=0.1)
+    assert result["tank_misfit_db"] < 0.05
+
+
+def test_tank_fifth_order_of_the_other_sign(wrdata_file, capsys):
+    # a knee softer than a cubic's gives a negative gt5
+    tone = tank_tone(gt3=GT3, gt5=-GT5 / 4)
+    result = figures(capsys, tank_files(wrdata_file, tone=tone))
+    assert result["gt3"] == pytest.approx(GT3, rel=0.05)
+    assert result["gt5"] == pytest.approx(-GT5 / 4, rel=0.25)
+
+
+def test_follower_compression_goes_into_the_tank_terms(wrdata_file, capsys):
     # a follower that clips softly at 0.9 V, on a linear tank
     soft = lambda amplitude: 0.9 * np.tanh(AF * amplitude / 0.9)
     result = figures(capsys, tank_files(wrdata_file, tone=tank_tone(gt3=0.0, follower=soft)))
     assert 1e-4 < result["gt3"] < 2e-3
+    assert result["tank_misfit_db"] < 0.2
 
 
 def test_tank_tone_short_of_the_1db_point_fails(wrdata_file):
@@ -327,38 +350,6 @@ def test_noise_below_the_source_fails(wrdata_file):
 # Model figures
 # --------------------------------------------------------------------------
 
-def two_tone_waveforms(cubic, level=-40.0, step=10e-12, length=1.03e-6):
-    time = np.arange(0, length + step / 2, step)
-    tone = math.sqrt(8 * RSOURCE * 1e-3 * 10 ** (level / 10))
-    vsrc = tone * (np.sin(2 * math.pi * 899e6 * time) + np.sin(2 * math.pi * 901e6 * time))
-    vpin = SHARE * vsrc
-    return time, {"vsrc": vsrc, "vout": -12 * (vpin - cubic * vpin ** 3)}
-
-
-@pytest.mark.parametrize("cubic", [1.0, -1.0], ids=["compressing", "expanding"])
-def test_two_tone_intercept(wrdata_file, capsys, cubic):
-    path = wrdata_file("two_tone.txt", "time", *two_tone_waveforms(cubic))
-    result = figures(capsys, ["iip3", str(path), "--tones", "899e6", "901e6", "--window", "1e-6",
-                              "--level-dbm", "-40"])
-    intercept = math.sqrt(4 / (3 * abs(cubic)))
-    assert result["iip3_dbm"] == pytest.approx(
-        model_fit.available_dbm(intercept / SHARE, RSOURCE), abs=0.02)
-
-
-def test_two_tone_of_a_linear_stage_fails(wrdata_file):
-    path = wrdata_file("two_tone.txt", "time", *two_tone_waveforms(0.0))
-    with pytest.raises(DataError, match="IM3"):
-        model_fit.main(["iip3", str(path), "--tones", "899e6", "901e6", "--window", "1e-6",
-                        "--level-dbm", "-40"])
-
-
-def test_two_tone_window_of_broken_periods_fails(wrdata_file):
-    path = wrdata_file("two_tone.txt", "time", *two_tone_waveforms(1.0))
-    with pytest.raises(DataError, match="whole number of periods"):
-        model_fit.main(["iip3", str(path), "--tones", "899e6", "901e6", "--window", "0.9e-6",
-                        "--level-dbm", "-40"])
-
-
 def model_step(start, steps, cubic):
     time, vsrc, _, vout = stepped_tone(lambda vpin: -12 * (vpin - cubic * vpin ** 3),
                                        start=start, step_db=2, steps=steps)
@@ -419,10 +410,10 @@ def test_model_that_never_compresses_fails(wrdata_file):
 # Estimate of the model's own 1 dB point
 # --------------------------------------------------------------------------
 
-def estimate_argv(gm3, gt3, share=1.0, rt=RT):
+def estimate_argv(gm3, gt3, share=1.0, rt=RT, gt5=0.0):
     ct = 1 / ((2 * math.pi * FREQ) ** 2 * LT)
     return ["estimate", "--rin", "90", "--gm1", str(GM1), "--gm3", str(gm3), "--gt3", str(gt3),
-            "--rt", str(rt), "--lt", str(LT), "--ct", repr(ct), "--share", str(share),
+            "--gt5", str(gt5), "--rt", str(rt), "--lt", str(LT), "--ct", repr(ct), "--share", str(share),
             "--freq", str(FREQ)]
 
 
@@ -439,6 +430,15 @@ def test_estimate_of_the_tank_cubic(capsys, share):
     amplitude = math.sqrt((rise - 1) / RT / (0.75 * GT3))
     vpin = amplitude * rise / RT / (share * GM1)
     result = figures(capsys, estimate_argv(0.0, GT3, share=share))
+    assert result["estimate_ip1db_dbm"] == pytest.approx(model_fit.pin_to_dbm(vpin, 90, RSOURCE), abs=0.01)
+
+
+def test_estimate_of_the_fifth_order_term(capsys):
+    # tuned tank: 1 dB where (5/8) gt5 A^4 has grown the conductance by 10^(1/20)
+    rise = 10 ** (1 / 20)
+    amplitude = ((rise - 1) / RT / (0.625 * GT5)) ** 0.25
+    vpin = amplitude * rise / RT / GM1
+    result = figures(capsys, estimate_argv(0.0, 0.0, gt5=GT5))
     assert result["estimate_ip1db_dbm"] == pytest.approx(model_fit.pin_to_dbm(vpin, 90, RSOURCE), abs=0.01)
 
 

@@ -9,8 +9,10 @@ import shutil
 import subprocess
 from pathlib import Path
 
+import numpy as np
 import pytest
 
+import intermod
 import model_fit
 from conftest import parse_figures
 from noisefig import BOLTZMANN, T0
@@ -25,14 +27,22 @@ FREQ = 900e6
 TUNED_CT = 1 / ((2 * math.pi * FREQ) ** 2 * 18e-9)
 PARAMETERS = {
     "rin": 80.0, "vn": 0.5e-9,
-    "gm1": 30e-3, "gm3": 50e-3, "rt": 500.0, "lt": 18e-9, "ct": TUNED_CT, "gt3": 0.0, "af": 0.8,
-    "gmc": 25e-3, "rc": 4.0, "lc": 1e-9, "vocm": 0.6,
+    "gm1": 30e-3, "gm3": 50e-3, "rt": 500.0, "lt": 18e-9, "ct": TUNED_CT, "gt3": 0.0, "gt5": 0.0,
+    "af": 0.8, "gmc": 25e-3, "rc": 4.0, "lc": 1e-9, "vocm": 0.6,
     "share": 0.3, "share_cm": 0.4, "rt_low": 420.0, "lt_low": 18e-9, "ct_low": TUNED_CT,
-    "gt3_low": 0.0, "rc_low": 3.0, "lc_low": 1.2e-9,
+    "gt3_low": 0.0, "gt5_low": 0.0, "rc_low": 3.0, "lc_low": 1.2e-9,
 }
 
 # the tank's cubic alone, as the transistors compress
 TANK_CUBIC = dict(PARAMETERS, gm3=0.0, gt3=4e-4, gt3_low=6e-4)
+
+# the tank's fifth-order term alone
+TANK_FIFTH = dict(PARAMETERS, gm3=0.0, gt5=2e-3, gt5_low=1e-2)
+
+# two tones as the bench runs them, each level in both modes
+TONES = (896e6, 904e6)
+TWO_TONE_DBM = {"high": -30.0, "low": -20.0}
+TWO_TONE_WINDOW = 125e-9
 
 # short tone, 2 dB steps from 3 dB below the point
 STEP_DB = 2
@@ -44,17 +54,26 @@ def cubic_points(values):
 
 
 def tank_point(values, suffix):
-    """1 dB point of a tuned tank with the cubic across it, in available power."""
+    """1 dB point of a tuned tank with its terms across it, in available power.
+
+    The conductance grows by 10^(1/20) where (3/4) gt3 A^2 + (5/8) gt5 A^4
+    makes up the difference, a quadratic in A^2.
+    """
     share = values["share"] if suffix else 1.0
     rise = 10 ** (1 / 20)
     conductance = 1 / values["rt" + suffix]
-    amplitude = math.sqrt((rise - 1) * conductance / (0.75 * values["gt3" + suffix]))
-    vpin = amplitude * rise * conductance / (share * values["gm1"])
+    third, fifth = 0.75 * values["gt3" + suffix], 0.625 * values["gt5" + suffix]
+    excess = (rise - 1) * conductance
+    if fifth == 0:
+        square = excess / third
+    else:
+        square = (math.sqrt(third ** 2 + 4 * fifth * excess) - third) / (2 * fifth)
+    vpin = math.sqrt(square) * rise * conductance / (share * values["gm1"])
     return model_fit.pin_to_dbm(vpin, values["rin"], RSOURCE)
 
 
 def model_points(values):
-    if values["gt3"] == 0:
+    if values["gt3"] == 0 and values["gt5"] == 0:
         return cubic_points(values)[1], cubic_points(values)[1]
     return tank_point(values, ""), tank_point(values, "_low")
 
@@ -86,7 +105,8 @@ def run_model(folder, osdi, values, deck="model_va.sp"):
         f".param vocm_fit={values['vocm']}",
         f".param f0={FREQ} t0=5e-9 n_lead=3 n_per=10 n_steps={STEPS} p_step={STEP_DB}",
         f".param p_start_high={high} p_start_low={low}",
-        ".param f_low=899e6 f_high=901e6 p_two=-40 p_two_low=-30",
+        f".param f_low={TONES[0]} f_high={TONES[1]} p_two={TWO_TONE_DBM['high']} "
+        f"p_two_low={TWO_TONE_DBM['low']} t_two={30e-9 + TWO_TONE_WINDOW}",
         f".include {ROOT}/benches/{deck}",
     ]) + "\n")
     environment = dict(os.environ, PDK="ihp-sg13g2", SPICE_USERINIT_DIR=str(folder))
@@ -107,6 +127,13 @@ def nominal(tmp_path_factory, osdi):
     folder = tmp_path_factory.mktemp("nominal")
     starts, figures = run_model(folder, osdi, PARAMETERS)
     return folder, starts, figures
+
+
+@pytest.fixture(scope="module")
+def tank_fifth(tmp_path_factory, osdi):
+    folder = tmp_path_factory.mktemp("tank_fifth")
+    run_model(folder, osdi, TANK_FIFTH)
+    return folder
 
 
 @pytest.fixture(scope="module")
@@ -156,12 +183,57 @@ def test_noise_voltage_is_in_volts_per_root_hertz(nominal, run_script):
 # Cubic terms
 # --------------------------------------------------------------------------
 
+def intercepts(capsys, path, mode):
+    arguments = [path, "--tones", *TONES, "--window", TWO_TONE_WINDOW, "--level-dbm", TWO_TONE_DBM[mode]]
+    assert intermod.main([str(word) for word in arguments]) == 0
+    return parse_figures(capsys.readouterr().out)
+
+
 def test_two_tone_intercept_of_the_input_cubic(nominal, capsys):
     folder, _, _ = nominal
-    result = reduce(capsys, "iip3", folder / "model_two_tone_high", "--tones", 899e6, 901e6,
-                    "--window", 1e-6, "--level-dbm", -40)
+    result = intercepts(capsys, folder / "model_two_tone_high", "high")
     # a factor of 2 in gm3 or in rin moves the intercept by 3 dB or more
-    assert result["iip3_dbm"] == pytest.approx(cubic_points(PARAMETERS)[0], abs=0.2)
+    for side in ("below", "above"):
+        assert result[f"iip3_{side}_dbm"] == pytest.approx(cubic_points(PARAMETERS)[0], abs=0.2)
+
+
+def fifth_order_intercept(values, suffix, level_dbm, iterations=200):
+    """IIP3 of two tones through the tank with gt5 v^5 across it, in available power.
+
+    The tank shorts every harmonic, so its voltage is the envelope E of the
+    products around the tones, and gt5 v^5 puts (5/8) gt5 |E|^4 E back into
+    the band. Each product k spacings from the low tone then solves
+    Y(f_k) V_k = I_k - N_k, by fixed-point iteration over one period of the
+    spacing.
+    """
+    share = values["share"] if suffix else 1.0
+    source = math.sqrt(8 * RSOURCE * 1e-3 * 10 ** (level_dbm / 10))
+    current = share * values["gm1"] * source * values["rin"] / (values["rin"] + RSOURCE)
+    spacing = TONES[1] - TONES[0]
+    orders = np.arange(-3, 5)
+    omega = 2 * math.pi * (TONES[0] + orders * spacing)
+    admittance = (1 / values["rt" + suffix] + 1j * omega * values["ct" + suffix]
+                  + 1 / (1j * omega * values["lt" + suffix]))
+    drive = np.where((orders == 0) | (orders == 1), current, 0.0)
+    angle = 2 * math.pi * np.arange(1024) / 1024
+    basis = np.exp(1j * np.outer(orders, angle))
+    voltage = drive / admittance
+    for _ in range(iterations):
+        envelope = voltage @ basis
+        band = 0.625 * values["gt5" + suffix] * np.abs(envelope) ** 4 * envelope
+        voltage = 0.5 * voltage + 0.5 * (drive - basis.conj() @ band / len(angle)) / admittance
+    fundamental, product = abs(voltage[orders == 0][0]), abs(voltage[orders == -1][0])
+    return level_dbm + 10 * math.log10(fundamental / product)
+
+
+@pytest.mark.parametrize("mode, suffix", [("high", ""), ("low", "_low")])
+def test_two_tone_intercept_of_the_fifth_order_term(tank_fifth, capsys, mode, suffix):
+    # IM3 of a fifth-order term grows as the fifth power, so a factor of 2
+    # in gt5 moves the intercept at a given level by 3 dB
+    result = intercepts(capsys, tank_fifth / f"model_two_tone_{mode}", mode)
+    expected = fifth_order_intercept(TANK_FIFTH, suffix, TWO_TONE_DBM[mode])
+    for side in ("below", "above"):
+        assert result[f"iip3_{side}_dbm"] == pytest.approx(expected, abs=0.1)
 
 
 @pytest.mark.parametrize("mode, suffix", [("high", ""), ("low", "_low")])
@@ -177,7 +249,7 @@ def test_tank_cubic_compresses(tank_cubic, capsys, mode, suffix):
 
 def test_estimate_of_the_tank_cubic_agrees(tank_cubic, capsys):
     arguments = ["estimate", "--freq", FREQ, "--share", 1]
-    for name in ("rin", "gm1", "gm3", "gt3", "rt", "lt", "ct"):
+    for name in ("rin", "gm1", "gm3", "gt3", "gt5", "rt", "lt", "ct"):
         arguments += [f"--{name}", TANK_CUBIC[name]]
     result = reduce(capsys, *arguments)
     assert result["estimate_ip1db_dbm"] == pytest.approx(tank_point(TANK_CUBIC, ""), abs=0.01)
