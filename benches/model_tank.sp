@@ -57,7 +57,11 @@ Vper   per_volt  0   dc 0
 Bdrive drive  0      v = v(per_volt) * (time >= t_begin) * pow(10, (l_start + l_step*max(0, floor((time - t0)/t_step)))/20) * sin(2*pi*f0*(time - t0))
 Gdrive dn     dp     drive  0  1
 
-.option method=gear reltol=1e-4
+* Trapezoidal integration, because gear's numerical damping at 20 ps steps
+* read the low steps' compression 0.04 dB high (0.070 dB at -10 dBV in
+* high gain at tt, against 0.027 dB at 10 ps), which is most of what sets
+* gt3. Trapezoidal at 20 ps gave 0.023 dB in the time of gear's.
+.option method=trap reltol=1e-4
 .tran 10p {t_end} 0 20p
 
 .control

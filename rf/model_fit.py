@@ -27,10 +27,11 @@ TANK_TOLERANCE     = 0.05
 CUBIC_TOLERANCE    = 1e-3
 GM1_AGREEMENT      = 0.02
 # The tank's tone must pass this output compression, with enough steps
-# below it for the third-order term, and its polynomial must follow the
-# compression of every step up to there to within TANK_FIT_DB.
+# below TANK_LOW_STEP_DB for the third-order term, and its polynomial must
+# follow the compression of every step up to there to within TANK_FIT_DB.
 TANK_COMPRESSION_DB = 1.0
 TANK_LAST_STEP_DB   = 3.0
+TANK_LOW_STEP_DB    = 0.25
 MIN_TANK_LOW_STEPS  = 2
 TANK_FIT_DB         = 1.0
 # Frequencies carry nine significant digits, so range edges get this slack.
@@ -238,13 +239,14 @@ def tank_terms(drive, output, z_f0, follower):
     the terms across the tank carry both, and each step's tank amplitude is
     its output over the follower gain. At amplitude A the tank's
     fundamental admittance is Y0 + (3/4) gt3 A^2 + (5/8) gt5 A^4, so the
-    real excess over Y0, divided by A^2, is a line in A^2. Its least-squares
-    fit over every step up to the first past 1 dB takes gt3 from where the
-    low steps put it at small amplitude and gt5 from how far the knee lies
-    above it. A single cubic fitted at the knee would set the small-signal
-    intermodulation by the knee, which is sharper than a cubic's. Returns
-    gt3, gt5 and each step's compression and the polynomial's, up to the
-    first step past 1 dB.
+    real excess over Y0, divided by A^2, is a line in A^2. gt3 is that line
+    at zero amplitude, fitted over the steps that compress by less than
+    TANK_LOW_STEP_DB, and gt5 its slope up to the 1 dB point, where the
+    excess is known and A^2 is interpolated between the two steps around
+    it. The followers' knee is sharper than a fifth order's, so a fit over
+    every step would set the small-signal intermodulation by the knee.
+    Returns gt3, gt5 and each step's compression and the polynomial's, up
+    to the first step past 1 dB.
     """
     y0 = 1 / z_f0
     if y0.real <= 0:
@@ -260,16 +262,35 @@ def tank_terms(drive, output, z_f0, follower):
                         f"{TANK_COMPRESSION_DB:g} dB")
     if compression[last] < -TANK_LAST_STEP_DB:
         raise DataError(f"steps too coarse: output compression jumps to {-compression[last]:.2f} dB")
-    if last < MIN_TANK_LOW_STEPS:
-        raise DataError(f"{last} steps below the 1 dB point, at least {MIN_TANK_LOW_STEPS} needed for "
-                        "the third-order term: the tone starts too high")
 
     # excess / A^2 = (3/4) gt3 + (5/8) gt5 A^2, a line in A^2
     squares = np.array([(abs(output[step]) / follower) ** 2 for step in range(last + 1)])
     excess = np.array([conductance_excess(abs(drive[step]), math.sqrt(squares[step]), y0)
                        for step in range(last + 1)])
-    columns = np.column_stack([np.full(last + 1, 0.75), 0.625 * squares])
-    (gt3, gt5), *_ = np.linalg.lstsq(columns, excess / squares, rcond=None)
+    ratios = excess / squares
+
+    # third order: the low steps' line at zero amplitude
+    low = [step for step in range(last) if compression[step] > -TANK_LOW_STEP_DB]
+    if len(low) < MIN_TANK_LOW_STEPS:
+        raise DataError(f"{len(low)} steps compress by less than {TANK_LOW_STEP_DB:g} dB, at least "
+                        f"{MIN_TANK_LOW_STEPS} needed for the third-order term: the tone starts too high")
+    slope, intercept = np.polyfit(squares[low], ratios[low], 1)
+    gt3 = intercept / 0.75
+
+    # fifth order: through the 1 dB point, the line interpolated between
+    # the two steps around it
+    point_excess = conductance_excess(abs(y0) * 10 ** (TANK_COMPRESSION_DB / 20), 1.0, y0)
+    x0, x1, r0, r1 = squares[last - 1], squares[last], ratios[last - 1], ratios[last]
+    rise = (r1 - r0) / (x1 - x0)
+    offset = r0 - rise * x0
+    if abs(rise) * x1 < 1e-9 * abs(offset):
+        point_square = point_excess / offset
+    else:
+        point_square = (math.sqrt(offset ** 2 + 4 * rise * point_excess) - offset) / (2 * rise)
+    if not x0 <= point_square <= x1:
+        raise DataError(f"the 1 dB point at {math.sqrt(point_square):.4g} V lies outside the two steps "
+                        "around it")
+    gt5 = (point_excess / point_square - intercept) / (0.625 * point_square)
 
     fitted = [20 * math.log10(tank_amplitude(abs(current), y0, gt3, gt5) * abs(y0) / abs(current))
               for current in drive[:last + 1]]

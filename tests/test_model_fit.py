@@ -42,7 +42,7 @@ STEPS   = 6
 # stepped current of block 2, in dB of the linear tank amplitude, into a
 # conductance GT3 v^3 + GT5 v^5 across the tank and a follower of gain AF,
 # stepped as the bench steps it
-GT3         = 4.5e-4
+GT3         = 3.0e-4
 GT3_KNEE    = 1.2e-4
 GT5         = 3.0e-4
 AF          = 0.82
@@ -121,13 +121,10 @@ def test_tank_fit_returns_known_rlc(wrdata_file, capsys):
 
 
 def test_tank_cubic_returns_known_gt3(wrdata_file, capsys):
-    # A factor of 2 in gt3 moves the output's 1 dB point by 3 dB. The point
-    # is interpolated in dB between steps 3 dB apart, which leaves a few
-    # percent of the conductance at the knee in gt5.
+    # a factor of 2 in gt3 moves the output's 1 dB point by 3 dB
     result = figures(capsys, tank_files(wrdata_file))
-    amplitude = 10 ** (-1 / 20)
-    assert result["gt3"] == pytest.approx(GT3, rel=0.03)
-    assert abs(0.625 * result["gt5"] * amplitude ** 2) < 0.05 * 0.75 * GT3
+    assert result["gt3"] == pytest.approx(GT3, rel=0.01)
+    assert abs(result["gt5"]) < 0.01 * GT3
     assert result["tank_misfit_db"] < 0.05
 
 
@@ -135,8 +132,8 @@ def test_tank_fifth_order_returns_known_terms(wrdata_file, capsys):
     # a knee sharper than a cubic's: the low steps give gt3, the knee gt5
     tone = tank_tone(gt3=GT3_KNEE, gt5=GT5)
     result = figures(capsys, tank_files(wrdata_file, tone=tone))
-    assert result["gt3"] == pytest.approx(GT3_KNEE, rel=0.1)
-    assert result["gt5"] == pytest.approx(GT5, rel=0.1)
+    assert result["gt3"] == pytest.approx(GT3_KNEE, rel=0.02)
+    assert result["gt5"] == pytest.approx(GT5, rel=0.02)
     assert result["tank_misfit_db"] < 0.05
 
 
@@ -144,21 +141,30 @@ def test_tank_fifth_order_of_the_other_sign(wrdata_file, capsys):
     # a knee softer than a cubic's gives a negative gt5
     tone = tank_tone(gt3=GT3, gt5=-GT5 / 4)
     result = figures(capsys, tank_files(wrdata_file, tone=tone))
-    assert result["gt3"] == pytest.approx(GT3, rel=0.05)
-    assert result["gt5"] == pytest.approx(-GT5 / 4, rel=0.25)
+    assert result["gt3"] == pytest.approx(GT3, rel=0.02)
+    assert result["gt5"] == pytest.approx(-GT5 / 4, rel=0.05)
 
 
 def test_follower_compression_goes_into_the_tank_terms(wrdata_file, capsys):
-    # a follower that clips softly at 0.9 V, on a linear tank
-    soft = lambda amplitude: 0.9 * np.tanh(AF * amplitude / 0.9)
-    result = figures(capsys, tank_files(wrdata_file, tone=tank_tone(gt3=0.0, follower=soft)))
-    assert 1e-4 < result["gt3"] < 2e-3
-    assert result["tank_misfit_db"] < 0.2
+    # a follower with a sharp knee at 0.7 V, on a linear tank, which has
+    # almost no third order at small swing
+    def sharp(amplitude):
+        swing = AF * amplitude
+        return swing / (1 + (swing / 0.7) ** 4) ** (1 / 4)
+    result = figures(capsys, tank_files(wrdata_file, tone=tank_tone(gt3=0.0, follower=sharp)))
+    assert result["gt5"] > 1e-4
+    assert abs(result["gt3"]) < 0.1 * result["gt5"]
+    assert result["tank_misfit_db"] < 0.5
 
 
 def test_tank_tone_short_of_the_1db_point_fails(wrdata_file):
     with pytest.raises(DataError, match="must reach"):
         model_fit.main(tank_files(wrdata_file, tone=tank_tone(gt3=GT3 / 30)))
+
+
+def test_tank_tone_without_low_steps_fails(wrdata_file):
+    with pytest.raises(DataError, match="third-order term"):
+        model_fit.main(tank_files(wrdata_file, tone=tank_tone(gt3=4 * GT3)))
 
 
 def test_tank_tone_of_another_drive_fails(wrdata_file):
