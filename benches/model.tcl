@@ -26,17 +26,18 @@ set input_step    4
 set input_steps   5
 
 # Block 2, in dB of the tank amplitude that the drive would make on the
-# linear tank, from three steps of small compression through the output's
-# 1 dB point at every corner. The tank's envelope settles with a time
-# constant of about two periods, which would read the small compression of
-# the low steps 0.05 dB high after 4 periods, so each step settles for 10.
-# Each tone starts three periods early at its first level.
+# linear tank, from steps of a few hundredths of a dB of compression, for
+# the third-order term, through the output's 1 dB point at every corner.
+# The tank's envelope settles with a time constant of about two periods,
+# which read the low steps' compression a few hundredths of a dB high after
+# 4 periods, so each step settles for 10. Each tone starts three periods
+# early at its first level.
 set lead          3
 set tank_periods  14
 set tank_settle   10
 set tank_start    -10
-set tank_step     3
-set tank_steps    6
+set tank_step     2.5
+set tank_steps    7
 
 # Short tone on the whole amplifier and on the model, from 2.5 dB below
 # the model's estimated 1 dB point to 5 dB past it, against the ac gain.
@@ -49,7 +50,7 @@ set short_steps   4
 # Two tones on the model, and at tt on the whole amplifier, each tone about
 # 13 dB below the mode's 1 dB point at tt. Every product lies on the 8 MHz
 # grid, so the window holds whole periods of each. The tones start from
-# the operating point, and the IIP3 read after 25 ns stays within 0.02 dB.
+# the operating point, and the IIP3 read after 25 ns stays within 0.03 dB.
 set tone_low      896e6
 set tone_high     904e6
 set tone_dbm      -30
@@ -196,11 +197,12 @@ close $fh
 set levels {}
 foreach mode {high low} suffix {"" _low} share [list 1 [dict get $parameters share]] {
     set arguments [list estimate --freq $freq --rsource $rsource --share $share]
+    # one word each, because gt3 can be negative
     foreach name {rin gm1 gm3} {
-        lappend arguments --$name [dict get $parameters $name]
+        lappend arguments --$name=[dict get $parameters $name]
     }
     foreach name {gt3 gt5 rt lt ct} {
-        lappend arguments --$name [dict get $parameters $name$suffix]
+        lappend arguments --$name=[dict get $parameters $name$suffix]
     }
     set estimate [dict get [reduce estimate_$mode {estimate_ip1db_dbm} model_fit.py $arguments] estimate_ip1db_dbm]
     set start($mode) [expr {round($estimate) - $short_below}]

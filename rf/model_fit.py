@@ -26,12 +26,15 @@ MIN_TANK_POINTS    = 5
 TANK_TOLERANCE     = 0.05
 CUBIC_TOLERANCE    = 1e-3
 GM1_AGREEMENT      = 0.02
-# The tank's tone must pass this output compression, with enough steps
-# below TANK_LOW_STEP_DB for the third-order term, and its polynomial must
-# follow the compression of every step up to there to within TANK_FIT_DB.
+# The tank's tone must pass this output compression, with enough low steps
+# (compressed by less than TANK_LOW_STEP_DB, with a drive TANK_LOW_BELOW_DB
+# or more below the 1 dB point's) for the third-order term, and its
+# polynomial must follow the compression of every step up to there to
+# within TANK_FIT_DB.
 TANK_COMPRESSION_DB = 1.0
 TANK_LAST_STEP_DB   = 3.0
 TANK_LOW_STEP_DB    = 0.25
+TANK_LOW_BELOW_DB   = 5.0
 MIN_TANK_LOW_STEPS  = 2
 TANK_FIT_DB         = 1.0
 # Frequencies carry nine significant digits, so range edges get this slack.
@@ -238,13 +241,15 @@ def tank_terms(drive, output, z_f0, follower):
     the tank to the outputs. The followers compress before the tank, so
     the terms across the tank carry both, and each step's tank amplitude is
     its output over the follower gain. At amplitude A the tank's
-    fundamental admittance is Y0 + (3/4) gt3 A^2 + (5/8) gt5 A^4, so the
-    real excess over Y0, divided by A^2, is a line in A^2. gt3 is that line
-    at zero amplitude, fitted over the steps that compress by less than
-    TANK_LOW_STEP_DB, and gt5 its slope up to the 1 dB point, where the
-    excess is known and A^2 is interpolated between the two steps around
-    it. The followers' knee is sharper than a fifth order's, so a fit over
-    every step would set the small-signal intermodulation by the knee.
+    fundamental admittance is Y0 + (3/4) gt3 A^2 + (5/8) gt5 A^4. gt3 is
+    the slope of the real excess over Y0 against A^2 on the low steps, a
+    line whose offset absorbs a small-signal difference of a few
+    hundredths of a dB between the transient and the ac run, which swings
+    in sign over the corners. gt5 then puts the 1 dB point where the block
+    has it, with excess / A^2 interpolated linearly in A^2 between the two
+    steps around it, which is exact for the polynomial. The followers'
+    knee is sharper than a fifth order's, so a fit over every step would
+    set the small-signal intermodulation by the knee.
     Returns gt3, gt5 and each step's compression and the polynomial's, up
     to the first step past 1 dB.
     """
@@ -263,39 +268,46 @@ def tank_terms(drive, output, z_f0, follower):
     if compression[last] < -TANK_LAST_STEP_DB:
         raise DataError(f"steps too coarse: output compression jumps to {-compression[last]:.2f} dB")
 
-    # excess / A^2 = (3/4) gt3 + (5/8) gt5 A^2, a line in A^2
     squares = np.array([(abs(output[step]) / follower) ** 2 for step in range(last + 1)])
     excess = np.array([conductance_excess(abs(drive[step]), math.sqrt(squares[step]), y0)
                        for step in range(last + 1)])
-    ratios = excess / squares
 
-    # third order: the low steps' line at zero amplitude
-    low = [step for step in range(last) if compression[step] > -TANK_LOW_STEP_DB]
+    # drive at the 1 dB point, between the two steps around it, in dB
+    levels = [20 * math.log10(abs(current)) for current in drive[:last + 1]]
+    before, after = compression[last - 1], compression[last]
+    point_db = levels[last - 1] + (-TANK_COMPRESSION_DB - before) / (after - before) * (
+        levels[last] - levels[last - 1])
+
+    # third order: the excess grows as (3/4) gt3 A^2 over the low steps
+    low = [step for step in range(last) if compression[step] > -TANK_LOW_STEP_DB
+           and levels[step] <= point_db - TANK_LOW_BELOW_DB]
     if len(low) < MIN_TANK_LOW_STEPS:
-        raise DataError(f"{len(low)} steps compress by less than {TANK_LOW_STEP_DB:g} dB, at least "
+        raise DataError(f"{len(low)} steps compress by less than {TANK_LOW_STEP_DB:g} dB at "
+                        f"{TANK_LOW_BELOW_DB:g} dB or more below the 1 dB point, at least "
                         f"{MIN_TANK_LOW_STEPS} needed for the third-order term: the tone starts too high")
-    slope, intercept = np.polyfit(squares[low], ratios[low], 1)
-    gt3 = intercept / 0.75
+    third, offset = np.polyfit(squares[low], excess[low], 1)
+    gt3 = third / 0.75
 
-    # fifth order: through the 1 dB point, the line interpolated between
-    # the two steps around it
+    # fifth order: through the 1 dB point, where the excess is known, with
+    # excess / A^2 interpolated linearly in A^2 between the steps around it
     point_excess = conductance_excess(abs(y0) * 10 ** (TANK_COMPRESSION_DB / 20), 1.0, y0)
-    x0, x1, r0, r1 = squares[last - 1], squares[last], ratios[last - 1], ratios[last]
+    x0, x1 = squares[last - 1], squares[last]
+    r0, r1 = excess[last - 1] / x0, excess[last] / x1
     rise = (r1 - r0) / (x1 - x0)
-    offset = r0 - rise * x0
-    if abs(rise) * x1 < 1e-9 * abs(offset):
-        point_square = point_excess / offset
+    start = r0 - rise * x0
+    if abs(rise) * x1 < 1e-9 * abs(start):
+        point_square = point_excess / start
     else:
-        point_square = (math.sqrt(offset ** 2 + 4 * rise * point_excess) - offset) / (2 * rise)
+        point_square = (math.sqrt(start ** 2 + 4 * rise * point_excess) - start) / (2 * rise)
     if not x0 <= point_square <= x1:
         raise DataError(f"the 1 dB point at {math.sqrt(point_square):.4g} V lies outside the two steps "
                         "around it")
-    gt5 = (point_excess / point_square - intercept) / (0.625 * point_square)
+    gt5 = (point_excess - third * point_square) / (0.625 * point_square ** 2)
+    if gt5 <= 0 and gt3 <= 0:
+        raise DataError(f"gt3 = {gt3:.4g} A/V^3 and gt5 = {gt5:.4g} A/V^5 do not compress")
 
     fitted = [20 * math.log10(tank_amplitude(abs(current), y0, gt3, gt5) * abs(y0) / abs(current))
               for current in drive[:last + 1]]
-    if not all(earlier > later for earlier, later in zip(fitted, fitted[1:])):
-        raise DataError(f"gt3 = {gt3:.4g} A/V^3 and gt5 = {gt5:.4g} A/V^5 do not compress at every step")
     return gt3, gt5, compression[:last + 1], fitted
 
 

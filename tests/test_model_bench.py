@@ -10,7 +10,7 @@ import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
 FOLDERS = ("benches", "spice", "signoff", "rf", "model", "build/xschem", "build/layout")
-FIGURES = ("gain_error_db", "ip1db_error_db", "gain_transistor_db", "gain_model_db", "model_cmrr_db",
+FIGURES = ("gain_error_db", "ip1db_error_db", "iip3_error_db", "gain_transistor_db", "gain_model_db", "model_cmrr_db",
            "iip3_dbm", "model_ip1db_dbm", "ip1db_transistor_dbm", "model_nf_db", "transistor_nf_db")
 
 # file, line as the bench has it, line in its place, what the bench must say,
