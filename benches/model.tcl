@@ -50,12 +50,14 @@ set short_steps   4
 # Two tones on the model, and at tt on the whole amplifier, each tone about
 # 13 dB below the mode's 1 dB point at tt. Every product lies on the 8 MHz
 # grid, so the window holds whole periods of each. The tones start from
-# the operating point, and the IIP3 read after 25 ns stays within 0.03 dB.
+# the operating point. In high gain the IIP3 read after 25 ns stays within
+# 0.03 dB, but in low gain the fit's residual stays five times higher for
+# the first 60 ns, so the window opens there.
 set tone_low      896e6
 set tone_high     904e6
 set tone_dbm      -30
 set tone_low_dbm  -20
-set tone_lead     30e-9
+set tone_lead     60e-9
 set tone_window   125e-9
 set tone_corner   tt
 

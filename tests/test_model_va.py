@@ -106,7 +106,7 @@ def run_model(folder, osdi, values, deck="model_va.sp"):
         f".param f0={FREQ} t0=5e-9 n_lead=3 n_per=10 n_steps={STEPS} p_step={STEP_DB}",
         f".param p_start_high={high} p_start_low={low}",
         f".param f_low={TONES[0]} f_high={TONES[1]} p_two={TWO_TONE_DBM['high']} "
-        f"p_two_low={TWO_TONE_DBM['low']} t_two={30e-9 + TWO_TONE_WINDOW}",
+        f"p_two_low={TWO_TONE_DBM['low']} t_two={60e-9 + TWO_TONE_WINDOW}",
         f".include {ROOT}/benches/{deck}",
     ]) + "\n")
     environment = dict(os.environ, PDK="ihp-sg13g2", SPICE_USERINIT_DIR=str(folder))
