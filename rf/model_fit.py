@@ -242,16 +242,16 @@ def tank_terms(drive, output, z_f0, follower):
     the terms across the tank carry both, and each step's tank amplitude is
     its output over the follower gain. At amplitude A the tank's
     fundamental admittance is Y0 + (3/4) gt3 A^2 + (5/8) gt5 A^4. gt3 is
-    the slope of the real excess over Y0 against A^2 on the low steps, a
-    line whose offset absorbs a small-signal difference of a few
-    hundredths of a dB between the transient and the ac run, which swings
-    in sign over the corners. gt5 then puts the 1 dB point where the block
-    has it, with excess / A^2 interpolated linearly in A^2 between the two
-    steps around it, which is exact for the polynomial. The followers'
-    knee is sharper than a fifth order's, so a fit over every step would
-    set the small-signal intermodulation by the knee.
-    Returns gt3, gt5 and each step's compression and the polynomial's, up
-    to the first step past 1 dB.
+    the slope of the real excess over Y0 against A^2 on the low steps, the
+    third order that small signals see. The line's offset absorbs a
+    small-signal difference of a few hundredths of a dB between the
+    transient and the ac run, which changes sign over the corners. gt5
+    then puts the 1 dB point where the block has it, with excess / A^2
+    interpolated linearly in A^2 between the two steps around it. The
+    followers' knee is sharper than a fifth order's, so a fit over every
+    step would set the small-signal intermodulation by the knee. Returns
+    gt3, gt5 and each step's compression and the polynomial's, up to the
+    first step past 1 dB.
     """
     y0 = 1 / z_f0
     if y0.real <= 0:
@@ -278,14 +278,14 @@ def tank_terms(drive, output, z_f0, follower):
     point_db = levels[last - 1] + (-TANK_COMPRESSION_DB - before) / (after - before) * (
         levels[last] - levels[last - 1])
 
-    # third order: the excess grows as (3/4) gt3 A^2 over the low steps
+    # third order: slope of the excess over the low steps
     low = [step for step in range(last) if compression[step] > -TANK_LOW_STEP_DB
            and levels[step] <= point_db - TANK_LOW_BELOW_DB]
     if len(low) < MIN_TANK_LOW_STEPS:
         raise DataError(f"{len(low)} steps compress by less than {TANK_LOW_STEP_DB:g} dB at "
                         f"{TANK_LOW_BELOW_DB:g} dB or more below the 1 dB point, at least "
                         f"{MIN_TANK_LOW_STEPS} needed for the third-order term: the tone starts too high")
-    third, offset = np.polyfit(squares[low], excess[low], 1)
+    third, _ = np.polyfit(squares[low], excess[low], 1)
     gt3 = third / 0.75
 
     # fifth order: through the 1 dB point, where the excess is known, with
