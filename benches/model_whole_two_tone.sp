@@ -18,6 +18,7 @@ Vcm    cm     0      dc 0
 Vmode  mode   0      dc 0
 Vtwo   use_two  0    dc 1
 Blg    lg_s   0      v = v(mode) * v(vdd)
+Vlp    lp_s   0      dc 0
 
 * A 20 ps step limit leaves about -100 dBc of numerical noise around the
 * band, which moved the high-gain IIP3 by 0.5 dB between 125 ns windows.
