@@ -22,6 +22,8 @@ set runs [list \
     {absmax_off             signoff/ribtune.toml   absmax_off    {{--corner ss_cold,ff_cold,ss_hot,ss_hot_bcs --samples 0 -j 2}}} \
     [list crossings         crossings/crossings.toml {function ac noise sparam p1db} \
         [list [list --corner [join $crossings ,] --samples 0 -j 4]]] \
+    [list crossings_lp      crossings/crossings.toml {ac_lp noise_lp sparam_lp p1db_lp} \
+        [list [list --corner [join $crossings ,] --samples 0 -j 2]]] \
 ]
 
 # benches timed one run at a time on one core, at tt and ss_cold
