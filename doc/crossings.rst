@@ -51,16 +51,17 @@ specification's limits.
 ================= ============ ============ ================
 figure            limit        worst        crossing
 ================= ============ ============ ================
-function gain     at least 15  19.1 dB      ss_hot_bcs
-gain, 880-920 MHz at least 15  18.3 dB      ss_hot_bcs
-noise figure      at most 4.5  2.87 dB      ss_hot_bcs
-S11               at most -8   -14.0 dB     ss_hot_bcs
-rejection         at least 20  35.7 dB      ss_hot_bcs
-gain step         10 to 14     10.8 dB      ss_hot_bcs
-low-gain CMRR     at least 20  34.3 dB      ss_hot_bcs
-input P1dB        at least -25 -16.8 dBm    ff_cold_wcs_mlo
-Rollett K         above 1      123          ff_cold_wcs_mlo
-supply current    (tt only)    11.5 mA      ff_cold_wcs_mlo
+function gain     at least 15  19.4 dB      ss_hot_bcs
+gain, 880-920 MHz at least 15  18.6 dB      ss_hot_bcs
+noise figure      at most 4.5  2.83 dB      ss_hot_bcs
+S11               at most -8   -13.9 dB     ss_hot_bcs
+rejection         at least 20  35.9 dB      ss_hot_bcs
+gain step         10 to 14     10.9 dB      ss_hot_bcs
+low-gain CMRR     at least 20  34.4 dB      ss_hot_bcs
+supply ripple     at most -40  -68.5 dB     ss_cold_high
+input P1dB        at least -25 -17.6 dBm    ff_cold_wcs_mlo
+Rollett K         above 1      129          ff_cold_wcs_mlo
+supply current    (tt only)    11.3 mA      ff_cold_wcs_mlo
 ================= ============ ============ ================
 
 Every block works at every crossing. The first circuit's tank missed the
@@ -68,6 +69,23 @@ gain row at ss_hot_bcs (14.6 dB at 880 MHz), and was mended as the design
 notes describe under F12. That crossing is now the specification's locked
 corner ss_hot_bcs, where every row without its own corners is held. The ac
 bench gives the gain step and the low-gain rejection beside its high-gain
-figures, and the step stays within 10.8 to 11.4 dB over the crossings. The
+figures, and the step stays within 10.9 to 11.4 dB over the crossings. The
 supply current row is the specification's at the typical corner only, and
 the highest crossing figure is given for reference.
+
+The low-power benches ran at the same crossings (record
+``doc/runs/crossings_lp.txt``), with the worst figures in the following
+table.
+
+================= ============ ============ ================
+figure            limit        worst        crossing
+================= ============ ============ ================
+noise figure      at most 4.5  3.95 dB      ss_hot_bcs
+gain, 880-920 MHz at least 15  16.5 dB      ss_hot_bcs
+rejection         at least 20  37.8 dB      ss_hot_bcs
+S11               at most -8   -11.1 dB     ss_hot_bcs_mlo
+Rollett K         above 1      173          ff_cold_wcs_mlo
+input P1dB        at least -25 -19.2 dBm    ss_hot_bcs_mlo
+================= ============ ============ ================
+
+Every low-power row holds at every crossing.

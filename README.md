@@ -20,7 +20,7 @@ differential inductance keep their full value in common mode.
                           | M5 M6 replica |
                           +---------------+
                     sp, sn -> Ls coils -> vss
- ibias -> lna_bias (en, low_gain, trim1, trim0) -> rg, rd, vcas, steer, vbn
+ ibias -> lna_bias (en, low_gain, low_power, trim1, trim0) -> rg, rd, vcas, steer, vbn
 ```
 
 An inductively degenerated cascode pair (M1 to M4) is series-tuned at its
@@ -39,6 +39,14 @@ signal current then returns to vdd without reaching the tank, while the
 input match and the pair's bias stay as they are. steer is decoupled by a
 5.4 pF cap_cmim, so that the common mode divides as the differential
 signal does.
+
+The pin low_power selects a mode that draws under half the supply
+current. lna_bias then cuts three of the five output legs of the replica
+mirror and four of the eight units of the followers' sink reference, so
+the pair runs at 0.4 and the followers at 0.5 of their full-power
+current from the same 100 uA bench current, and the trims act as
+fractions of either mode's current. The whole specification holds in
+that mode too, with the noise figure at ss_hot as the binding row.
 
 ## 1. Results
 
@@ -133,18 +141,28 @@ first tank, and is now the locked corner ss_hot_bcs. The datasheet
 figures beside them.
 
 The absolute maximum input is the highest 2 dB step of a 900 MHz tone at
-which no device of lna_core or lna_buffer has more than the kit's 1.5 V
-between any two of its terminals (records `doc/runs/absmax.txt`,
-`absmax_low.txt` and `absmax_off.txt`, made by `make records` with the
-extracted core before lna_buffer and lna_bias were drawn, so with their
-schematics; they have not been made again with the drawn blocks). It is -28 dBm in high gain and -18 dBm in low gain, both
-set at ff_cold by the drain-to-bulk voltage of the cascodes M3 and M4,
-whose drains sit at vdd (1.32 V there) and swing about it. With en low,
-as under a nearby transmitter, it is -2 dBm, set at ff_cold by M4's drain
-to source. The high-gain rating lies below the specification's -25 dBm
-compression limit and 12 dB below the 1 dB point at ff_cold, because the
-1.5 V is held here between every pair of terminals, junctions included.
-The low-gain mode raises the rating by 10 dB.
+which no device of lna_core or lna_buffer passes the kit's safe operating
+limit between any two of its terminals. The kit's sg13_lv model cards
+state those limits as the parameters VGS_MAX, VGD_MAX, VGB_MAX, VDS_MAX,
+VDB_MAX and VSB_MAX, 1.6 V each, and `rf/absmax.py` reads them from the
+kit's `sg13g2_moslv_parm.lib`. The records `doc/runs/absmax.txt`,
+`absmax_low.txt`, `absmax_lp.txt` and `absmax_off.txt` (`make records`,
+with the three drawn blocks extracted) give the ratings in the following
+table.
+
+| mode | absolute maximum input | set at | first past 1.6 V |
+|---|---|---|---|
+| high gain, full power | -26 dBm | ff_cold | M3 drain to bulk |
+| low gain, full power | -14 dBm | ff_cold | M4 drain to bulk |
+| high gain, low power | -24 dBm | ff_cold | M3 drain to bulk |
+| disabled, en low | +6 dBm | ff_cold, ss_hot_bcs | M1 gate to source |
+
+T2's centre holds the cascodes' drains at vdd (1.32 V at ff_cold), and
+the tank swings about it, so at ff_cold in high gain the drains pass the
+kit's limit at -24 dBm, before the amplifier compresses (its 1 dB point
+there lies near -18 dBm). This is a limit of use: above -26 dBm the
+high-gain mode must not be selected, and the low-gain mode is the one for
+strong signals, rated 12 dB higher.
 
 Each bench's run time on one core with the three blocks extracted is
 recorded in `doc/runs/run_times.txt`, made while no other run used the
@@ -228,7 +246,8 @@ The pins of the `ribtune` subcircuit are listed in the following table.
 | outp, outn | output | follower outputs into the mixer's gates, DC-coupled, common mode 0.48 V at ss_cold to 0.77 V at ff_cold (model.fit_vocm_v in the sign-off) |
 | ibias | input | 100 uA pushed in by the microcontroller's bias source |
 | en | input | 1 enables, 0 leaves under 1 uA from vdd (0.68 uA at ff, 85 C, 1.08 V, function bench in `doc/runs/crossings.txt`) |
-| low_gain | input | 1 selects the low-gain mode (step of 10.5 to 11.6 dB), 0 the high-gain mode; acts only while en is 1 |
+| low_gain | input | 1 selects the low-gain mode (step of 10.5 to 11.7 dB), 0 the high-gain mode; acts only while en is 1 |
+| low_power | input | 1 selects the low-power mode (about 4.8 mA at tt), 0 the full-power mode; acts only while en is 1 |
 | trim1, trim0 | input | pair current 0.75, 0.875, 1.0 and 1.125 of nominal for codes 0 to 3, set by the ratio of the trim legs, with code 2 nominal |
 | vdd, vss | supply | 1.2 V nominal, 1.08 to 1.32 V |
 
@@ -238,30 +257,34 @@ Each locked row has one bench, a plain ngspice deck under `benches/` that
 includes `spice/ribtune.spice` and the shared fixture. The fixture feeds
 the input through two 50 ohm resistors from a balanced source centred on
 vss, loads each output with one sg13_lv_nmos mixer gate (40 um in 8
-fingers) and 20 fF of wire, and drives en, low_gain and the trims through
-1 kohm with 1 ns edges. Every bench runs in high gain unless its name ends
-in _low. The low-gain benches are thin decks that set the mode (and, for
-p1db_low, the first step) and include the same deck body as their
-high-gain twins.
+fingers) and 20 fF of wire, and drives en, low_gain, low_power and the
+trims through 1 kohm with 1 ns edges. Every bench runs in high gain and
+full power unless its name ends in _low or _lp. The low-gain and
+low-power benches are thin decks that set the mode (and, for p1db_low and
+p1db_lp, the first step) and include the same deck body as their twins.
+The bias window of every small-signal body (``benches/window.spice``)
+follows the power mode: 6 to 14 mA in full power and 2.5 to 7 mA in low
+power, with vcas at vdd.
 
 | bench | analysis | figures |
 |---|---|---|
 | function | transient from rest, en at 10 ns, a 60-period tone from 1 us, gain over its last 20 periods | gain_db, idd_ma, idd_off_ua, settle_mv |
-| ac | AC, differential, common-mode, then supply ripple drive in high gain, then differential and common-mode drive in low gain after alterparam and reset | gain_min_db, cmrr_db, gain_imbalance_db, phase_error_deg, supply_dm_db, supply_cm_db, gain_step_db, cmrr_low_db, gain_low_min_db |
-| noise, noise_low | .noise at 900 MHz, source at 290 K | nf_db |
-| sparam, sparam_low | four-port .sp, 0.1 to 10 GHz, reduced with scikit-rf | s11_max_db, k_min, k_cm_min, mu_min, sdd21_900_db |
-| p1db, p1db_low | stepped tone from the settled bias in 2 dB steps of 12 periods, the last 6 measured, starting 3 periods early at its first level, -30 to -8 dBm in high gain and -16 to +2 dBm in low gain | ip1db_dbm, m3_vds_peak_v, sink_vds_min_v |
+| ac, ac_lp | AC in the deck's power mode (one body, `benches/ac_deck.spice`): differential, common-mode, then supply ripple drive in high gain, then differential and common-mode drive in low gain after alterparam and reset | gain_min_db, cmrr_db, gain_imbalance_db, phase_error_deg, supply_dm_db, supply_cm_db, gain_step_db, cmrr_low_db, gain_low_min_db |
+| noise, noise_low, noise_lp | .noise at 900 MHz, source at 290 K | nf_db |
+| sparam, sparam_low, sparam_lp | four-port .sp, 0.1 to 10 GHz, reduced with scikit-rf | s11_max_db, k_min, k_cm_min, mu_min, sdd21_900_db |
+| p1db, p1db_low, p1db_lp | stepped tone from the settled bias in 2 dB steps of 12 periods, the last 6 measured, starting 3 periods early at its first level, -30 to -8 dBm in high gain, -16 to +2 dBm in low gain and -28 to -10 dBm in low power | ip1db_dbm, m3_vds_peak_v, sink_vds_min_v |
 | switch | 280 ns transient from the settled bias under a -40 dBm tone, low_gain raised at 40 ns and lowered at 160 ns, so each state lasts 120 ns, reduced by `rf/settle.py` | settle_ns, settle_rise_ns, settle_fall_ns, idd_low_ma, idd_high_ma, step_db |
-| absmax, absmax_low, absmax_off | stepped tone in high gain, low gain and with en low, every net of lna_core and lna_buffer saved, reduced by `rf/absmax.py` (records only) | absmax_dbm |
+| power | 5 us transient with no tone, enabled from rest, low_power raised at 1 us and lowered at 3 us, gates checked against rg at the end of each state, reduced by `rf/power.py` | idd_lp_ma, idd_full_ma, idd_ratio, settle_ns, settle_rise_ns, settle_fall_ns |
+| absmax, absmax_low, absmax_lp, absmax_off | stepped tone in high gain, low gain, low power and with en low, every net of lna_core and lna_buffer saved, reduced by `rf/absmax.py` against the limits of the kit's model cards (records only) | absmax_dbm |
 | xfmr | AC on the passive models | q_900, k_900, srf_ghz |
 | ac_uncoupled | ac bench with T1 and T2 split into uncoupled coils | gain_min_db, cmrr_db |
 | ac_imbalance | ac bench with each transformer's windings 2 percent apart in L and 5 percent in R, both signs | cmrr, gain imbalance, phase error, gain and supply figures of each sign |
 | model | command bench `benches/model.tcl`: block benches in both gain modes at the run's corner, fit, then the transistors and the model through one source, load and gain measure, and one short stepped tone on both | gain_error_db, ip1db_error_db, their values in each mode, the gain, step, rejection and 1 dB point of the transistors and the model in both modes, iip3_dbm, iip3_low_dbm, model_nf_db, transistor_nf_db, fit_* |
 | curves, curves_uncoupled | AC and .noise sweeps for `make plots`, with transformers and with uncoupled coils | curve_points |
 | core | DC on the extracted lna_core alone (`signoff/lna_core.toml`) | mirror_error_pct |
-| netcap | extracted capacitance of gp and gn, sp and sn, dp and dn (`signoff/lna_core.toml`) | cap_*_ff, cap_*_diff_pct |
+| netcap | extracted capacitance of gp and gn, sp and sn, dp and dn, x1p and x1n, and every mirrored pair of couplings between the halves' nets (`signoff/lna_core.toml`, row coupling) | cap_*_ff, cap_*_diff_pct, cc_*_ff, cc_worst_ratio, cc_shared_worst_ratio |
 | buffer | AC on the extracted lna_buffer alone, inputs at vdd, into the mixer load, vbn from a diode of MK0's size fed 100 uA (`signoff/lna_buffer.toml`) | gain_db |
-| bias | DC on the extracted lna_bias alone at the four trim codes, rd into a stand-in for the replica (`signoff/lna_bias.toml`) | trim_error_pct, i_rd_code*_ua |
+| bias | DC on the extracted lna_bias alone at the four trim codes in both power modes, rd into a stand-in for the replica (`signoff/lna_bias.toml`) | trim_error_pct, i_rd_code*_ua |
 
 Every small-signal bench prints its operating-point supply current and
 V(vcas), and writes no figure outside its window. The function bench
@@ -278,13 +301,18 @@ differential and the common-mode output. T2's centre sits at vdd, so the
 ripple reaches the output common mode almost unattenuated (-2.7 dB at
 tt). The differential part comes from the drawn core's asymmetry and,
 over the 30 mismatch samples (`doc/runs/ac_mismatch.txt`), from mismatch.
-It was -47 dB at tt with the first drawing of the core and is -30.6 dB
-with the redrawn one and the drawn buffer and bias. The extraction shows why: the x1 buses of the
-steering row couple unequally to the other half's nets (13.5 fF from dp
-to x1n against 2.2 fF from dn to x1p, and 12.2 fF from x1p to sn against
-0.6 fF from x1n to sp), so the common mode that the supply drives through
-MG's 95 fF from vdd to each x1 turns partly differential. No row holds
-this figure, and it is left for the next drawing of the core.
+It was -47 dB at tt with the first drawing of the core and
+-30.6 dB once the steering row was added, because the x1 buses of that
+drawing coupled unequally to the other half's nets (13.5 fF from dp to
+x1n against 2.2 fF from dn to x1p, and 12.2 fF from x1p to sn against
+0.6 fF from x1n to sp), so the common mode that the supply drives
+through MG's 95 fF from vdd to each x1 turned partly differential
+(design notes, F30). The redrawn routes swap the x1 buses at the centre
+and keep every strap beside the channel on the bus's own half, so each
+mirrored pair of couplings agrees within 0.38 of its allowance of
+10 percent or 0.5 fF. The row coupling of `signoff/lna_core.toml` holds
+that rule on the extraction, and the rows supply and supply_mismatch
+hold the figure itself.
 
 The switch bench starts from the operating point in high gain and checks
 it as the small-signal benches do. `rf/settle.py` finds the two low_gain
@@ -323,7 +351,7 @@ the two modes' differences of the 1 dB points. The row model_ip1db of
 `signoff/ribtune.toml`, the project's own, holds it to 2 dB at every
 corner.
 
-Five faults are planted, each a patch applied to a copy.
+Six faults are planted, each a patch applied to a copy.
 `tests/faults/t2_reversed_dots.patch` reverses T2's secondary, so
 differential current sees (1-k)L, the tank tunes near 2.7 GHz, and the
 sign-off shows the gain row failing.
@@ -340,7 +368,11 @@ of the drawn core to M2's drain, and `signoff/lna_core.toml` shows LVS
 failing. `tests/faults/trim_bits_swapped.patch` swaps the gates of the
 trim switches MS2 and MS3 between trim0 and trim1, in the schematic and
 the drawing of lna_bias alike, and `signoff/lna_bias.toml` shows the trim
-row failing at every corner.
+row failing at every corner. `tests/faults/low_power_inverted.patch`
+feeds the nor that makes lna_bias's internal low-power enable with
+low_power in place of its inverse, in the schematic and the drawing
+alike, so the amplifier draws its full-power current with low_power high,
+and the sign-off shows the idd_lp row failing on the power bench.
 
 The reduction and fitting scripts under `rf/` and `scripts/netcap.py` have
 their own tests under `tests/`. The model's gain in both modes, its
@@ -350,8 +382,8 @@ gt3 and of the low-gain shares to known answers that a factor of 2 would
 miss. The tests cover both orders wherever a worst is picked, and missing
 or garbled input, among them a tank tone with its drive and output
 swapped, which the fit must refuse. `tests/test_bench_bias.py` shows
-that the ac, noise, noise_low, sparam and sparam_low benches print no
-figure without the bench current, `tests/test_kit_devices.py` that the kit's rhigh and the bench
+that the ac, noise, sparam benches and their low-gain and low-power
+twins print no figure without the bench current, `tests/test_kit_devices.py` that the kit's rhigh and the bench
 source make the expected thermal noise in .noise and that the schematic
 MOS devices carry junction capacitance (36 fF on M1's drain at tt), and
 `tests/test_netlist.py` that netlisting fails on a symbol that xschem
