@@ -18,10 +18,13 @@ set rsource       100
 set t0            5e-9
 
 # block 1, small enough for a cubic, 12 periods a step with the last 6
-# measured, because the input network settles within three
+# measured, because the input network settles within three. In low power
+# the pair's gm stays flat to about -20 dBm and then rises, so its tone
+# starts 4 dB lower and its gm3 can come out of either sign.
 set input_periods 12
 set input_settle  6
 set input_start   -32
+set input_start_lp -36
 set input_step    4
 set input_steps   5
 
@@ -36,6 +39,7 @@ set lead          3
 set tank_periods  14
 set tank_settle   10
 set tank_start    -10
+set tank_start_lp -15
 set tank_step     2.5
 set tank_steps    7
 
@@ -126,85 +130,110 @@ proc figures {text names label} {
     return $found
 }
 
+# the same figures under names with a suffix
+proc suffixed {figures suffix} {
+    set renamed {}
+    dict for {name value} $figures {
+        dict set renamed $name$suffix $value
+    }
+    return $renamed
+}
+
 # --------------------------------------------------------------------------
 # Block 1: input network, core and bias
 # --------------------------------------------------------------------------
 
 simulate input \
-    [list ".param f0=$freq t0=$t0 n_per=$input_periods n_steps=$input_steps p_start=$input_start p_step=$input_step"] \
-    model_input.sp {input_dm.txt input_cm.txt input_tone.txt input_dm_low.txt input_cm_low.txt}
+    [list ".param f0=$freq t0=$t0 n_per=$input_periods n_steps=$input_steps p_start=$input_start p_start_lp=$input_start_lp p_step=$input_step"] \
+    model_input.sp {input_dm.txt input_cm.txt input_tone.txt input_dm_low.txt input_cm_low.txt
+                    input_dm_lp.txt input_cm_lp.txt input_tone_lp.txt}
+set input_sweep [list --freq $freq --t0 $t0 --periods $input_periods --settle $input_settle \
+                     --step-db $input_step --steps $input_steps --rsource $rsource]
 set block1 [reduce fit_input {rin gm1 gm3 gmc share share_cm cubic_ip1db_dbm} model_fit.py \
-    [list input input_dm.txt input_cm.txt input_tone.txt input_dm_low.txt input_cm_low.txt \
-         --freq $freq --t0 $t0 --periods $input_periods --settle $input_settle \
-         --start-dbm $input_start --step-db $input_step --steps $input_steps --rsource $rsource]]
+    [concat [list input input_dm.txt input_cm.txt input_tone.txt input_dm_low.txt input_cm_low.txt \
+                 --start-dbm $input_start] $input_sweep]]
+set block1_lp [suffixed [reduce fit_input_lp {rin gm1 gm3 gmc} model_fit.py \
+    [concat [list input input_dm_lp.txt input_cm_lp.txt input_tone_lp.txt --expanding \
+                 --start-dbm $input_start_lp] $input_sweep]] _lp]
 
 # --------------------------------------------------------------------------
-# Block 2: tank with the followers and the biased core, in both modes
+# Block 2: tank with the followers and the biased core, in three modes
 # --------------------------------------------------------------------------
 
 set outputs {}
-foreach mode {high low} {
+foreach mode {high low lp} {
     lappend outputs tank_op_$mode tank_dm_$mode tank_cm_$mode tank_tone_$mode
 }
 simulate tank \
-    [list ".param f0=$freq t0=$t0 n_lead=$lead n_per=$tank_periods n_steps=$tank_steps l_start=$tank_start l_step=$tank_step"] \
+    [list ".param f0=$freq t0=$t0 n_lead=$lead n_per=$tank_periods n_steps=$tank_steps l_start=$tank_start l_start_lp=$tank_start_lp l_step=$tank_step"] \
     model_tank.sp $outputs
-foreach mode {high low} {
+foreach mode {high low lp} first [list $tank_start $tank_start $tank_start_lp] {
     set block2($mode) [reduce fit_tank_$mode {rt lt ct gt3 gt5 rc lc v_drain} model_fit.py \
         [list tank tank_op_$mode tank_dm_$mode tank_cm_$mode tank_tone_$mode --freq $freq --t0 $t0 \
-             --periods $tank_periods --settle $tank_settle --start-db $tank_start \
+             --periods $tank_periods --settle $tank_settle --start-db $first \
              --step-db $tank_step --steps $tank_steps]]
 }
-set block2_low {}
-dict for {name value} $block2(low) {
-    dict set block2_low ${name}_low $value
-}
+set block2_low [suffixed $block2(low) _low]
+set block2_lp [suffixed $block2(lp) _lp]
 
 # --------------------------------------------------------------------------
 # Block 3: followers into the mixer load
 # --------------------------------------------------------------------------
 
-simulate buffer [list ".param v_drain=[dict get $block2(high) v_drain]"] model_buffer.sp \
-    {buffer_op.txt buffer_ac.txt}
+simulate buffer \
+    [list ".param v_drain=[dict get $block2(high) v_drain] v_drain_lp=[dict get $block2(lp) v_drain]"] \
+    model_buffer.sp {buffer_op.txt buffer_ac.txt buffer_op_lp.txt buffer_ac_lp.txt}
 set block3 [reduce fit_buffer {af vocm} model_fit.py [list buffer buffer_op.txt buffer_ac.txt --freq $freq]]
+set block3_lp [suffixed [reduce fit_buffer_lp {af vocm} model_fit.py \
+    [list buffer buffer_op_lp.txt buffer_ac_lp.txt --freq $freq]] _lp]
 
 # --------------------------------------------------------------------------
 # Whole amplifier on transistors, small signal
 # --------------------------------------------------------------------------
 
-set log [simulate whole {} model_whole.sp {whole_ac.txt whole_noise.txt}]
-set whole [figures $log {gain_db cmrr_db gain_low_db cmrr_low_db source_gain_db source_gain_low_db} \
-    model_whole.sp]
+set small_signal {gain_db cmrr_db gain_low_db cmrr_low_db gain_lp_db cmrr_lp_db gain_low_lp_db cmrr_low_lp_db
+                  source_gain_db source_gain_low_db source_gain_lp_db}
+set log [simulate whole {} model_whole.sp {whole_ac.txt whole_noise.txt whole_ac_lp.txt whole_noise_lp.txt}]
+set whole [figures $log $small_signal model_whole.sp]
 set noise [reduce fit_noise {vn} model_fit.py \
     [list noise whole_noise.txt whole_ac.txt --freq $freq --rsource $rsource]]
-set whole_nf [reduce whole_nf {nf_db} noisefig.py [list whole_noise.txt --freq $freq --rsource $rsource]]
+set noise_lp [suffixed [reduce fit_noise_lp {vn} model_fit.py \
+    [list noise whole_noise_lp.txt whole_ac_lp.txt --freq $freq --rsource $rsource]] _lp]
+foreach suffix {"" _lp} {
+    set whole_nf($suffix) [dict get [reduce whole_nf$suffix {nf_db} noisefig.py \
+        [list whole_noise$suffix.txt --freq $freq --rsource $rsource]] nf_db]
+}
 
 # --------------------------------------------------------------------------
 # Model with the fitted parameters
 # --------------------------------------------------------------------------
 
-set parameters [dict merge $block1 $block2(high) $block2_low $block3 $noise]
+set parameters [dict merge $block1 $block2(high) $block2_low $block3 $noise \
+                    $block1_lp $block2_lp $block3_lp $noise_lp]
 set card "ribtune_fit ribtune_model"
 foreach name {rin vn gm1 gm3 rt lt ct gt3 gt5 af gmc rc lc vocm
               share share_cm rt_low lt_low ct_low gt3_low gt5_low rc_low lc_low} {
     append card " $name=[dict get $parameters $name]"
 }
+foreach name {rin vn gm1 gm3 rt lt ct gt3 gt5 af gmc rc lc vocm} {
+    append card " ${name}_lp=[dict get $parameters ${name}_lp]"
+}
 set fh [open [file join $dir model_card.spice] w]
 puts $fh "* model card fitted at $corner, written by benches/model.tcl"
 puts $fh ".model $card"
-puts $fh ".param vocm_fit=[dict get $parameters vocm]"
+puts $fh ".param vocm_fit=[dict get $parameters vocm] vocm_fit_lp=[dict get $parameters vocm_lp]"
 close $fh
 
 # each mode's short tone, placed around the model's own 1 dB point
 set levels {}
-foreach mode {high low} suffix {"" _low} share [list 1 [dict get $parameters share]] {
+foreach mode {high low lp} input {"" "" _lp} tank {"" _low _lp} share [list 1 [dict get $parameters share] 1] {
     set arguments [list estimate --freq $freq --rsource $rsource --share $share]
     # one word each, because gt3 can be negative
     foreach name {rin gm1 gm3} {
-        lappend arguments --$name=[dict get $parameters $name]
+        lappend arguments --$name=[dict get $parameters $name$input]
     }
     foreach name {gt3 gt5 rt lt ct} {
-        lappend arguments --$name=[dict get $parameters $name$suffix]
+        lappend arguments --$name=[dict get $parameters $name$tank]
     }
     set estimate [dict get [reduce estimate_$mode {estimate_ip1db_dbm} model_fit.py $arguments] estimate_ip1db_dbm]
     set start($mode) [expr {round($estimate) - $short_below}]
@@ -214,10 +243,12 @@ set short [list ".param f0=$freq t0=$t0 n_lead=$lead n_per=$short_periods n_step
 
 set tones [list ".param f_low=$tone_low f_high=$tone_high p_two=$tone_dbm p_two_low=$tone_low_dbm t_two=[expr {$tone_lead + $tone_window}]"]
 set log [simulate model [concat [list ".include [file join $dir model_card.spice]"] $tones $short] \
-    model_va.sp {model_noise.txt model_two_tone_high model_two_tone_low}]
-set model [figures $log {gain_db cmrr_db gain_low_db cmrr_low_db source_gain_db source_gain_low_db} \
-    model_va.sp]
-set model_nf [reduce model_nf {nf_db} noisefig.py [list model_noise.txt --freq $freq --rsource $rsource]]
+    model_va.sp {model_noise.txt model_noise_lp.txt model_two_tone_high model_two_tone_low}]
+set model [figures $log $small_signal model_va.sp]
+foreach suffix {"" _lp} {
+    set model_nf($suffix) [dict get [reduce model_nf$suffix {nf_db} noisefig.py \
+        [list model_noise$suffix.txt --freq $freq --rsource $rsource]] nf_db]
+}
 
 # each side's IIP3 in each mode
 proc intercept {label file level} {
@@ -233,10 +264,10 @@ foreach mode {high low} level [list $tone_dbm $tone_low_dbm] {
 # Short tone on both
 # --------------------------------------------------------------------------
 
-simulate whole_tone $short model_whole_tone.sp {whole_tone_high whole_tone_low}
+simulate whole_tone $short model_whole_tone.sp {whole_tone_high whole_tone_low whole_tone_lp}
 simulate model_tone [concat [list ".include [file join $dir model_card.spice]"] $tones $short] \
-    model_va_tone.sp {model_window_high model_window_low}
-foreach mode {high low} suffix {"" _low} {
+    model_va_tone.sp {model_window_high model_window_low model_window_lp}
+foreach mode {high low lp} suffix {"" _low _lp} {
     set sweep [list --freq $freq --t0 $t0 --periods $short_periods --settle $short_settle \
                    --start-dbm $start($mode) --step-db $short_step --steps $short_steps --rsource $rsource]
     set reference [dict get $whole source_gain${suffix}_db]
@@ -268,32 +299,44 @@ proc difference {a b} {
     return [expr {abs($a - $b)}]
 }
 
-set gain_error_high [difference [dict get $model gain_db] [dict get $whole gain_db]]
-set gain_error_low [difference [dict get $model gain_low_db] [dict get $whole gain_low_db]]
-set ip1db_error_high [difference $ip1db(high,model) $ip1db(high,transistor)]
-set ip1db_error_low [difference $ip1db(low,model) $ip1db(low,transistor)]
+foreach mode {high low lp} suffix {"" _low _lp} {
+    set gain_error($mode) [difference [dict get $model gain${suffix}_db] [dict get $whole gain${suffix}_db]]
+    set ip1db_error($mode) [difference $ip1db($mode,model) $ip1db($mode,transistor)]
+}
 
-puts "gain_error_db = [format %.4f [expr {max($gain_error_high, $gain_error_low)}]]"
-puts "gain_error_high_db = [format %.4f $gain_error_high]"
-puts "gain_error_low_db = [format %.4f $gain_error_low]"
-puts "ip1db_error_db = [format %.4f [expr {max($ip1db_error_high, $ip1db_error_low)}]]"
-puts "ip1db_error_high_db = [format %.4f $ip1db_error_high]"
-puts "ip1db_error_low_db = [format %.4f $ip1db_error_low]"
+puts "gain_error_db = [format %.4f [expr {max($gain_error(high), $gain_error(low), $gain_error(lp))}]]"
+foreach mode {high low lp} {
+    puts "gain_error_${mode}_db = [format %.4f $gain_error($mode)]"
+}
+puts "ip1db_error_db = [format %.4f [expr {max($ip1db_error(high), $ip1db_error(low), $ip1db_error(lp))}]]"
+foreach mode {high low lp} {
+    puts "ip1db_error_${mode}_db = [format %.4f $ip1db_error($mode)]"
+}
 
 puts "gain_transistor_db = [dict get $whole gain_db]"
 puts "gain_model_db = [dict get $model gain_db]"
 puts "gain_low_transistor_db = [dict get $whole gain_low_db]"
 puts "gain_low_model_db = [dict get $model gain_low_db]"
+puts "gain_lp_transistor_db = [dict get $whole gain_lp_db]"
+puts "gain_lp_model_db = [dict get $model gain_lp_db]"
 puts "step_transistor_db = [format %.4f [expr {[dict get $whole gain_db] - [dict get $whole gain_low_db]}]]"
 puts "step_model_db = [format %.4f [expr {[dict get $model gain_db] - [dict get $model gain_low_db]}]]"
+puts "step_lp_transistor_db = [format %.4f [expr {[dict get $whole gain_lp_db] - [dict get $whole gain_low_lp_db]}]]"
+puts "step_lp_model_db = [format %.4f [expr {[dict get $model gain_lp_db] - [dict get $model gain_low_lp_db]}]]"
 puts "cmrr_transistor_db = [dict get $whole cmrr_db]"
 puts "model_cmrr_db = [dict get $model cmrr_db]"
 puts "cmrr_low_transistor_db = [dict get $whole cmrr_low_db]"
 puts "model_cmrr_low_db = [dict get $model cmrr_low_db]"
+puts "cmrr_lp_transistor_db = [dict get $whole cmrr_lp_db]"
+puts "model_cmrr_lp_db = [dict get $model cmrr_lp_db]"
+puts "cmrr_low_lp_transistor_db = [dict get $whole cmrr_low_lp_db]"
+puts "model_cmrr_low_lp_db = [dict get $model cmrr_low_lp_db]"
 puts "ip1db_transistor_dbm = $ip1db(high,transistor)"
 puts "model_ip1db_dbm = $ip1db(high,model)"
 puts "ip1db_low_transistor_dbm = $ip1db(low,transistor)"
 puts "model_ip1db_low_dbm = $ip1db(low,model)"
+puts "ip1db_lp_transistor_dbm = $ip1db(lp,transistor)"
+puts "model_ip1db_lp_dbm = $ip1db(lp,model)"
 puts "iip3_dbm = [dict get $iip3(high,model) iip3_dbm]"
 puts "iip3_low_dbm = [dict get $iip3(low,model) iip3_dbm]"
 if {[info exists iip3(high,transistor)]} {
@@ -309,8 +352,10 @@ if {[info exists iip3(high,transistor)]} {
     }
     puts "iip3_error_db = [format %.4f [tcl::mathfunc::max {*}$iip3_errors]]"
 }
-puts "model_nf_db = [dict get $model_nf nf_db]"
-puts "transistor_nf_db = [dict get $whole_nf nf_db]"
+puts "model_nf_db = $model_nf()"
+puts "transistor_nf_db = $whole_nf()"
+puts "model_nf_lp_db = $model_nf(_lp)"
+puts "transistor_nf_lp_db = $whole_nf(_lp)"
 
 # fitted parameters, in the units of their names
 foreach {name key scale} {
@@ -337,6 +382,20 @@ foreach {name key scale} {
     fit_gt5_low_ma_v5 gt5_low   1e3
     fit_rc_low_ohm    rc_low    1
     fit_lc_low_nh     lc_low    1e9
+    fit_rin_lp_ohm    rin_lp    1
+    fit_gm1_lp_ms     gm1_lp    1e3
+    fit_gm3_lp_ma_v3  gm3_lp    1e3
+    fit_rt_lp_ohm     rt_lp     1
+    fit_lt_lp_nh      lt_lp     1e9
+    fit_ct_lp_pf      ct_lp     1e12
+    fit_gt3_lp_ma_v3  gt3_lp    1e3
+    fit_gt5_lp_ma_v5  gt5_lp    1e3
+    fit_af_lp         af_lp     1
+    fit_gmc_lp_ms     gmc_lp    1e3
+    fit_rc_lp_ohm     rc_lp     1
+    fit_lc_lp_nh      lc_lp     1e9
+    fit_vn_lp_nv      vn_lp     1e9
+    fit_vocm_lp_v     vocm_lp   1
 } {
     puts "$name = [format %.5g [expr {[dict get $parameters $key] * $scale}]]"
 }

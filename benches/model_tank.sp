@@ -4,29 +4,31 @@
 * The core is biased as in the amplifier, with its gates at AC ground
 * through 1 F, so its drain capacitance and output conductance are part of
 * the impedance seen at dp and dn. The input pins rest on the source's 50
-* ohm halves. Both gain modes run in turn, low gain through alterparam and
-* reset, each writing its files with its own suffix.
+* ohm halves. High gain, low gain and low power in high gain run in turn,
+* the later two through alterparam and reset, each writing its files with
+* its own suffix.
 *
 * The stepped differential current that follows the impedance runs is set
 * in dB of the tank amplitude it would make on the linear impedance at f0,
-* so that every corner and mode steps through the same swing. Its small-
+* so that every corner and gain mode steps through the same swing. Its small-
 * signal reference is the ac run, so there is no small step, and it starts
 * n_lead periods before t0 at the first step's level, so that the first
 * step does not start from rest. The deck sets f0, t0, n_lead, n_per,
-* n_steps, l_start and l_step before including this file.
+* n_steps, l_start, l_start_lp (the low-power start) and l_step before
+* including this file.
 
-.param code=2 low=0
+.param code=2 low=0 lp=0
 .param t_step={n_per/f0}
 .param t_end={t0 + n_steps*t_step}
 .param t_begin={t0 - n_lead/f0}
 
-* supply, bench current, enable, gain mode and trims
+* supply, bench current, enable, gain and power modes and trims
 Vdd    vdd    0      {vdd}
 Ib     0      ibias  dc 100u
 Ren    vdd    en     1k
 Vlg    lg_s   0      {vdd*low}
 Rlg    lg_s   low_gain  1k
-Vlp    lp_s   0      0
+Vlp    lp_s   0      {vdd*lp}
 Rlp    lp_s   low_power 1k
 Vtr1   tr1_s  0      {vdd*floor(code/2)}
 Rtr1   tr1_s  trim1  1k
@@ -56,7 +58,7 @@ Icn    0      dn     dc 0 ac 0
 * (A per volt of linear tank amplitude), which the control block sets from
 * the impedance at f0. Zero until then, so the ac runs see no drive.
 Vper   per_volt  0   dc 0
-Bdrive drive  0      v = v(per_volt) * (time >= t_begin) * pow(10, (l_start + l_step*max(0, floor((time - t0)/t_step)))/20) * sin(2*pi*f0*(time - t0))
+Bdrive drive  0      v = v(per_volt) * (time >= t_begin) * pow(10, (((lp > 0.5) ? l_start_lp : l_start) + l_step*max(0, floor((time - t0)/t_step)))/20) * sin(2*pi*f0*(time - t0))
 Gdrive dn     dp     drive  0  1
 
 * Trapezoidal integration, because gear's numerical damping at 20 ps steps
@@ -71,11 +73,21 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 
-foreach low 0 1
+foreach run 0 1 2
   set mode = high
-  if $low > 0
+  set idd_min = 6m
+  set idd_max = 14m
+  if $run = 1
     set mode = low
     alterparam low=1
+    reset
+  end
+  if $run = 2
+    set mode = lp
+    set idd_min = 2.5m
+    set idd_max = 7m
+    alterparam low=0
+    alterparam lp=1
     reset
   end
 
@@ -84,8 +96,8 @@ foreach low 0 1
   let idd_op = -i(vdd)
   let vdrain = (v(dp) + v(dn)) / 2
   print idd_op vdrain
-  if (idd_op < 6m) | (idd_op > 14m) | (vdrain < vdd - 0.1) | (vdrain > vdd)
-    echo "bias outside its window in $mode gain: no block result"
+  if (idd_op < $idd_min) | (idd_op > $idd_max) | (vdrain < vdd - 0.1) | (vdrain > vdd)
+    echo "bias outside its window in mode $mode: no block result"
     quit
   end
   set file = tank_op_$mode
@@ -101,7 +113,7 @@ foreach low 0 1
   let z_f0 = 0
   meas ac z_f0 find zdm_mag at=900meg
   if (z_f0 <= 0) | (z_f0 > 1e29)
-    echo "no impedance at 900 MHz in $mode gain: no block result"
+    echo "no impedance at 900 MHz in mode $mode: no block result"
     quit
   end
   let per_volt = 1 / z_f0

@@ -1,5 +1,5 @@
 * ==========================================================================
-* model_va.sp  Verilog-A model: gain, rejection, noise, two tones, both modes
+* model_va.sp  Verilog-A model: gain, rejection, noise, two tones, every mode
 * ==========================================================================
 
 .include model_va_fixture.spice
@@ -11,10 +11,21 @@ set wr_singlescale
 set wr_vecnames
 set figures_ok = 1
 
-foreach low 0 1
+* High gain, low gain, low power, and low gain in low power. The two tones
+* run at full power only.
+foreach run 0 1 2 3
   set mode = high
-  if $low > 0
+  if $run = 1
     set mode = low
+    alter vmode dc=1
+  end
+  if $run = 2
+    set mode = lp
+    alter vmode dc=0
+    alter vpower dc=1
+  end
+  if $run = 3
+    set mode = low_lp
     alter vmode dc=1
   end
 
@@ -25,7 +36,7 @@ foreach low 0 1
   print voutp_op voutn_op
   if (abs(voutp_op - v(ocm)) > 1m) | (abs(voutn_op - v(ocm)) > 1m) | (voutp_op < 0.3) | (voutp_op > 1.0)
     set figures_ok = 0
-    echo "outputs off their common mode in $mode gain"
+    echo "outputs off their common mode in mode $mode"
   end
 
   * differential gain
@@ -38,7 +49,7 @@ foreach low 0 1
   meas ac source_900 find gain_source at=900meg
   if (dm_900 > 1e29) | (source_900 > 1e29)
     set figures_ok = 0
-    echo "gain measurement failed in $mode gain"
+    echo "gain measurement failed in mode $mode"
   end
   let gain = dm_900
   set gain_now = $&gain
@@ -56,7 +67,7 @@ foreach low 0 1
   meas ac cm_cm find ccm at=900meg
   if cm_cm > 1e29
     set figures_ok = 0
-    echo "common-mode measurement failed in $mode gain"
+    echo "common-mode measurement failed in mode $mode"
   end
   let cmrr = $gain_now - cm_cm
   set cmrr_$mode = $&cmrr
@@ -64,22 +75,29 @@ foreach low 0 1
   * noise against the differential source voltage, high gain only
   alter vcm ac=0
   alter vsig ac=1
-  if $low = 0
+  if $run = 0
     noise v(outp,outn) vsig lin 3 899meg 901meg
     setplot previous
     wrdata model_noise.txt inoise_spectrum
   end
+  if $run = 2
+    noise v(outp,outn) vsig lin 3 899meg 901meg
+    setplot previous
+    wrdata model_noise_lp.txt inoise_spectrum
+  end
 
   * two tones
-  alter vuse dc=0
-  alter vtwo dc=1
-  tran 10p $&two_time 0 10p
-  let vsrc = v(sig)
-  let vout = v(outp) - v(outn)
-  set file = model_two_tone_$mode
-  wrdata $file vsrc vout
-  alter vtwo dc=0
-  alter vuse dc=1
+  if $run < 2
+    alter vuse dc=0
+    alter vtwo dc=1
+    tran 10p $&two_time 0 10p
+    let vsrc = v(sig)
+    let vout = v(outp) - v(outn)
+    set file = model_two_tone_$mode
+    wrdata $file vsrc vout
+    alter vtwo dc=0
+    alter vuse dc=1
+  end
 end
 
 if $figures_ok = 1
@@ -87,8 +105,13 @@ if $figures_ok = 1
   echo "cmrr_db = $cmrr_high"
   echo "gain_low_db = $gain_low"
   echo "cmrr_low_db = $cmrr_low"
+  echo "gain_lp_db = $gain_lp"
+  echo "cmrr_lp_db = $cmrr_lp"
+  echo "gain_low_lp_db = $gain_low_lp"
+  echo "cmrr_low_lp_db = $cmrr_low_lp"
   echo "source_gain_db = $source_high"
   echo "source_gain_low_db = $source_low"
+  echo "source_gain_lp_db = $source_lp"
 else
   echo "no figure"
 end

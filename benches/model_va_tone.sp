@@ -1,5 +1,5 @@
 * ==========================================================================
-* model_va_tone.sp  Verilog-A model: the short stepped tone, both modes
+* model_va_tone.sp  Verilog-A model: the short stepped tone, three modes
 * ==========================================================================
 
 .include model_va_fixture.spice
@@ -9,11 +9,16 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 
-foreach low 0 1
+foreach run 0 1 2
   set mode = high
-  if $low > 0
+  if $run = 1
     set mode = low
     alter vmode dc=1
+  end
+  if $run = 2
+    set mode = lp
+    alter vmode dc=0
+    alter vpower dc=1
   end
   run
   let vsrc = v(sig)

@@ -168,7 +168,10 @@ def check_tank_tone(args):
 
 
 def reduce_input(args):
-    """Block 1: rin, gm1, gmc at the frequency, gm3 from the stepped tone."""
+    """Block 1: rin, gm1, gmc at the frequency, gm3 from the stepped tone,
+    and the low-gain shares when both low-gain files are given."""
+    if (args.dm_low is None) != (args.cm_low is None):
+        raise DataError("the low-gain shares need both low-gain files")
     freq, dm = read_ac(args.dm, ("vpin", "ipin", "idrain"))
     vpin = nearest(freq, dm["vpin"], args.freq, args.dm)
     ipin = nearest(freq, dm["ipin"], args.freq, args.dm)
@@ -197,7 +200,17 @@ def reduce_input(args):
     if abs(gm1_tone / gm1 - 1) > GM1_AGREEMENT:
         raise DataError(f"gm1 of the stepped tone, {gm1_tone * 1e3:.4f} mS, is more than "
                         f"{GM1_AGREEMENT:.0%} from the ac value, {gm1 * 1e3:.4f} mS")
-    iip3, ip1db = cubic_points(gm1, gm3, rin, args.rsource)
+    print(f"rin = {rin:.6e}")
+    print(f"gm1 = {gm1:.6e}")
+    print(f"gm3 = {gm3:.6e}")
+    print(f"gmc = {gmc:.6e}")
+    print(f"gm1_tone = {gm1_tone:.6e}")
+    if gm3 > 0 or not args.expanding:
+        iip3, ip1db = cubic_points(gm1, gm3, rin, args.rsource)
+        print(f"cubic_iip3_dbm = {iip3:.4f}")
+        print(f"cubic_ip1db_dbm = {ip1db:.4f}")
+    if args.dm_low is None:
+        return
 
     # low gain: the shares of the pair's current that still reach the drains
     freq, dm_low = read_ac(args.dm_low, ("vpin", "idrain"))
@@ -213,16 +226,8 @@ def reduce_input(args):
     for name, value in (("share", share), ("share_cm", share_cm)):
         if not 0 < value < 1:
             raise DataError(f"low-gain {name} {value:.4g} is not a part of the high-gain current")
-
-    print(f"rin = {rin:.6e}")
-    print(f"gm1 = {gm1:.6e}")
-    print(f"gm3 = {gm3:.6e}")
-    print(f"gmc = {gmc:.6e}")
     print(f"share = {share:.6e}")
     print(f"share_cm = {share_cm:.6e}")
-    print(f"gm1_tone = {gm1_tone:.6e}")
-    print(f"cubic_iip3_dbm = {iip3:.4f}")
-    print(f"cubic_ip1db_dbm = {ip1db:.4f}")
 
 
 def conductance_excess(current, amplitude, y0):
@@ -478,9 +483,9 @@ def estimate(args):
     bench places its short tone around this point and measures both points
     on simulations.
     """
-    if min(args.gm1, args.rt, args.lt, args.ct, args.rin, args.share) <= 0 or args.gm3 < 0:
-        raise DataError("gm1, rt, lt, ct, rin and share must be positive, gm3 not negative")
-    if args.gm3 == 0 and args.gt3 <= 0 and args.gt5 <= 0:
+    if min(args.gm1, args.rt, args.lt, args.ct, args.rin, args.share) <= 0:
+        raise DataError("gm1, rt, lt, ct, rin and share must be positive")
+    if args.gm3 <= 0 and args.gt3 <= 0 and args.gt5 <= 0:
         raise DataError("no term compresses, the model does not compress")
     omega = 2 * math.pi * args.freq
     y0 = 1 / args.rt + 1j * (omega * args.ct - 1 / (omega * args.lt))
@@ -519,8 +524,10 @@ def main(argv=None):
     command.add_argument("dm")
     command.add_argument("cm")
     command.add_argument("tone")
-    command.add_argument("dm_low")
-    command.add_argument("cm_low")
+    command.add_argument("dm_low", nargs="?")
+    command.add_argument("cm_low", nargs="?")
+    command.add_argument("--expanding", action="store_true",
+                         help="accept a pair whose gm rises with drive, and print no cubic points")
     sweep_options(command)
 
     command = commands.add_parser("tank", help="block 2: rt, lt, ct, gt3, gt5, rc, lc and the drains' bias")

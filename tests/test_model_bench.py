@@ -11,15 +11,16 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 FOLDERS = ("benches", "spice", "signoff", "rf", "model", "build/xschem", "build/layout")
 FIGURES = ("gain_error_db", "ip1db_error_db", "iip3_error_db", "gain_transistor_db", "gain_model_db", "model_cmrr_db",
-           "iip3_dbm", "model_ip1db_dbm", "ip1db_transistor_dbm", "model_nf_db", "transistor_nf_db")
+           "iip3_dbm", "model_ip1db_dbm", "ip1db_transistor_dbm", "model_nf_db", "transistor_nf_db",
+           "gain_error_lp_db", "ip1db_error_lp_db", "gain_lp_model_db", "model_ip1db_lp_dbm", "model_nf_lp_db")
 
 # file, line as the bench has it, line in its place, what the bench must say,
 # and a log of the run with what its deck must say
 BREAKS = {
     "missing": ("benches/model_tank.sp", "  wrdata $file zdm vout\n", "\n",
                 "wrote no tank_dm_high", ("tank.log", "")),
-    "garbled": ("benches/model_buffer.sp", "wrdata buffer_ac.txt vdrain vout\n",
-                "wrdata buffer_ac.txt vdrain vout\necho \"follower run lost\" > buffer_ac.txt\n",
+    "garbled": ("benches/model_buffer.sp", "  wrdata $ac_file vdrain vout\n",
+                "  wrdata $ac_file vdrain vout\n  echo \"follower run lost\" > $ac_file\n",
                 "fit_buffer", ("buffer.log", "")),
     "failed_meas": ("benches/gain.spice", "find gain_pins_db at=900meg\n",
                     "find gain_pins_db at=3g\n", "dm_900", ("whole.log", "gain measurement failed")),

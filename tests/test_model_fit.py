@@ -324,6 +324,32 @@ def test_expanding_core_fails(wrdata_file):
         model_fit.main(input_files(wrdata_file, gm3=-GM3))
 
 
+def low_power_argv(argv, *flags):
+    """The block 1 command line of low power: no low-gain files."""
+    return argv[:4] + list(flags) + argv[6:]
+
+
+@pytest.mark.parametrize("gm3", [GM3, -GM3])
+def test_low_power_pair_of_either_sign(wrdata_file, capsys, gm3):
+    # a pair nearer weak inversion can expand, which low power accepts
+    result = figures(capsys, low_power_argv(input_files(wrdata_file, gm3=gm3), "--expanding"))
+    assert result["gm1"] == pytest.approx(GM1, rel=1e-9)
+    assert result["gm3"] == pytest.approx(gm3, rel=0.01)
+    assert "share" not in result
+    assert ("cubic_ip1db_dbm" in result) == (gm3 > 0)
+
+
+def test_expanding_pair_fails_without_the_option(wrdata_file):
+    with pytest.raises(DataError, match="does not compress"):
+        model_fit.main(low_power_argv(input_files(wrdata_file, gm3=-GM3)))
+
+
+def test_one_low_gain_file_fails(wrdata_file):
+    argv = input_files(wrdata_file)
+    with pytest.raises(DataError, match="both low-gain files"):
+        model_fit.main(argv[:5] + argv[6:])
+
+
 def test_steps_beyond_the_cubic_fail(wrdata_file):
     with pytest.raises(DataError, match="too large for a cubic"):
         model_fit.main(input_files(wrdata_file, saturation=0.05))
@@ -470,9 +496,22 @@ def test_estimate_of_the_fifth_order_term(capsys):
     assert result["estimate_ip1db_dbm"] == pytest.approx(model_fit.pin_to_dbm(vpin, 90, RSOURCE), abs=0.01)
 
 
-def test_estimate_without_a_cubic_fails():
+def test_estimate_of_an_expanding_pair_into_the_tank_cubic(capsys):
+    # Tuned tank, 1 dB where the tank amplitude is 10^(-1/20) of the linear
+    # gm1 v RT, with the pair's current gm1 v + (3/4) |gm3| v^3. A factor of
+    # 2 in gm3 moves the point by 0.04 dB here and a swapped sign by 0.09 dB,
+    # both well past the tolerance.
+    ratio = 10 ** (-1 / 20)
+    expansion = 2 * GM3
+    vpin = math.sqrt(GM1 * (1 - ratio) / (0.75 * (GT3 * ratio ** 3 * (GM1 * RT) ** 3 - expansion)))
+    result = figures(capsys, estimate_argv(-expansion, GT3))
+    assert result["estimate_ip1db_dbm"] == pytest.approx(model_fit.pin_to_dbm(vpin, 90, RSOURCE), abs=0.003)
+
+
+@pytest.mark.parametrize("gm3", [0.0, -GM3])
+def test_estimate_without_a_cubic_fails(gm3):
     with pytest.raises(DataError, match="does not compress"):
-        model_fit.main(estimate_argv(0.0, 0.0))
+        model_fit.main(estimate_argv(gm3, 0.0))
 
 
 # --------------------------------------------------------------------------
