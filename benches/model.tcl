@@ -17,35 +17,41 @@ set freq          900e6
 set rsource       100
 set t0            5e-9
 
-# block 1, small enough for a cubic, 12 periods a step with the last 6
+# Block 1, small enough for a cubic, 6 periods a step with the last 3
 # measured, because the input network settles within three. In low power
 # the pair's gm stays flat to about -20 dBm and then rises, so its tone
 # starts 4 dB lower and its gm3 can come out of either sign.
-set input_periods 12
-set input_settle  6
-set input_start   -32
+set input_periods  6
+set input_settle   3
+set input_start    -32
 set input_start_lp -36
-set input_step    4
-set input_steps   5
+set input_step     4
+set input_steps    5
 
 # Block 2, in dB of the tank amplitude that the drive would make on the
 # linear tank, from steps of a few hundredths of a dB of compression, for
 # the third-order term, through the output's 1 dB point at every corner.
-# The tank's envelope settles with a time constant of about two periods,
-# which read the low steps' compression a few hundredths of a dB high after
-# 4 periods, so each step settles for 10. Each tone starts three periods
-# early at its first level.
+# Six steps pass 1 dB at every corner, ff_cold last at +2.5 dBV. Low power
+# compresses about 5 dB earlier, so its tone starts 5 dB lower and takes a
+# seventh step for ff_cold. The tank's envelope settles with a time
+# constant of about two periods, which read the low steps' compression a
+# few hundredths of a dB high after 4 periods, so each step settles for 10
+# and is measured over the next 2. Each tone starts three periods early at
+# its first level.
 set lead          3
-set tank_periods  14
+set tank_periods  12
 set tank_settle   10
 set tank_start    -10
 set tank_start_lp -15
 set tank_step     2.5
-set tank_steps    7
+set tank_steps    6
+set tank_steps_lp 7
 
 # Short tone on the whole amplifier and on the model, from 2.5 dB below
 # the model's estimated 1 dB point to 5 dB past it, against the ac gain.
-set short_periods 8
+# Each step settles for 4 periods and is measured over 2, which moved the
+# steps' gains by 0.06 dB at most against 8 periods a step.
+set short_periods 6
 set short_settle  4
 set short_below   2.5
 set short_step    2.5
@@ -165,13 +171,15 @@ foreach mode {high low lp} {
     lappend outputs tank_op_$mode tank_dm_$mode tank_cm_$mode tank_tone_$mode
 }
 simulate tank \
-    [list ".param f0=$freq t0=$t0 n_lead=$lead n_per=$tank_periods n_steps=$tank_steps l_start=$tank_start l_start_lp=$tank_start_lp l_step=$tank_step"] \
+    [list ".param f0=$freq t0=$t0 n_lead=$lead n_per=$tank_periods n_steps=$tank_steps l_start=$tank_start l_step=$tank_step" \
+          ".param n_steps_lp=$tank_steps_lp l_start_lp=$tank_start_lp"] \
     model_tank.sp $outputs
-foreach mode {high low lp} first [list $tank_start $tank_start $tank_start_lp] {
+foreach mode {high low lp} first [list $tank_start $tank_start $tank_start_lp] \
+        steps [list $tank_steps $tank_steps $tank_steps_lp] {
     set block2($mode) [reduce fit_tank_$mode {rt lt ct gt3 gt5 rc lc v_drain} model_fit.py \
         [list tank tank_op_$mode tank_dm_$mode tank_cm_$mode tank_tone_$mode --freq $freq --t0 $t0 \
              --periods $tank_periods --settle $tank_settle --start-db $first \
-             --step-db $tank_step --steps $tank_steps]]
+             --step-db $tank_step --steps $steps]]
 }
 set block2_low [suffixed $block2(low) _low]
 set block2_lp [suffixed $block2(lp) _lp]

@@ -14,12 +14,16 @@
 * signal reference is the ac run, so there is no small step, and it starts
 * n_lead periods before t0 at the first step's level, so that the first
 * step does not start from rest. The deck sets f0, t0, n_lead, n_per,
-* n_steps, l_start, l_start_lp (the low-power start) and l_step before
-* including this file.
+* n_steps, l_start, l_step and low power's own n_steps_lp and l_start_lp
+* before including this file.
 
 .param code=2 low=0 lp=0
 .param t_step={n_per/f0}
 .param t_end={t0 + n_steps*t_step}
+* Each mode's tone runs one time step past its last step, because $&
+* passes the end time with six digits, which can fall short of it.
+.csparam t_tone={t0 + n_steps*t_step + 20p}
+.csparam t_tone_lp={t0 + n_steps_lp*t_step + 20p}
 .param t_begin={t0 - n_lead/f0}
 
 * supply, bench current, enable, gain and power modes and trims
@@ -77,6 +81,7 @@ foreach run 0 1 2
   set mode = high
   set idd_min = 6m
   set idd_max = 14m
+  let tone_end = t_tone
   if $run = 1
     set mode = low
     alterparam low=1
@@ -86,6 +91,7 @@ foreach run 0 1 2
     set mode = lp
     set idd_min = 2.5m
     set idd_max = 7m
+    let tone_end = t_tone_lp
     alterparam low=0
     alterparam lp=1
     reset
@@ -134,7 +140,7 @@ foreach run 0 1 2
   * stepped current
   alter vper dc = $per_volt
   save drive dp dn outp outn vdd#branch
-  run
+  tran 10p $&tone_end 0 20p
   let idrive = v(drive)
   let vtank = v(dp) - v(dn)
   let vout = v(outp) - v(outn)

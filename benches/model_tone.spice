@@ -7,16 +7,18 @@
 * gain, so there is no small step. The tone starts n_lead periods before t0
 * at the first step's level, so that the first step does not start from
 * rest. v(mode) drives low_gain through lg_s and v(power) drives low_power
-* through lp_s, and together they select the levels, so one alter switches
-* the whole deck. v(use_step) gates the tone. The including deck sets f0,
+* through lp_s, and together they select the levels, so one alter of Vmode
+* or Vpower, or one alterparam of gain_mode or power_mode, switches the
+* whole deck. v(use_step) gates the tone. The including deck sets f0,
 * t0, n_lead, n_per, n_steps, p_step and the three starts.
 
 .param t_step={n_per/f0}
 .param t_end={t0 + n_steps*t_step}
 .param t_begin={t0 - n_lead/f0}
 
-Vmode    mode      0  dc 0
-Vpower   power     0  dc 0
+.param gain_mode=0 power_mode=0
+Vmode    mode      0  dc {gain_mode}
+Vpower   power     0  dc {power_mode}
 Vuse     use_step  0  dc 1
 Blg      lg_s      0  v = v(mode) * v(vdd)
 Blp      lp_s      0  v = v(power) * v(vdd)

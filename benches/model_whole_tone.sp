@@ -4,6 +4,10 @@
 * The ac bench's fixture and source, with the model bench's tone, in high
 * gain, low gain and low power. Each mode's tone starts from that mode's
 * settled bias, which has the ac bench's window for its power mode.
+*
+* Each mode is brought up by alterparam and reset. An op after altering the
+* mode sources of the running circuit read -1.2 mA in low power at tt, and
+* 18 mA in low gain at ff_cold, against 4.8 and 11.7 mA from a fresh one.
 
 .param en_start={vdd} t_en=0 code=2
 .include ../spice/ribtune.spice
@@ -21,19 +25,21 @@ Vcm    cm     0      dc 0
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save sig outp outn vdd lp_s xdut.vcas xdut.steer vdd#branch
 
 foreach run 0 1 2
   set mode = high
   if $run = 1
     set mode = low
-    alter vmode dc=1
+    alterparam gain_mode=1
+    reset
   end
   if $run = 2
     set mode = lp
-    alter vmode dc=0
-    alter vpower dc=1
+    alterparam gain_mode=0
+    alterparam power_mode=1
+    reset
   end
+  save sig outp outn vdd lp_s xdut.vcas xdut.steer vdd#branch
 
   * bias window
   op
