@@ -20,13 +20,13 @@ set t0            5e-9
 # Block 1, small enough for a cubic, 6 periods a step with the last 3
 # measured, because the input network settles within three. In low power
 # the pair's gm stays flat to about -20 dBm and then rises, so its tone
-# starts 4 dB lower and its gm3 can come out of either sign.
+# starts 8 dB lower and its gm3 can come out of either sign.
 set input_periods  6
 set input_settle   3
-set input_start    -32
+set input_start    -28
 set input_start_lp -36
 set input_step     4
-set input_steps    5
+set input_steps    4
 
 # Block 2, in dB of the tank amplitude that the drive would make on the
 # linear tank, from steps of a few hundredths of a dB of compression, for
@@ -35,12 +35,13 @@ set input_steps    5
 # compresses about 5 dB earlier, so its tone starts 5 dB lower and takes a
 # seventh step for ff_cold. The tank's envelope settles with a time
 # constant of about two periods, which read the low steps' compression a
-# few hundredths of a dB high after 4 periods, so each step settles for 10
-# and is measured over the next 2. Each tone starts three periods early at
-# its first level.
+# few hundredths of a dB high after 4 periods, so each step settles for 9
+# and is measured over the last one. Windows cut that way from 14-period
+# steps at tt moved gt3 by 3 percent. Each tone starts three periods early
+# at its first level.
 set lead          3
-set tank_periods  12
-set tank_settle   10
+set tank_periods  10
+set tank_settle   9
 set tank_start    -10
 set tank_start_lp -15
 set tank_step     2.5
@@ -49,8 +50,9 @@ set tank_steps_lp 7
 
 # Short tone on the whole amplifier and on the model, from 2.5 dB below
 # the model's estimated 1 dB point to 5 dB past it, against the ac gain.
-# Each step settles for 4 periods and is measured over 2, which moved the
-# steps' gains by 0.06 dB at most against 8 periods a step.
+# Each step settles for 4 periods and is measured over 2. Windows cut that
+# way from 8-period steps at ss_cold moved each step's gain by 0.06 dB at
+# most.
 set short_periods 6
 set short_settle  4
 set short_below   2.5

@@ -42,7 +42,7 @@ foreach run 0 1 2 3
   * differential gain
   alter vsig ac=1
   alter vcm ac=0
-  ac lin 151 0.5g 2g
+  ac lin 3 899meg 901meg
   .include gain.spice
   let gain_source = db((v(outp) - v(outn)) / v(sig))
   let source_900 = 1e30

@@ -4,9 +4,10 @@
 * The ac bench's fixture, source, bias windows, gain measure and rejection,
 * in high gain, low gain, low power, and low gain in low power, each mode
 * through alterparam and reset. Noise runs in high gain at both powers.
-* Default solver on purpose, because KLU breaks .noise. Each figure is kept
-* as a string as soon as its meas has been checked, because later analyses
-* add plots.
+* Every figure is read at 900 MHz, so the ac runs hold three points around
+* it. Default solver on purpose, because KLU breaks .noise. Each figure is
+* kept as a string as soon as its meas has been checked, because later
+* analyses add plots.
 
 .param en_start={vdd} t_en=0 code=2 low=0 lp=0
 .include ../spice/ribtune.spice
@@ -62,7 +63,7 @@ foreach run 0 1 2 3
   * differential drive, and the pins' share of the source
   alter vcm ac=0
   alter vsig ac=1
-  ac lin 151 0.5g 2g
+  ac lin 3 899meg 901meg
   .include gain.spice
   let vpin = v(inp) - v(inn)
   let vsrc = v(sig)
