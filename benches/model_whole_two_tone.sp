@@ -2,7 +2,9 @@
 * model_whole_two_tone.sp  whole amplifier on transistors: two tones
 * ==========================================================================
 * The ac bench's fixture and source with the model bench's two tones, each
-* mode from its own settled bias, as in model_whole_tone.sp. The tones
+* mode from its own settled bias, brought up by alterparam and reset as in
+* model_whole_tone.sp. An op after altering the mode source of the running
+* circuit read 16 mA in low gain at tt. The tones
 * start at zero time and run for t_two. The bench sets f_low, f_high,
 * p_two, p_two_low and t_two.
 
@@ -15,7 +17,8 @@
 Vsig   sig    two    dc 0
 Vtone  tone   0      dc 0
 Vcm    cm     0      dc 0
-Vmode  mode   0      dc 0
+.param gain_mode=0
+Vmode  mode   0      dc {gain_mode}
 Vtwo   use_two  0    dc 1
 Blg    lg_s   0      v = v(mode) * v(vdd)
 Vlp    lp_s   0      dc 0
@@ -30,22 +33,21 @@ Vlp    lp_s   0      dc 0
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save sig outp outn xdut.vcas xdut.steer vdd#branch
-
 foreach low 0 1
   set mode = high
   if $low > 0
     set mode = low
-    alter vmode dc=1
+    alterparam gain_mode=1
+    reset
   end
+  save sig outp outn vdd lp_s xdut.vcas xdut.steer vdd#branch
 
   * bias window
   op
-  let idd_op = -i(vdd)
-  let vcas_op = v(xdut.vcas)
+  .include window.spice
   let steer_op = v(xdut.steer)
-  print idd_op vcas_op steer_op
-  if (idd_op < 6m) | (idd_op > 14m) | (vcas_op < vdd - 0.05) | (vcas_op > vdd + 0.01)
+  print steer_op
+  if $bias_ok = 0
     echo "bias outside its window in $mode gain: no two tones"
     quit
   end

@@ -325,31 +325,45 @@ low gain is averaged from the end of that settling to the falling edge.
 The model `model/ribtune.va` is compiled by `make model` with OpenVAF. It
 has an input resistance rin across the pins, an input-referred white noise
 voltage vn, a differential transconductance gm1 v - gm3 v^3 into a parallel
-R, L, C tank with a conductance gt3 v^3 across it, a follower gain af, and
-a common-mode path gmc into Rc in series with Lc. Its pin low_gain acts
-through a logistic function of V(low_gain) around vdd/2 (OpenVAF compiles
-transition() but does not honour it). In low gain both transconductances
-are scaled by their shares of the pair's current that reach the drains
-(share and share_cm), and the tank and common-mode load take their
-low-gain values, because M3's lower output resistance damps the tank.
+R, L, C tank with a conductance gt3 v^3 + gt5 v^5 across it, a follower
+gain af, and a common-mode path gmc into Rc in series with Lc. Its pins
+low_gain and low_power act through logistic functions of their voltages
+around vdd/2 (OpenVAF compiles transition() but does not honour it). In
+low gain both transconductances are scaled by their shares of the pair's
+current that reach the drains (share and share_cm), and the tank and
+common-mode load take their low-gain values, because M3's lower output
+resistance damps the tank. In low power every parameter that moves with
+the current (rin, vn, gm1, gm3, the tank, gt3, gt5, af, gmc, Rc, Lc and
+the output common mode) takes its low-power value, and low gain in low
+power is the product of both changes.
 
 The model bench fits rin, gm1 and gmc at 900 MHz on the input network with
 the core and bias (drains held at vdd), gm3 from a stepped tone against
 the pin voltage, and the low-gain shares from the same block with
-low_gain high. The tank is fitted in both modes from its impedance across
+low_gain high. The tank is fitted in each mode from its impedance across
 877.5 to 922.5 MHz with the buffer and the biased core as its load, and
-gt3 from a stepped differential current into dp and dn at 900 MHz. The
-followers compress before the tank, so gt3 is set where the block's
-output has fallen 1 dB. af comes from the buffer into the mixer load and
-vn from .noise of the whole amplifier. The bench composes those blocks in
-its own decks, never through `spice/ribtune.spice`, so a slip in the top
-moves the transistor gain and not the model's. It then runs one short
-stepped tone in each mode on the whole transistor amplifier and on the
-model, from 2.5 dB below the model's own estimated 1 dB point to 5 dB past
-it, each against its own ac gain, and prints ip1db_error_db, the larger of
-the two modes' differences of the 1 dB points. The row model_ip1db of
-`signoff/ribtune.toml`, the project's own, holds it to 2 dB at every
-corner.
+its odd terms from a stepped differential current into dp and dn at
+900 MHz: gt3 from the slope of the excess conductance on the low steps,
+which sets the small-signal third-order term, and gt5 so that the model
+compresses by 1 dB where the block does. A cubic alone cannot give both,
+because the followers' knee is sharper than a cubic's. af comes from the
+buffer into the mixer load and vn from .noise of the whole amplifier, and
+every block is fitted again in the low-power bias. The bench composes
+those blocks in its own decks, never through `spice/ribtune.spice`, so a
+slip in the top moves the transistor gain and not the model's. It then
+runs one short stepped tone in each of the three modes (full-power high
+gain, full-power low gain, low-power high gain) on the whole transistor
+amplifier and on the model, from 2.5 dB below the model's own estimated
+1 dB point to 5 dB past it, each against its own ac gain, and prints
+gain_error_db and ip1db_error_db, the larger of the three modes' errors.
+The row model_ip1db of `signoff/ribtune.toml`, the project's own, holds
+the 1 dB point to 2 dB at every corner. At tt the bench also runs two
+tones at 896 and 904 MHz (-30 dBm each in high gain, -20 dBm in low gain)
+on the transistors and on the model, reads IM3 at 888 and 912 MHz by a
+least-squares fit of every product up to seventh order over 125 ns
+(`rf/intermod.py`), and prints iip3_error_db, the largest difference over
+both modes and both IM3 sides, which the project's row model_iip3 holds
+to 1.5 dB.
 
 Six faults are planted, each a patch applied to a copy.
 `tests/faults/t2_reversed_dots.patch` reverses T2's secondary, so
@@ -375,7 +389,13 @@ alike, so the amplifier draws its full-power current with low_power high,
 and the sign-off shows the idd_lp row failing on the power bench.
 
 The reduction and fitting scripts under `rf/` and `scripts/netcap.py` have
-their own tests under `tests/`. The model's gain in both modes, its
+their own tests under `tests/`. Among them, `rf/power.py` recovers known
+settling times and the low-power current from a written supply waveform,
+in both orders of the two edges' settling and with the edges swapped,
+`rf/intermod.py` recovers known tone and IM3 amplitudes, `rf/absmax.py`
+takes each terminal pair against its own limit from a written model card
+(and the kit's own cards read 1.6 V for every pair), and netcap's
+coupling pairs are held to a written extraction. The model's gain in both modes, its
 rejection, IIP3 and its 1 dB point from the cubic across the tank in both
 modes are held to their formulas on the compiled model, and the fits of
 gt3 and of the low-gain shares to known answers that a factor of 2 would
