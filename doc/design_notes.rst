@@ -205,7 +205,8 @@ Each failure below was seen in the model bench and is mended in
      - None in the model, whose specification names a cubic term only.
        gm3 is fitted over -32 to -12 dBm, below where fifth-order terms
        show, and the datasheet states that the model's IIP3 covers the
-       input pair alone.
+       input pair alone. The cubic and fifth-order terms across the tank
+       that followed (F24, F37) replaced that caveat.
 
 
 5. Failures met building the gain step
@@ -351,8 +352,9 @@ is mended in the committed schematic, layout script, bench or fit.
 -------------------------------------------------------------------
 
 Each failure below was seen while lna_core's routes were redrawn for the
-supply rows and lna_bias was given the low-power mode, and is mended in
-the committed layout script, schematic or bench.
+supply rows, lna_bias was given the low-power mode and the model its
+fifth-order tank term and low-power mode, and is mended in the committed
+layout script, schematic, bench or fit.
 
 .. list-table:: Design failures in the redrawn core and the low-power mode
    :header-rows: 1
@@ -413,3 +415,72 @@ the committed layout script, schematic or bench.
        name was wrong after the ac runs and the reset.
      - The deck steps back from the integrated-noise plot with setplot
        previous.
+   * - F35
+     - The transistors' two-tone IIP3 moved by 0.5 dB between 125 ns
+       windows.
+     - At a 20 ps step limit the numerical noise around the band sat
+       about 26 dB below the IM3 product.
+     - The transistor two-tone runs at a 10 ps limit, and the IIP3 moves
+       by 0.025 dB or less between windows.
+   * - F36
+     - The tank tone's low steps read 0.04 dB too much compression.
+     - Gear's numerical damping at 20 ps steps (0.070 dB at -10 dBV at
+       tt, against 0.023 dB with trapezoidal integration).
+     - The tank deck integrates with the trapezoidal rule, and each step
+       settles for 9 periods before it is measured.
+   * - F37
+     - The first fifth-order fits put the model's IIP3 0.93 dB below the
+       transistors', or gave a negative gt3 when made to pass exactly
+       through the 1 dB point.
+     - The followers' knee is sharper than a fifth order's, so no single
+       least-squares fit serves both ends.
+     - gt3 is the slope of the low steps' excess conductance, with a free
+       offset that absorbs a few hundredths of a dB between the transient
+       and the ac run (it changes sign at ff_cold), and gt5 sets the
+       1 dB point.
+   * - F38
+     - At ss_hot_bcs the model bench stopped in the estimate step.
+     - A negative gt3 passed as two words was read by argparse as an
+       option.
+     - Every estimate argument is passed as one word, --name=value.
+   * - F39
+     - The low-gain two-tone's IM3 stood only 23 dB above the fit's
+       floor, and 18 dB under the crossed-sources fault, so the bench
+       gave no figure there.
+     - The low-gain bias was still settling in the first 30 ns of the
+       window.
+     - The tones lead the window by 60 ns, and IM3 stands 35 dB above
+       the floor.
+   * - F40
+     - The low-power input cubic fit was refused, with a residual above
+       its bound.
+     - In low power the pair's gm stays flat to about -20 dBm and then
+       rises slightly, as nearer weak inversion, so its gm3 changes sign.
+     - The low-power tone runs from -36 to -24 dBm and its gm3 may take
+       either sign. It moves the low-power 1 dB point by about 0.02 dB.
+   * - F41
+     - In the whole-amplifier tones, an operating point taken after
+       altering the mode sources of the running circuit read -1.2 mA in
+       low power at tt, 18 mA in low gain at ff_cold, and 16 mA in low
+       gain at tt in the two-tone deck, whose window check then read a
+       vector that the save list had left out and let the run go on.
+     - ngspice kept the previous mode's solution as its starting point
+       and converged elsewhere, and a window on a missing vector tests
+       nothing.
+     - Each mode is brought up by alterparam and reset, and every tone
+       deck takes the shared window of ``benches/window.spice`` with vdd
+       saved.
+   * - F42
+     - The low-power tank tone ended 3 fs before its last step, and the
+       reduction refused it.
+     - The end time passed through $& with six digits.
+     - Each mode's end time is set one 20 ps step past its last step.
+   * - F43
+     - The model bench took 231 s at ss_cold with the third mode, past
+       its 3 minutes.
+     - Three modes of block fits and short tones.
+     - ac runs of three points at 900 MHz, block 1 tones of 4 steps of
+       6 periods, tank steps of 10 periods, six tank steps (seven in low
+       power), and short tones of 6 periods. Windows cut again from
+       longer steps moved gt3 by 3 percent and each step's gain by
+       0.06 dB at most. The time step is unchanged.

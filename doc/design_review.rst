@@ -12,7 +12,9 @@ The plan was reviewed before any design work by readers who had only the
 requirements and the plan. Each finding below has a failing case worked
 through by hand calculation, and the plan was fixed before the circuit was
 drawn. No requirement was eased. The gain step was reviewed the same way
-before it was built (R16 to R20). The table gives the failing case, its
+before it was built (R16 to R20), and the supply rejection, the kit's
+safe operating limits, the low-power mode and the receive mixer before
+they were built (R21 to R25). The table gives the failing case, its
 severity, the fix and the test or run in this project that covers it.
 Figures named below come from ``signoff run signoff/ribtune.toml`` with
 lna_core, lna_buffer and lna_bias extracted unless a record is named.
@@ -241,3 +243,48 @@ lna_core, lna_buffer and lna_bias extracted unless a record is named.
        the row mirror on the core alone, 3.7 percent at tt. The planted
        fault ``tests/faults/steering_drains_on_tank.patch`` joins MG's
        drains to dp and dn and fails row gain_step.
+   * - R21
+     - The receive mixer's transient benches as first drafted cannot fit
+       the sign-off's time.
+     - serious, several rows could not be run as defined
+     - Bias settles with the LO held still, the LO and tones run only for
+       the TIAs' settling and half an IF period, read by a least-squares
+       fit, and the mismatch rows take 20 samples.
+     - Not built yet. The receive mixer and its configuration
+       ``signoff/ribtune_rx.toml`` stand in ``signoff/pending``
+       (ribtune_rx).
+   * - R22
+     - The mixer's gain budget missed its own row at the slow hot corners.
+     - serious, mix_gain fails there
+     - About 10 mS of gm, RF near 5 kohm, PMOS current-source loads and a
+       worst-corner target of 21.5 dB.
+     - Not built yet, as R21.
+   * - R23
+     - The mixer's switches had about 0.1 V of overdrive at ss_cold, and
+       the drafted way to lower the channel was reversed.
+     - serious, a weak or dead mixer at ss_cold
+     - At least 0.2 V of switch overdrive at every corner, a DC current
+       drawn out of each TIA input, and a bias window on the overdrive.
+     - Not built yet, as R21.
+   * - R24
+     - The low-power mode as drafted overran its current row, because
+       about 1.2 mA of the trial's supply did not scale with the bench
+       current.
+     - serious, idd_lp fails at tt
+     - A tt operating point at 40 uA and 100 uA showed no single branch
+       that fails to scale: the pair's ratio to the replica rises from
+       38.7 to 45.9 at the lower current (design notes, F31). The
+       replica share is set from nf_lp at ss_hot (0.4 of full power),
+       and the supply row is met by cutting the sink reference to 0.5
+       (F32), with ip1db_lp checked.
+     - ``power.idd_lp_ma`` at tt (row idd_lp) and ``noise_lp.nf_db`` at
+       every corner (row nf_lp) in ``signoff run signoff/ribtune.toml``,
+       and the planted fault ``tests/faults/low_power_inverted.patch``,
+       which fails row idd_lp.
+   * - R25
+     - The drafted chain noise left out the TIAs' noise gain, and its
+       budget figures were off by about two.
+     - serious, rx_nf could pass falsely near its limit
+     - Z_BB measured with the LO running and placed noiseless across each
+       TIA's inputs in the .noise run, with the noise gain printed.
+     - Not built yet, as R21.

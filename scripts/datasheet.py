@@ -214,7 +214,8 @@ def main():
         "sees (1+k)L and a common-mode signal (1-k)L, which detunes the tanks for supply and substrate noise. "
         "NMOS source followers drive the mixer's gates, and a replica of one pair finger sets the pair's bias "
         "from the bench current. A switched gain step takes about 11 dB off the gain for strong signals "
-        "(Section 8).",
+        "(Section 8), and a low-power mode meets the specification at under half the supply current "
+        "(Section 9).",
         "",
         f"{', '.join(extracted) or 'No cell'} {'is' if len(extracted) == 1 else 'are'} simulated from the "
         "extracted layout (capacitance only), and "
@@ -233,6 +234,7 @@ def main():
         ["ibias", "input", "100 uA pushed in by the microcontroller's bias source"],
         ["en", "input", "1 enables, 0 switches the amplifier off"],
         ["low_gain", "input", "1 selects the low-gain mode, 0 the high-gain mode"],
+        ["low_power", "input", "1 selects the low-power mode, 0 the full-power mode"],
         ["trim1, trim0", "input", "pair current 0.75, 0.875, 1.0 and 1.125 of nominal for codes 0 to 3, code 2 nominal"],
         ["vdd, vss", "supply", "1.2 V nominal"],
     ])
@@ -245,7 +247,7 @@ def main():
         ["bias current into ibias", "100 uA"],
         ["source", "100 ohm differential, centred on vss"],
         ["load", "one sg13_lv_nmos gate per output (40 um in 8 fingers, 0.13 um) and 20 fF of wire"],
-        ["en, low_gain, trim1, trim0", "driven through 1 kohm with 1 ns edges, trim code 2"],
+        ["en, low_gain, low_power, trim1, trim0", "driven through 1 kohm with 1 ns edges, trim code 2"],
     ])
 
     lines += ["", "## 4. Characteristics", "",
@@ -342,6 +344,15 @@ def main():
                     for name in crossing_names])
     lines += ["", "The first tank missed the gain row at ss_hot_bcs (14.6 dB at 880 MHz). T2 was raised to 5 nH "
               "per winding, and ss_hot_bcs became a corner of the sign-off, where every row holds."]
+    low_power = record("crossings_lp")
+    lp_picks = (("noise_lp", "nf_db", "noise figure (dB)"), ("ac_lp", "gain_min_db", "gain (dB)"),
+                ("ac_lp", "cmrr_db", "rejection (dB)"), ("sparam_lp", "s11_max_db", "S11 (dB)"),
+                ("sparam_lp", "k_min", "K"), ("p1db_lp", "ip1db_dbm", "P1dB (dBm)"))
+    lines += ["", "The low-power benches ran at the same crossings (record doc/runs/crossings_lp.txt), as the "
+              "following table gives.", ""]
+    lines += table(["crossing"] + [label for _, _, label in lp_picks],
+                   [[name] + [number(figure(low_power, bench, name, key)) for bench, key, _ in lp_picks]
+                    for name in crossing_names])
 
     lines += ["", "## 7. Recorded figures", "",
               "The figures in this section are recorded and gate nothing.", "",
@@ -393,32 +404,50 @@ def main():
         fail(f"{RUN / 'spec/model'} missing: the sign-off ran no model bench")
     model = (("gain_error_high_db", "dB", "gain error, high gain"),
              ("gain_error_low_db", "dB", "gain error, low gain"),
+             ("gain_error_lp_db", "dB", "gain error, low power"),
              ("gain_transistor_db", "dB", "gain at 900 MHz, transistors"),
              ("gain_model_db", "dB", "gain at 900 MHz, model"),
              ("gain_low_transistor_db", "dB", "low-gain gain at 900 MHz, transistors"),
              ("gain_low_model_db", "dB", "low-gain gain at 900 MHz, model"),
+             ("gain_lp_transistor_db", "dB", "low-power gain at 900 MHz, transistors"),
+             ("gain_lp_model_db", "dB", "low-power gain at 900 MHz, model"),
              ("step_transistor_db", "dB", "gain step, transistors"),
              ("step_model_db", "dB", "gain step, model"),
+             ("step_lp_transistor_db", "dB", "gain step in low power, transistors"),
+             ("step_lp_model_db", "dB", "gain step in low power, model"),
              ("cmrr_transistor_db", "dB", "common-mode rejection, transistors"),
              ("model_cmrr_db", "dB", "common-mode rejection, model"),
              ("cmrr_low_transistor_db", "dB", "low-gain rejection, transistors"),
              ("model_cmrr_low_db", "dB", "low-gain rejection, model"),
+             ("cmrr_lp_transistor_db", "dB", "low-power rejection, transistors"),
+             ("model_cmrr_lp_db", "dB", "low-power rejection, model"),
+             ("cmrr_low_lp_transistor_db", "dB", "low-gain rejection in low power, transistors"),
+             ("model_cmrr_low_lp_db", "dB", "low-gain rejection in low power, model"),
              ("ip1db_error_high_db", "dB", "1 dB point error, high gain"),
              ("ip1db_error_low_db", "dB", "1 dB point error, low gain"),
+             ("ip1db_error_lp_db", "dB", "1 dB point error, low power"),
              ("ip1db_transistor_dbm", "dBm", "input 1 dB compression, transistors, short tone"),
              ("model_ip1db_dbm", "dBm", "input 1 dB compression, model, short tone"),
              ("ip1db_low_transistor_dbm", "dBm", "low-gain 1 dB compression, transistors, short tone"),
              ("model_ip1db_low_dbm", "dBm", "low-gain 1 dB compression, model, short tone"),
-             ("iip3_dbm", "dBm", "two-tone IIP3 at 899 and 901 MHz, -40 dBm each, model"),
-             ("iip3_low_dbm", "dBm", "low-gain two-tone IIP3, -30 dBm each, model"),
+             ("ip1db_lp_transistor_dbm", "dBm", "low-power 1 dB compression, transistors, short tone"),
+             ("model_ip1db_lp_dbm", "dBm", "low-power 1 dB compression, model, short tone"),
+             ("iip3_dbm", "dBm", "two-tone IIP3 at 896 and 904 MHz, -30 dBm each, model"),
+             ("iip3_low_dbm", "dBm", "low-gain two-tone IIP3, -20 dBm each, model"),
              ("model_nf_db", "dB", "noise figure from the model's vn"),
              ("transistor_nf_db", "dB", "noise figure, transistors"),
-             ("fit_gt3_ma_v3", "mA/V3", "cubic conductance across the tank"),
+             ("model_nf_lp_db", "dB", "low-power noise figure from the model's vn"),
+             ("transistor_nf_lp_db", "dB", "low-power noise figure, transistors"),
+             ("fit_gt3_ma_v3", "mA/V3", "third-order conductance across the tank"),
+             ("fit_gt5_ma_v5", "mA/V5", "fifth-order conductance across the tank"),
              ("fit_gt3_low_ma_v3", "mA/V3", "the same in low gain"),
+             ("fit_gt5_low_ma_v5", "mA/V5", "the same in low gain"),
+             ("fit_gt3_lp_ma_v3", "mA/V3", "third-order conductance in low power"),
+             ("fit_gt5_lp_ma_v5", "mA/V5", "fifth-order conductance in low power"),
              ("fit_share", "", "low-gain share of the pair's differential current at the drains"),
              ("fit_share_cm", "", "the same for the common mode"))
     lines += ["The model bench of the sign-off prints the figures in the following table beside the rows model and "
-              "model_ip1db, in both gain modes. Its short stepped tone runs on the transistors and on the model "
+              "model_ip1db, in full-power high gain, full-power low gain and low-power high gain. Its short stepped tone runs on the transistors and on the model "
               "from 2.5 dB below the model's own 1 dB point to 5 dB past it, each against its own ac gain. The p1db "
               "benches' sweeps start from a small step instead, so their 1 dB points are given beside.", ""]
     lines += table(["figure"] + corners + ["unit", "meaning"],
@@ -430,15 +459,20 @@ def main():
                       + ["dBm", "low-gain 1 dB compression, transistors, p1db_low bench"]])
     errors = [printed("model", corner, "ip1db_error_db") for corner in corners]
     limit = rows["model_ip1db"]["max"]
-    iip3 = [printed("model", corner, "iip3_dbm") for corner in corners]
-    if max(errors) <= limit:
-        lines += ["", f"The model's 1 dB point lies within {max(errors):.2f} dB of the transistors' in both modes at "
-                  f"every corner (row model_ip1db, at most {limit:g} dB), because its cubic across the tank is fitted "
-                  "where the drains and followers compress. Its two-tone IIP3 of "
-                  f"{min(iip3):.1f} to {max(iip3):.1f} dBm in high gain therefore stands for the whole amplifier."]
-    else:
-        lines += ["", f"The model's 1 dB point misses the transistors' by up to {max(errors):.2f} dB (row model_ip1db, "
-                  f"at most {limit:g} dB), so its two-tone IIP3 does not yet stand for the whole amplifier."]
+    iip3_limit = rows["model_iip3"]["max"]
+    two_tone = {name: printed("model", "tt", name) for name in (
+        "iip3_dbm", "iip3_transistor_dbm", "iip3_low_dbm", "iip3_low_transistor_dbm", "iip3_error_db")}
+    lines += ["", f"The model's 1 dB point lies within {max(errors):.2f} dB of the transistors' in the three modes at "
+              f"every corner (row model_ip1db, at most {limit:g} dB). At tt the bench also runs two tones at 896 and "
+              "904 MHz on the transistors and on the model, and reads IM3 by a least-squares fit of every product "
+              f"up to seventh order. The transistors' IIP3 is {two_tone['iip3_transistor_dbm']:.1f} dBm in high gain "
+              f"and {two_tone['iip3_low_transistor_dbm']:.1f} dBm in low gain, the model's "
+              f"{two_tone['iip3_dbm']:.1f} and {two_tone['iip3_low_dbm']:.1f} dBm, so they agree within "
+              f"{two_tone['iip3_error_db']:.2f} dB (row model_iip3, at most {iip3_limit:g} dB, tt only). The "
+              "fifth-order term across the tank is what brings the model's IIP3 to the amplifier's, because the "
+              "followers' knee is sharper than a cubic's."]
+    if max(errors) > limit or two_tone["iip3_error_db"] > iip3_limit:
+        lines += ["", "A model row misses here, so the model's IIP3 does not stand for the whole amplifier."]
 
     netcap = record("netcap")["netcap"]["tt"]
     lines += ["", "### 7.5 Drawn core", "",
@@ -447,7 +481,23 @@ def main():
     lines += table(["pair", "first net (fF)", "second net (fF)", "difference (%)"], [
         [f"{first}, {second}", number(netcap[f"cap_{first}_ff"]), number(netcap[f"cap_{second}_ff"]),
          number(netcap[f"cap_{key}_diff_pct"], 2)]
-        for key, first, second in (("g", "gp", "gn"), ("s", "sp", "sn"), ("d", "dp", "dn"))])
+        for key, first, second in (("g", "gp", "gn"), ("s", "sp", "sn"), ("d", "dp", "dn"), ("x1", "x1p", "x1n"))])
+    printed_lines = [VALUE.match(line) for line in (RECORDS / "netcap.txt").read_text().splitlines()]
+    couplings = [(match[1], float(match[2])) for match in printed_lines if match and match[1].startswith("cc_")]
+    pairs = [couplings[index:index + 3] for index in range(0, len(couplings) - 2, 3)
+             if couplings[index + 2][0].endswith("_diff_ff")]
+    worst = dict(couplings)
+    if not pairs or "cc_worst_ratio" not in worst or "cc_shared_worst_ratio" not in worst:
+        fail("doc/runs/netcap.txt holds no coupling pairs")
+    lines += ["", "Supply ripple reaches both halves' x1, dp and dn nets as common mode, so every mirrored pair of "
+              "couplings between the halves' nets must agree within 10 percent or 0.5 fF, whichever is larger "
+              "(row coupling of signoff/lna_core.toml). The following table gives each pair from the same record.", ""]
+    lines += table(["coupling", "value (fF)", "mirror image", "value (fF)", "difference (fF)"],
+                   [[first[3:-3].replace("_", " to "), number(first_value), second[3:-3].replace("_", " to "),
+                     number(second_value), number(difference, 3)]
+                    for (first, first_value), (second, second_value), (_, difference) in pairs])
+    lines += ["", f"The largest difference uses {worst['cc_worst_ratio']:.2f} of its allowance between the halves' "
+              f"nets, and {worst['cc_shared_worst_ratio']:.2f} for each half's nets against the shared nets."]
     lines += ["", "The capacitance-only extraction leaves out the gate resistance. Each 5 um finger is contacted at "
               "both ends, about 22 ohm as a distributed gate, so each 40-finger half carries about 0.6 ohm, which "
               "costs about 0.05 dB of noise figure."]
@@ -475,11 +525,37 @@ def main():
                    [[f"{bench}.{name}"] + [number(printed(bench, corner, name)) for corner in corners] + [unit, meaning]
                     for bench, name, unit, meaning in step_figures])
 
+    lines += ["", "## 9. Low-power mode", "",
+              "The pin low_power selects a mode that meets the specification at under half the supply current. "
+              "lna_bias then cuts three of the five output legs of the replica mirror and four of the eight units "
+              "of the followers' sink reference, so the pair runs at 0.4 and the followers at 0.5 of their "
+              "full-power current from the same 100 uA bench current, and the trims act as fractions of either "
+              "mode's current. lna_core and lna_buffer are unchanged. The low-power rows are given with the "
+              "others in Section 4, and the noise figure at ss_hot is the binding one.", "",
+              "The benches of the sign-off print the figures in the following table beside the low-power rows. "
+              "The power bench enables the amplifier from rest with no tone, raises low_power at 1 us and lowers "
+              "it at 3 us. Low gain in low power is recorded only.", ""]
+    lp_figures = (("power", "idd_lp_ma", "mA", "supply current in low power"),
+                  ("power", "idd_full_ma", "mA", "supply current in full power, same run"),
+                  ("power", "settle_rise_ns", "ns", "settling within 2 % after low_power rises"),
+                  ("power", "settle_fall_ns", "ns", "settling within 2 % after low_power falls"),
+                  ("ac_lp", "gain_step_db", "dB", "gain step in low power"),
+                  ("ac_lp", "cmrr_low_db", "dB", "low-gain rejection in low power"),
+                  ("ac_lp", "supply_dm_db", "dB", "supply ripple to differential output in low power"),
+                  ("p1db_lp", "m3_vds_peak_v", "V", "M3 peak Vds at the low-power 1 dB step"),
+                  ("p1db_lp", "sink_vds_min_v", "V", "sinks' lowest Vds at the low-power 1 dB step"),
+                  ("sparam_lp", "k_cm_min", "", "common-mode Rollett K in low power"))
+    lines += table(["figure"] + corners + ["unit", "meaning"],
+                   [[f"{bench}.{name}"] + [number(printed(bench, corner, name)) for corner in corners] + [unit, meaning]
+                    for bench, name, unit, meaning in lp_figures])
+    lines += ["", "The curves below give the gain and the noise figure across the band in both power modes at the "
+              "five corners (`make plots`).", "", "![gain and noise figure in both power modes](plots/power_modes.png)"]
+
     cold_hot = [corner["name"] for corner in corner_list if corner["temp"] in (-40, 85)]
     ratings = {name: absolute_maximum(name, corners if name != "absmax_off" else cold_hot)
                for name, _ in ABSMAX}
     limits = sorted({limit for found, _ in ratings.values() for _, _, _, limit in found.values()})
-    lines += ["", "## 9. Absolute maximum input", "",
+    lines += ["", "## 10. Absolute maximum input", "",
               "The absolute maximum input is the highest step of a 900 MHz tone, stepped in 2 dB of available "
               "power from the 100 ohm source, at which no device of lna_core or lna_buffer passes the kit's safe "
               "operating limit between any two of its terminals. The kit's sg13_lv model cards state those limits "
@@ -505,20 +581,30 @@ def main():
         body.append([label, f"{lowest:g}", ", ".join(setting), causes, f"doc/runs/{name}.txt"])
         commands += run
     lines += table(["mode", "absolute maximum input (dBm)", "corner", "first past its limit", "record"], body)
+    high, _ = ratings["absmax"]
+    for corner, (level, _, _, _) in sorted(high.items()):
+        compression = printed("p1db", corner, "ip1db_dbm")
+        if compression > level:
+            lines += ["", f"At {corner} in high gain a device passes the kit's limit above {level:g} dBm, below the "
+                      f"1 dB point of {compression:.1f} dBm (p1db bench), so the amplifier reaches compression "
+                      "there only past the kit's limit. This is a limit of use: a strong signal calls for the "
+                      "low-gain mode, which is rated "
+                      f"{ratings['absmax_low'][0][corner][0] - level:g} dB higher at that corner."]
     lines += ["", "The records were made by the commands below (`make records`).", "", "```"] + commands + ["```"]
 
-    lines += ["", "## 10. Stability and start-up", "",
+    lines += ["", "## 11. Stability and start-up", "",
               "ribtune has no feedback amplifier and no self-biased block. The pair's bias is mirrored from the "
               "bench current through the replica, so it needs no start-up circuit. Differential stability is the "
               "row k, with mu beside it. Common-mode stability is shown by the common-mode Rollett K of the same "
               "four-port (Section 7.1), and by the function bench, which enables the amplifier from rest at every "
               "corner, checks that the gates have settled to within 1 mV of rg at 0.9 us, and then measures the "
               "gain of a 900 MHz tone. That bench is also the start-up check from en.",
-              "", "## 11. Curves", "",
+              "", "## 12. Curves", "",
               "The curves below are made by `make plots` from simulations at the five corners of the sign-off, "
               "and the layout pictures by `make layout-png`.", "",
               "![gain and match](plots/gain_s11.png)", "",
               "![gain and match in both gain modes](plots/gain_modes.png)", "",
+              "![gain and noise figure in both power modes](plots/power_modes.png)", "",
               "![noise figure](plots/noise.png)", "",
               "![compression](plots/compression.png)", "",
               "![rejection](plots/cmrr.png)", "",

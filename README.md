@@ -414,11 +414,11 @@ cannot find.
 | file | contents |
 |---|---|
 | `doc/datasheet.md` | pins, conditions, every row at every corner with its source, corners, crossings, recorded figures, absolute maximum input, stability and start-up, curves, written by `make datasheet` |
-| `doc/design_review.rst` | review findings R1 to R20 and the test or run covering each |
+| `doc/design_review.rst` | review findings R1 to R25 and the test or run covering each |
 | `doc/design_notes.rst` | design failures met, with cause and fix |
 | `doc/crossings.rst` | the crossings of the corner ranges, which bench stands for which block, and their results |
 | `doc/runs/` | recorded runs outside CI, written by `make records`, with each bench's run time in `run_times.txt` |
-| `doc/plots/` | gain and S11 (also in both gain modes), noise figure, compression and rejection at the five corners (`make plots`), and the layouts of lna_core, lna_buffer and lna_bias (`make layout-png`) |
+| `doc/plots/` | gain and S11 (also in both gain modes), gain and noise figure in both power modes, noise figure, compression and rejection at the five corners (`make plots`), and the layouts of lna_core, lna_buffer and lna_bias (`make layout-png`) |
 | `signoff/pending` | every row, part and fault not met or not built yet |
 
 ## 6. References
