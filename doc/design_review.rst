@@ -17,7 +17,9 @@ safe operating limits, the low-power mode and the receive mixer before
 they were built (R21 to R25). The table gives the failing case, its
 severity, the fix and the test or run in this project that covers it.
 Figures named below come from ``signoff run signoff/ribtune.toml`` with
-lna_core, lna_buffer and lna_bias extracted unless a record is named.
+lna_core, lna_buffer and lna_bias extracted unless a record is named. The
+figures of R1 to R20 were taken before the core's routes were redrawn
+and the low-power mode added, and the datasheet gives the present ones.
 
 .. list-table:: Review findings
    :header-rows: 1
@@ -277,10 +279,12 @@ lna_core, lna_buffer and lna_bias extracted unless a record is named.
        replica share is set from nf_lp at ss_hot (0.4 of full power),
        and the supply row is met by cutting the sink reference to 0.5
        (F32), with ip1db_lp checked.
-     - ``power.idd_lp_ma`` at tt (row idd_lp) and ``noise_lp.nf_db`` at
-       every corner (row nf_lp) in ``signoff run signoff/ribtune.toml``,
-       and the planted fault ``tests/faults/low_power_inverted.patch``,
-       which fails row idd_lp.
+     - ``power.idd_lp_ma`` at tt (row idd_lp), 4.79 mA, and
+       ``noise_lp.nf_db`` at every corner (row nf_lp), 4.32 dB worst at
+       ss_hot, about 0.13 dB under the limit once the gate resistance is
+       counted, with ``p1db_lp.ip1db_dbm`` (row ip1db_lp) at -20.6 dBm
+       worst. The planted fault ``tests/faults/low_power_inverted.patch``
+       fails row idd_lp.
    * - R25
      - The drafted chain noise left out the TIAs' noise gain, and its
        budget figures were off by about two.

@@ -274,6 +274,12 @@ def main():
               f"{min(mismatch):.2f} and {max(mismatch):.2f} dB (limit at least {rows['cmrr_mismatch']['min']:g} dB), "
               f"the differential gain imbalance between {min(imbalance):.4f} and {max(imbalance):.4f} dB, and the "
               f"phase error between {min(phase):.3f} and {max(phase):.3f} degrees."]
+    supply_samples = [float(entry["value"]) for entry in values.get("supply_mismatch", [])]
+    if not supply_samples:
+        fail("the sign-off has no supply_mismatch samples")
+    lines += ["", f"Over the same samples the supply ripple reaches the differential output at "
+              f"{min(supply_samples):.1f} to {max(supply_samples):.1f} dB (row supply_mismatch, at most "
+              f"{rows['supply_mismatch']['max']:g} dB)."]
 
     mirror = {entry["where"]: float(entry["value"]) for entry in core_values.get("mirror", [])}
     if not mirror:
@@ -285,6 +291,11 @@ def main():
     lines += table(["row", "limit"] + list(mirror) + ["unit", "source"],
                    [["mirror", f"at most {core_row['max']:g}"] + [number(value) for value in mirror.values()]
                     + [core_row["unit"], "extracted layout"]])
+    coupling = [float(entry["value"]) for entry in core_values.get("coupling", [])]
+    if not coupling:
+        fail("the drawn core's sign-off has no coupling row")
+    lines += ["", f"The core's own row coupling holds the largest mirrored coupling difference to its allowance "
+              f"of 10 percent or 0.5 fF: {max(coupling):.2f} of it (at most 1, extracted layout, Section 7.5)."]
     lines += ["", f"The drawn core measures {core_report['figures']['lna_core.area_um2']:.0f} um2 and carries "
               f"{core_report['figures']['lna_core.wiring_fF']:.0f} fF of extracted wiring capacitance."]
 
@@ -370,9 +381,8 @@ def main():
     lines += table(["figure"] + corners + ["unit", "meaning"],
                    [[f"{bench}.{name}"] + [number(printed(bench, corner, name)) for corner in corners] + [unit, meaning]
                     for bench, name, unit, meaning in recorded])
-    supply = samples("ac", "supply_dm_db")
-    lines += ["", f"Over the 30 mismatch samples at tt, the supply ripple reaches the differential output at "
-              f"{min(supply):.1f} to {max(supply):.1f} dB."]
+    lines += ["", "The supply's gain to the differential output is also held by the rows supply and "
+              "supply_mismatch (Section 4)."]
 
     imbalance = record("ac_imbalance")
     lines += ["", "### 7.2 Transformer winding imbalance", "",
@@ -581,15 +591,18 @@ def main():
         body.append([label, f"{lowest:g}", ", ".join(setting), causes, f"doc/runs/{name}.txt"])
         commands += run
     lines += table(["mode", "absolute maximum input (dBm)", "corner", "first past its limit", "record"], body)
-    high, _ = ratings["absmax"]
-    for corner, (level, _, _, _) in sorted(high.items()):
-        compression = printed("p1db", corner, "ip1db_dbm")
-        if compression > level:
-            lines += ["", f"At {corner} in high gain a device passes the kit's limit above {level:g} dBm, below the "
-                      f"1 dB point of {compression:.1f} dBm (p1db bench), so the amplifier reaches compression "
-                      "there only past the kit's limit. This is a limit of use: a strong signal calls for the "
-                      "low-gain mode, which is rated "
-                      f"{ratings['absmax_low'][0][corner][0] - level:g} dB higher at that corner."]
+    for name, bench, label in (("absmax", "p1db", "high gain"), ("absmax_lp", "p1db_lp", "low power")):
+        early = [(corner, level, printed(bench, corner, "ip1db_dbm"))
+                 for corner, (level, _, _, _) in ratings[name][0].items()
+                 if printed(bench, corner, "ip1db_dbm") > level]
+        if early:
+            cases = "; ".join(f"{corner}, rated {level:g} dBm against a 1 dB point of {compression:.1f} dBm "
+                              f"({bench} bench), low gain rated "
+                              f"{ratings['absmax_low'][0][corner][0] - level:g} dB higher"
+                              for corner, level, compression in early)
+            lines += ["", f"In {label} a device passes the kit's limit before the amplifier compresses at these "
+                      f"corners: {cases}. There the amplifier reaches its 1 dB point only past the kit's limit. "
+                      "This is a limit of use, and the low-gain mode is the one for strong signals."]
     lines += ["", "The records were made by the commands below (`make records`).", "", "```"] + commands + ["```"]
 
     lines += ["", "## 11. Stability and start-up", "",

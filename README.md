@@ -53,28 +53,31 @@ that mode too, with the noise figure at ss_hot as the binding row.
 The table below gives the worst value of each row of the specification
 over its five corners (tt, ss_hot, ss_cold, ff_cold and ss_hot_bcs, the
 crossing where the first tank lost its gain), from `signoff run
-signoff/ribtune.toml` (the `make signoff` target, run by `.ci/run`) on
-2026-12-23. In that run lna_core, lna_buffer and lna_bias are simulated
-from their extracted layouts (capacitance only), and lna_input and
-lna_tank from their schematic netlists with the kit's passives, junction
-areas and the estimated wire loads from the drawn blocks' edges to the
-transformers and coils, so every source below is the three extracted
-blocks with the two passive blocks on their schematics.
+signoff/ribtune.toml` as `.ci/run` ran it on a fresh clone on 2026-12-24.
+In that run lna_core, lna_buffer and lna_bias are simulated from their
+extracted layouts (capacitance only), and lna_input and lna_tank from
+their schematic netlists with the kit's passives, junction areas and the
+estimated wire loads from the drawn blocks' edges to the transformers and
+coils, so every source below is the three extracted blocks with the two
+passive blocks on their schematics.
 
 | row | limit | worst | where |
 |---|---|---|---|
-| gain of a -40 dBm tone, enabled from rest (function_tt) | at least 15 dB | 23.26 dB | tt |
-| the same at every corner (function) | at least 15 dB | 19.25 dB | ss_hot |
-| differential gain, 880 to 920 MHz | at least 15 dB | 18.37 dB | ss_hot |
-| noise figure at 900 MHz | at most 4.5 dB | 3.00 dB | ss_hot |
-| differential S11, 880 to 920 MHz | at most -8 dB | -14.0 dB | ss_hot_bcs |
+| gain of a -40 dBm tone, enabled from rest (function_tt) | at least 15 dB | 23.31 dB | tt |
+| the same at every corner (function) | at least 15 dB | 19.33 dB | ss_hot |
+| differential gain, 880 to 920 MHz | at least 15 dB | 18.47 dB | ss_hot |
+| noise figure at 900 MHz | at most 4.5 dB | 2.99 dB | ss_hot |
+| differential S11, 880 to 920 MHz | at most -8 dB | -13.9 dB | ss_hot_bcs |
 | common-mode rejection at 900 MHz | at least 20 dB | 35.6 dB | ss_hot |
 | the same over 30 mismatch samples | at least 20 dB | 39.8 dB | tt |
-| input 1 dB compression | at least -25 dBm | -18.7 dBm | ss_cold |
-| Rollett K, 0.1 to 10 GHz | above 1 | 132 | ff_cold |
-| supply current | at most 12 mA | 9.98 mA | tt |
-| model against transistors, gain at 900 MHz, the larger of both modes | at most 1 dB | 0.31 dB | ff_cold |
-| model against transistors, input 1 dB point, the larger of both modes (the project's row model_ip1db) | at most 2 dB | 0.52 dB | ss_hot |
+| input 1 dB compression | at least -25 dBm | -18.9 dBm | ss_cold |
+| Rollett K, 0.1 to 10 GHz | above 1 | 131 | ff_cold |
+| supply current | at most 12 mA | 10.01 mA | tt |
+| supply ripple to the differential output at 900 MHz (supply) | at most -40 dB | -68.1 dB | ss_cold |
+| the same over 30 mismatch samples (supply_mismatch) | at most -34 dB | -44.3 dB | tt |
+| model against transistors, gain at 900 MHz, the larger of the three modes | at most 1 dB | 0.32 dB | ff_cold |
+| model against transistors, input 1 dB point, the larger of the three modes (the project's row model_ip1db) | at most 2 dB | 0.38 dB | tt |
+| model against transistors, two-tone IIP3, both gain modes (the project's row model_iip3, tt only) | at most 1.5 dB | 0.58 dB | tt |
 | stretch: noise figure at tt | at most 3.5 dB | 1.82 dB | tt |
 | stretch: common-mode rejection | at least 30 dB | 35.6 dB | ss_hot |
 
@@ -83,55 +86,80 @@ following table gives.
 
 | row | limit | worst | where |
 |---|---|---|---|
-| gain step at 900 MHz (gain_step) | 10 to 14 dB | 10.51 dB (up to 11.74 dB) | ss_hot |
+| gain step at 900 MHz (gain_step) | 10 to 14 dB | 10.57 dB (up to 11.70 dB) | ss_hot |
 | common-mode rejection at 900 MHz (cmrr_low) | at least 20 dB | 34.4 dB | ss_hot_bcs |
-| noise figure at 900 MHz (nf_low) | at most 12 dB | 8.32 dB | ss_hot |
+| noise figure at 900 MHz (nf_low) | at most 12 dB | 8.30 dB | ss_hot |
 | differential S11, 880 to 920 MHz (s11_low) | at most -8 dB | -12.9 dB | ss_hot_bcs |
-| Rollett K, 0.1 to 10 GHz (k_low) | above 1 | 1493 | ff_cold |
-| input 1 dB compression (ip1db_low) | at least -10 dBm | -7.88 dBm | ss_cold |
+| Rollett K, 0.1 to 10 GHz (k_low) | above 1 | 1481 | ff_cold |
+| input 1 dB compression (ip1db_low) | at least -10 dBm | -7.93 dBm | ss_cold |
 | settling after a low_gain edge (switch) | at most 100 ns | 15.6 ns | ss_hot |
-| supply current in low gain (idd_low) | at most 12 mA | 10.37 mA | tt |
+| supply current in low gain (idd_low) | at most 12 mA | 10.40 mA | tt |
 
-The sign-off ends SIGNOFF PASS, and `signoff/pending` is empty. Each
-drawn block is also judged alone by its own configuration, and each ends
-SIGNOFF PASS in the same `make signoff` with zero DRC errors and an LVS
-match, as the following table gives.
+The low-power rows hold at the same five corners in the same run, in
+high gain, as the following table gives.
+
+| row | limit | worst | where |
+|---|---|---|---|
+| noise figure at 900 MHz (nf_lp) | at most 4.5 dB | 4.32 dB | ss_hot |
+| differential gain, 880 to 920 MHz (gain_lp) | at least 15 dB | 15.99 dB | ss_hot |
+| common-mode rejection at 900 MHz (cmrr_lp) | at least 20 dB | 37.3 dB | ss_hot |
+| differential S11, 880 to 920 MHz (s11_lp) | at most -8 dB | -12.0 dB | ss_cold |
+| Rollett K, 0.1 to 10 GHz (k_lp) | above 1 | 177 | ff_cold |
+| input 1 dB compression (ip1db_lp) | at least -25 dBm | -20.6 dBm | ss_cold |
+| supply current in low power (idd_lp) | at most 5 mA | 4.79 mA | tt |
+| settling after a low_power edge (power) | at most 1000 ns | 430 ns | ss_cold |
+
+The noise figure in low power has 0.18 dB of margin at ss_hot, which is
+the mode's binding row, as the review of the plan expected. Low gain in
+low power is recorded only: its step is 10.3 to 11.3 dB and its rejection
+36.8 to 42.4 dB over the five corners (ac_lp).
+
+The sign-off ends SIGNOFF PASS. `signoff/pending` lists only the receive
+chain's configuration, whose limits are copied but which is later work.
+Each drawn block is also judged alone by its own configuration, and each
+ends SIGNOFF PASS in the same run with zero DRC errors and an LVS match,
+as the following table gives.
 
 | configuration | row | limit | worst | where |
 |---|---|---|---|---|
 | `signoff/lna_core.toml` | mirror error, 100 uA into the replica | at most 15 % | 9.0 % | ss_hot |
+| `signoff/lna_core.toml` | largest mirrored coupling difference over its allowance (the project's row coupling) | at most 1 | 0.38 | extraction |
 | `signoff/lna_buffer.toml` | buffer gain into the mixer load | at least -2.5 dB | -1.94 dB | ss_hot |
-| `signoff/lna_bias.toml` | largest trim-code deviation | at most 10 % | 6.57 % | ff_cold |
+| `signoff/lna_bias.toml` | largest trim-code deviation, both power modes | at most 10 % | 7.31 % | ff_cold |
 
 The first drawing of lna_buffer put about 283 fF of wiring on each output
 and took the whole amplifier's 1 dB point from -17.6 to -22.8 dBm at
 ss_cold, while the buffer's own gain row passed (design notes, F23). The
 committed drawing carries 51 fF on each output, and the p1db bench gives
--18.7 dBm at ss_cold, against -17.6 dBm in the previous sign-off with the
-schematic buffer and bias and a sweep of 20 periods a step.
+-18.9 dBm at ss_cold.
 
 The Verilog-A model `model/ribtune.va` takes its parameters from block
-benches at each corner, in both gain modes. It agrees with the
-transistors on gain at 900 MHz within 0.31 dB in high gain and 0.03 dB
-in low gain, on the gain step within 0.28 dB, and on the
-input 1 dB point within 0.49 dB in high gain and 0.52 dB in low
-gain. Its common-mode rejection reads 1.1 to 2.0 dB below the
-transistors' in both modes. With its cubic across the tank fitted where the drains and
-followers compress, its two-tone IIP3 stands for the whole amplifier:
--11.7 to -7.0 dBm in high gain and -0.6 to +2.9 dBm in low gain (899 and 901 MHz,
--40 dBm and -30 dBm each). The datasheet gives every figure at every
-corner.
+benches at each corner, in full-power high gain, full-power low gain and
+low-power high gain. In the same run it agrees with the transistors on
+gain at 900 MHz within 0.32 dB in high gain, 0.03 dB in low gain and
+0.30 dB in low power, on the gain step within 0.29 dB, and on the input
+1 dB point within 0.25, 0.38 and 0.22 dB in the three modes. Its
+common-mode rejection reads 1.0 to 2.0 dB below the transistors' in every
+mode. With third- and fifth-order terms across the tank, fitted where the
+drains and followers compress, its two-tone IIP3 stands for the whole
+amplifier: at tt the transistors give -5.5 dBm in high gain and 5.7 dBm
+in low gain (896 and 904 MHz, -30 dBm and -20 dBm each), and the model
+agrees within 0.58 dB. Over the five corners the model gives -9.3 to
+-3.5 dBm in high gain and 2.1 to 6.0 dBm in low gain. The datasheet
+gives every figure at every corner.
 
 The extraction leaves out the gate resistance. Each 5 um finger is
 contacted at both ends, about 22 ohm as a distributed gate, so each
 40-finger half carries about 0.6 ohm, which costs about 0.05 dB of noise
-figure. The worst noise figure of 3.00 dB leaves 1.5 dB to the limit.
+figure. The worst noise figure of 2.99 dB leaves 1.5 dB to the limit, and
+the low-power mode's 4.32 dB leaves 0.18 dB, about 0.13 dB once the
+gate resistance is counted.
 
 The transformer is what holds the rejection. The recorded run
 `doc/runs/ac_uncoupled.txt` replaces T1 and T2 by uncoupled coils of 1.8L
-at the same winding Q, and the rejection falls from 39.9 to 12.3 dB at tt
-and from 35.7 to 9.2 dB at ss_hot (against `doc/runs/ac_coupled.txt`),
-while the gain falls by 1.1 to 3.8 dB for the lower Q of the longer spirals.
+at the same winding Q, and the rejection falls from 40.0 to 12.3 dB at tt
+and from 35.6 to 9.1 dB at ss_hot (against `doc/runs/ac_coupled.txt`),
+while the gain falls by 1.2 to 3.7 dB for the lower Q of the longer spirals.
 
 Each block's shortest bench was also run at the crossings of the corner
 ranges (`make crossings`, `doc/crossings.rst`, record
