@@ -7,13 +7,11 @@ import argparse
 import numpy as np
 
 import wrdata
-from settle import edges, mean_over
+from settle import mean_over, single_pulse
 from wrdata import DataError
 
 COLUMNS   = ("vlp", "idd")
 SETTLE    = 0.02
-# low_power swings the whole supply, so anything under this never switched
-MIN_SWING = 0.5
 
 
 def settling_time(time, idd, final, start, stop):
@@ -52,18 +50,7 @@ def main(argv=None):
     vlp, idd = (vectors[name] for name in COLUMNS)
 
     # low_power edges
-    swing = vlp.max() - vlp.min()
-    if swing < MIN_SWING:
-        raise DataError(f"{args.file}: vlp swings {swing:.3g} V, low_power never switched")
-    rising, falling = edges(time, vlp)
-    if len(rising) != 1 or len(falling) != 1:
-        raise DataError(
-            f"{args.file}: vlp has {len(rising)} rising and {len(falling)} falling edges, "
-            "exactly one of each expected")
-    rise, fall = rising[0], falling[0]
-    if fall < rise:
-        raise DataError(
-            f"{args.file}: vlp falls at {fall * 1e9:.2f} ns before it rises at {rise * 1e9:.2f} ns")
+    rise, fall = single_pulse(args.file, time, vlp, "vlp", "low_power")
 
     # final current of each state
     states = (("full power", time[0], rise), ("low power", rise, fall), ("full power", fall, time[-1]))

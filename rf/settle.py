@@ -29,6 +29,23 @@ def edges(time, level):
     return rising, falling
 
 
+def single_pulse(path, time, level, column, pin):
+    """Rising and falling half-swing times of a pin raised once and lowered once."""
+    swing = level.max() - level.min()
+    if swing < MIN_SWING:
+        raise DataError(f"{path}: {column} swings {swing:.3g} V, {pin} never switched")
+    rising, falling = edges(time, level)
+    if len(rising) != 1 or len(falling) != 1:
+        raise DataError(
+            f"{path}: {column} has {len(rising)} rising and {len(falling)} falling edges, "
+            "exactly one of each expected")
+    rise, fall = rising[0], falling[0]
+    if fall < rise:
+        raise DataError(
+            f"{path}: {column} falls at {fall * 1e9:.2f} ns before it rises at {rise * 1e9:.2f} ns")
+    return rise, fall
+
+
 def period_amplitudes(time, signal, freq, start, stop):
     """Tone amplitude in each whole period from start, with each period's end."""
     period = 1.0 / freq
@@ -73,18 +90,7 @@ def main(argv=None):
     vout, vlg, idd = (vectors[name] for name in COLUMNS)
 
     # low_gain edges
-    swing = vlg.max() - vlg.min()
-    if swing < MIN_SWING:
-        raise DataError(f"{args.file}: vlg swings {swing:.3g} V, low_gain never switched")
-    rising, falling = edges(time, vlg)
-    if len(rising) != 1 or len(falling) != 1:
-        raise DataError(
-            f"{args.file}: vlg has {len(rising)} rising and {len(falling)} falling edges, "
-            "exactly one of each expected")
-    rise, fall = rising[0], falling[0]
-    if fall < rise:
-        raise DataError(
-            f"{args.file}: vlg falls at {fall * 1e9:.2f} ns before it rises at {rise * 1e9:.2f} ns")
+    rise, fall = single_pulse(args.file, time, vlg, "vlg", "low_gain")
 
     # final amplitude of each state
     period = 1.0 / args.freq
