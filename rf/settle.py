@@ -13,7 +13,7 @@ from wrdata import DataError
 
 COLUMNS    = ("vout", "vlg", "idd")
 SETTLE_DB  = 1.0
-# low_gain swings the whole supply, so anything under this never switched
+# a mode pin swings the whole supply, so anything under this never switched
 MIN_SWING  = 0.5
 
 
