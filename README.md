@@ -113,8 +113,8 @@ The noise figure in low power has 0.18 dB of margin at ss_hot, which is
 the mode's binding row, as the review of the plan expected. The
 specification holds the noise figure at 900 MHz only. At the band edge of
 920 MHz and ss_hot the low-power mode reads 4.53 dB, just past 4.5 dB,
-against 3.1 dB in full power (curves bench, `make plots`), because the
-input match and the tank move with the lower current. Low gain in
+against 3.1 dB in full power (curves bench, `make plots`). No row holds
+the band edge, and its cause in low power has not been analysed. Low gain in
 low power is recorded only: its step is 10.3 to 11.3 dB and its rejection
 36.8 to 42.4 dB over the five corners (ac_lp).
 
