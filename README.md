@@ -189,12 +189,14 @@ table.
 | high gain, low power | -24 dBm | ff_cold | M3 drain to bulk |
 | disabled, en low | +6 dBm | ff_cold, ss_hot_bcs | M1 gate to source |
 
-T2's centre holds the cascodes' drains at vdd (1.32 V at ff_cold), and
-the tank swings about it, so at ff_cold in high gain the drains pass the
-kit's limit at -24 dBm, before the amplifier compresses (its 1 dB point
-there lies near -18 dBm). This is a limit of use: above -26 dBm the
-high-gain mode must not be selected, and the low-gain mode is the one for
-strong signals, rated 12 dB higher.
+T2's centre holds the cascodes' drains at vdd, and the tank swings about
+it, so in high gain the drains pass the kit's limit before the amplifier
+compresses at two corners: at tt the rating is -20 dBm against a 1 dB
+point of -17.1 dBm, and at ff_cold -26 dBm against -17.7 dBm (p1db bench
+of the same sign-off). The low-power mode does the same at ff_cold
+(-24 dBm against -19.4 dBm). This is a limit of use: above those levels
+the high-gain mode must not be selected, and the low-gain mode is the one
+for strong signals, rated 10 to 12 dB higher.
 
 Each bench's run time on one core with the three blocks extracted is
 recorded in `doc/runs/run_times.txt`, made while no other run used the
