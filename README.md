@@ -199,11 +199,20 @@ the high-gain mode must not be selected, and the low-gain mode is the one
 for strong signals, rated 10 to 12 dB higher.
 
 Each bench's run time on one core with the three blocks extracted is
-recorded in `doc/runs/run_times.txt`, made while no other run used the
-machine. The drawn buffer and bias more than doubled the transient
-benches' times, so their periods were cut (design notes, F26), never their
-time step. At ss_cold the switch bench takes 121 s,
-the function and model benches 117 s each, p1db 106 s and p1db_low 99 s.
+recorded in `doc/runs/run_times.txt`. That record was made while
+`make plots` shared the machine for part of its run, so its times may
+read somewhat high. The drawn buffer and bias more than doubled the
+transient benches' times, so their periods were cut (design notes, F26),
+never their time step, and the model bench's third mode was shortened the
+same way (F43). At ss_cold the model bench takes 184 s, the function
+bench 141 s, p1db 136 s, p1db_low 127 s, the switch bench 125 s,
+p1db_lp 114 s and the power bench 23 s. At tt the model bench takes
+450 s, because it also runs the transistors' two tones there (about
+three minutes of it). The record lists the model bench at ss_cold with a
+non-zero exit: `signoff sim --corner ss_cold` asks every row of the
+bench at that corner, and the row model_iip3 has a figure at tt alone,
+so it reads as not measured there, while the bench itself ran whole and
+its other rows were met.
 
 ![Gain and match in both gain modes at the five corners](doc/plots/gain_modes.png)
 
