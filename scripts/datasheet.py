@@ -574,7 +574,7 @@ def main():
               "from the kit's model file. Each step lasts 20 periods, and every net "
               "of both blocks is taken over the whole step. The disabled amplifier is driven with en held low "
               "for the whole run, as by a nearby transmitter or blocker, at the corners of -40 and 85 C. The "
-"following table gives the highest such step at each corner.", ""]
+              "following table gives the highest such step at each corner.", ""]
     lines += table(["mode"] + corners + ["unit"],
                    [[label] + [f"{ratings[name][0][corner][0]:g}" if corner in ratings[name][0] else ""
                                for corner in corners] + ["dBm"]
@@ -592,9 +592,9 @@ def main():
         commands += run
     lines += table(["mode", "absolute maximum input (dBm)", "corner", "first past its limit", "record"], body)
     for name, bench, label in (("absmax", "p1db", "high gain"), ("absmax_lp", "p1db_lp", "low power")):
-        early = [(corner, level, printed(bench, corner, "ip1db_dbm"))
-                 for corner, (level, _, _, _) in ratings[name][0].items()
-                 if printed(bench, corner, "ip1db_dbm") > level]
+        compression = {corner: printed(bench, corner, "ip1db_dbm") for corner in ratings[name][0]}
+        early = [(corner, level, compression[corner])
+                 for corner, (level, _, _, _) in ratings[name][0].items() if compression[corner] > level]
         if early:
             cases = "; ".join(f"{corner}, rated {level:g} dBm against a 1 dB point of {compression:.1f} dBm "
                               f"({bench} bench), low gain rated "
