@@ -97,7 +97,15 @@ set cells [subcircuits [read_text $netlist]]
 # Broken copy of mix_tia
 # ==========================================================================
 # Every element joining outn to inp or outp to inn is feedback and moves to
-# fbn or fbp; vdd passes a 0 V source so that one TIA's current can be read.
+# fbn or fbp, and so does every element joining an output to the
+# common-mode sense node, the inner node that resistors or capacitors join
+# to both outputs. Both loops are then broken at the same place. vdd passes
+# a 0 V source so that one TIA's current can be read.
+
+proc replace_node {nodes from to} {
+    set index [lsearch -exact $nodes $from]
+    return [lreplace $nodes $index $index $to]
+}
 
 is_stub $cells mix_tia
 set tia [dict get $cells mix_tia]
@@ -105,8 +113,35 @@ set ports [lrange [regexp -inline -all {\S+} [lindex $tia 0]] 2 end]
 if {[string tolower $ports] ne $tia_ports} {
     fail "mix_tia ports are '$ports', expected '$tia_ports'"
 }
+
+# inner nodes that a resistor or capacitor joins to each output
+set beside {outp {} outn {}}
+foreach line [lrange $tia 1 end] {
+    if {![is_element $line]} continue
+    lassign [split_element $line] name nodes tail
+    if {[string match -nocase *mos* [lindex $tail 0]]} continue
+    set lower [string tolower $nodes]
+    foreach output {outp outn} {
+        if {$output ni $lower} continue
+        foreach node $lower {
+            if {$node ni $tia_ports} {
+                dict lappend beside $output $node
+            }
+        }
+    }
+}
+set sense {}
+foreach node [lsort -unique [dict get $beside outp]] {
+    if {$node in [dict get $beside outn]} {
+        lappend sense $node
+    }
+}
+if {[llength $sense] != 1} {
+    fail "common-mode sense nodes joined to both outputs: '$sense', expected one"
+}
+
 set broken [list ".subckt mix_tia_loop $tia_ports fbp fbn" "Vidd vdd vdd_tia 0"]
-set moved {p {} n {}}
+set moved {p {} n {} cp {} cn {}}
 foreach line [lrange $tia 1 end] {
     if {![is_element $line]} {
         lappend broken $line
@@ -115,11 +150,17 @@ foreach line [lrange $tia 1 end] {
     lassign [split_element $line] name nodes tail
     set lower [string tolower $nodes]
     if {"outn" in $lower && "inp" in $lower} {
-        set lower [lreplace $lower [lsearch $lower outn] [lsearch $lower outn] fbn]
+        set lower [replace_node $lower outn fbn]
         dict lappend moved n $name
     } elseif {"outp" in $lower && "inn" in $lower} {
-        set lower [lreplace $lower [lsearch $lower outp] [lsearch $lower outp] fbp]
+        set lower [replace_node $lower outp fbp]
         dict lappend moved p $name
+    } elseif {"outp" in $lower && $sense in $lower} {
+        set lower [replace_node $lower outp fbp]
+        dict lappend moved cp $name
+    } elseif {"outn" in $lower && $sense in $lower} {
+        set lower [replace_node $lower outn fbn]
+        dict lappend moved cn $name
     }
     set lower [lmap node $lower {expr {$node eq "vdd" ? "vdd_tia" : $node}}]
     lappend broken [join [concat $name $lower $tail] " "]
@@ -127,6 +168,9 @@ foreach line [lrange $tia 1 end] {
 lappend broken ".ends mix_tia_loop"
 if {[llength [dict get $moved p]] == 0 || [llength [dict get $moved p]] != [llength [dict get $moved n]]} {
     fail "feedback found outp to inn: [dict get $moved p], outn to inp: [dict get $moved n]"
+}
+if {[llength [dict get $moved cp]] != [llength [dict get $moved cn]]} {
+    fail "common-mode sense found outp to $sense: [dict get $moved cp], outn to $sense: [dict get $moved cn]"
 }
 
 # ==========================================================================
@@ -193,13 +237,51 @@ close $fh
 # ==========================================================================
 # Deck
 # ==========================================================================
-# Each loop is measured with the other closed. Tian's voltage run gives
+# Each loop is measured with the others closed. Tian's voltage run gives
 # tv = -v(amplifier side) / v(feedback side), and the current run gives ti,
 # the ratio of the injected current entering the amplifier side to that
-# entering the feedback side.
+# entering the feedback side. A differential loop is driven in antiphase
+# and read as half the difference; a common-mode loop is driven in phase
+# and read as the mean.
+
+# control lines of one loop's two runs, written to FILE; the runs are the
+# analyses numbered FIRST and FIRST + 1 of the deck
+proc tian_runs {mode voltage current out fed first file} {
+    lassign $voltage vp vn
+    lassign $current ip in
+    lassign $out op on
+    lassign $fed fp fn
+    set lines {}
+    if {$mode eq "dm"} {
+        set sign -
+    } else {
+        set sign +
+        lappend lines "alter $vn acphase=0" "alter $in acphase=0"
+    }
+    lappend lines \
+        "alter $vp acmag=0.5" \
+        "alter $vn acmag=0.5" \
+        "ac dec 40 10k 1g" \
+        "let tv = -(v($op) $sign v($on)) / (v($fp) $sign v($fn))" \
+        "alter $vp acmag=0" \
+        "alter $vn acmag=0" \
+        "alter $ip acmag=0.5" \
+        "alter $in acmag=0.5" \
+        "ac dec 40 10k 1g" \
+        "let ia = (i($vp) $sign i($vn)) / 2" \
+        "let ti = ia / (0.5 - ia)" \
+        "let tv = ac$first.tv" \
+        "wrdata $file tv ti" \
+        "alter $ip acmag=0" \
+        "alter $in acmag=0"
+    if {$mode eq "cm"} {
+        lappend lines "alter $vn acphase=180" "alter $in acphase=180"
+    }
+    return [join $lines "\n"]
+}
 
 set fh [open [file join $dir tia_loop.sp] w]
-puts $fh "* tia_loop  Tian's two runs on each mixer TIA, phase l0 held on"
+puts $fh "* tia_loop  Tian's two runs on each loop of the mixer TIAs"
 puts $fh ".include $header"
 puts $fh ".include $netlist"
 puts $fh ".include [file join $dir tia_loop_cells.spice]"
@@ -210,12 +292,12 @@ Ven    en_s   0      {vdd}
 Ren    en_s   en     1k
 Ibm    0      ibias_mix  dc 50u
 
-* LO held still with l0 on, so the I TIA sees the gm stage through the
-* switches and Cy, and the Q TIA sees only CBB
-Vli    lo_i   0      {vdd}
-Vlq    lo_q   0      0
-Vlib   lo_ib  0      0
-Vlqb   lo_qb  0      0
+* LO held still, first with l0 on, so the I TIA sees the gm stage through
+* the switches and Cy and the Q TIA sees only CBB, then with l90 on
+Vli    lo_i   0      dc {vdd}
+Vlq    lo_q   0      dc 0
+Vlib   lo_ib  0      dc 0
+Vlqb   lo_qb  0      dc 0
 
 * input biased as from the amplifier's followers, AC-grounded
 Vrf    rf_cm  0      {vdd/2}
@@ -224,7 +306,8 @@ Rrfn   rf_cm  inn    25
 
 Xmix   inp inn ip in qp qn lo_i lo_q lo_ib lo_qb ibias_mix en vdd 0 fip fin fqp fqn  mixer_loop
 
-* probes: series voltage and shunt current, differential
+* probes: series voltage and shunt current, differential until a
+* common-mode run turns the n side's phase
 Vzip   fip    ip     dc 0 ac 0
 Vzin   fin    in     dc 0 ac 0 180
 Izip   0      fip    dc 0 ac 0
@@ -244,50 +327,37 @@ op
 let in_cm = (v(xmix.bip) + v(xmix.bin)) / 2
 let out_cm = (v(ip) + v(in)) / 2
 let idd_tia = i(v.xmix.xti.vidd) * 1e3
+let supply = v(vdd)
 echo "tia_in_cm_v = $&in_cm"
 echo "tia_out_cm_v = $&out_cm"
-echo "idd_tia_ma = $&idd_tia"
-
-* I loop
-alter vzip acmag=0.5
-alter vzin acmag=0.5
-ac dec 40 10k 1g
-let tv = -(v(ip) - v(in)) / (v(fip) - v(fin))
-alter vzip acmag=0
-alter vzin acmag=0
-alter izip acmag=0.5
-alter izin acmag=0.5
-ac dec 40 10k 1g
-let ia = (i(vzip) - i(vzin)) / 2
-let ti = ia / (0.5 - ia)
-let tv = ac1.tv
-wrdata loop_i.txt tv ti
-alter izip acmag=0
-alter izin acmag=0
-
-* Q loop
-alter vzqp acmag=0.5
-alter vzqn acmag=0.5
-ac dec 40 10k 1g
-let tv = -(v(qp) - v(qn)) / (v(fqp) - v(fqn))
-alter vzqp acmag=0
-alter vzqn acmag=0
-alter izqp acmag=0.5
-alter izqn acmag=0.5
-ac dec 40 10k 1g
-let ia = (i(vzqp) - i(vzqn)) / 2
-let ti = ia / (0.5 - ia)
-let tv = ac3.tv
-wrdata loop_q.txt tv ti
-.endc
-.end}
+echo "idd_tia_ma = $&idd_tia"}
+puts $fh "\n* l0 on: differential loops, then each TIA's common-mode loop"
+puts $fh [tian_runs dm {vzip vzin} {izip izin} {ip in} {fip fin} 1 loop_i.txt]
+puts $fh [tian_runs dm {vzqp vzqn} {izqp izqn} {qp qn} {fqp fqn} 3 loop_q.txt]
+puts $fh [tian_runs cm {vzip vzin} {izip izin} {ip in} {fip fin} 5 cm_i_on.txt]
+puts $fh [tian_runs cm {vzqp vzqn} {izqp izqn} {qp qn} {fqp fqn} 7 cm_q_open.txt]
+puts $fh "\n* l90 on"
+puts $fh "setplot op1"
+puts $fh "alter vli dc = 0"
+puts $fh "alter vlq dc = \$&supply"
+puts $fh [tian_runs cm {vzip vzin} {izip izin} {ip in} {fip fin} 9 cm_i_open.txt]
+puts $fh [tian_runs cm {vzqp vzqn} {izqp izqn} {qp qn} {fqp fqn} 11 cm_q_on.txt]
+puts $fh ".endc\n.end"
 close $fh
 
 # ==========================================================================
 # Run and figures
 # ==========================================================================
 
-file delete -force [file join $dir loop_i.txt] [file join $dir loop_q.txt]
+set loops {
+    {}  {i loop_i.txt q loop_q.txt}
+    cm_ {i_on cm_i_on.txt i_open cm_i_open.txt q_on cm_q_on.txt q_open cm_q_open.txt}
+}
+foreach {prefix files} $loops {
+    foreach {label output} $files {
+        file delete -force [file join $dir $output]
+    }
+}
 lassign [ngspice_run $dir tia_loop] status log
 if {$status} {
     puts stderr $log
@@ -296,26 +366,34 @@ if {$status} {
 if {[regexp -line -nocase {^\s*error\M.*$} $log line]} {
     fail "ngspice reported '$line', see [file join $dir tia_loop.log]"
 }
-set bias [single_numbers $log {tia_in_cm_v tia_out_cm_v idd_tia_ma} missing]
+set figures [single_numbers $log {tia_in_cm_v tia_out_cm_v idd_tia_ma} missing]
 if {$missing ne ""} {
     fail "no single figure $missing, see [file join $dir tia_loop.log]"
 }
-foreach output {loop_i.txt loop_q.txt} {
-    if {![file exists [file join $dir $output]]} {
-        fail "the deck wrote no $output, see [file join $dir tia_loop.log]"
-    }
-}
 
+# margins of the differential loops, then of the common-mode loops
 cd $dir
-if {[catch {exec python3 [file join $root rf loop.py] loop_i.txt loop_q.txt 2>@1} output]} {
-    fail "loop.py: $output"
-}
-set names {pm_i_deg fc_i_mhz gain_1mhz_i_db pm_q_deg fc_q_mhz gain_1mhz_q_db pm_deg fc_mhz gain_1mhz_db}
-set loop [single_numbers $output $names missing]
-if {$missing ne ""} {
-    fail "loop.py printed no single figure $missing"
+foreach {prefix files} $loops {
+    set arguments [list --prefix $prefix]
+    set names {}
+    foreach {label output} $files {
+        if {![file exists $output]} {
+            fail "the deck wrote no $output, see [file join $dir tia_loop.log]"
+        }
+        lappend arguments $label=$output
+        lappend names ${prefix}pm_${label}_deg ${prefix}fc_${label}_mhz ${prefix}gain_1mhz_${label}_db
+    }
+    lappend names ${prefix}pm_deg ${prefix}fc_mhz ${prefix}gain_1mhz_db
+    if {[catch {exec python3 [file join $root rf loop.py] {*}$arguments 2>@1} output]} {
+        fail "loop.py: $output"
+    }
+    set loop [single_numbers $output $names missing]
+    if {$missing ne ""} {
+        fail "loop.py printed no single figure $missing"
+    }
+    set figures [dict merge $figures $loop]
 }
 
-dict for {name value} [dict merge $bias $loop] {
+dict for {name value} $figures {
     puts "$name = $value"
 }

@@ -65,24 +65,31 @@ def read_loop(path):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="Phase margin and loop gain of the I and Q TIAs.")
-    parser.add_argument("file_i")
-    parser.add_argument("file_q")
+    parser = argparse.ArgumentParser(description="Phase margin and loop gain of the TIA loops.")
+    parser.add_argument("loops", nargs="+", metavar="LABEL=FILE",
+                        help="Tian's runs of one loop, named by LABEL in the figures")
+    parser.add_argument("--prefix", default="", help="start of every figure's name")
     args = parser.parse_args(argv)
 
     results = {}
-    for label, path in (("i", args.file_i), ("q", args.file_q)):
+    for entry in args.loops:
+        label, separator, path = entry.partition("=")
+        if not (separator and label and path):
+            raise DataError(f"'{entry}' is not LABEL=FILE")
+        if label in results:
+            raise DataError(f"loop {label} given twice")
         results[label] = read_loop(path)
+    prefix = args.prefix
     for label, (margin, crossing, gain) in results.items():
-        print(f"pm_{label}_deg = {margin:.4g}")
-        print(f"fc_{label}_mhz = {crossing * 1e-6:.4g}")
-        print(f"gain_1mhz_{label}_db = {gain:.4g}")
+        print(f"{prefix}pm_{label}_deg = {margin:.4g}")
+        print(f"{prefix}fc_{label}_mhz = {crossing * 1e-6:.4g}")
+        print(f"{prefix}gain_1mhz_{label}_db = {gain:.4g}")
 
     # the crossover printed is that of the loop with the smaller margin
     worst = min(results, key=lambda label: results[label][0])
-    print(f"pm_deg = {results[worst][0]:.4g}")
-    print(f"fc_mhz = {results[worst][1] * 1e-6:.4g}")
-    print(f"gain_1mhz_db = {min(result[2] for result in results.values()):.4g}")
+    print(f"{prefix}pm_deg = {results[worst][0]:.4g}")
+    print(f"{prefix}fc_mhz = {results[worst][1] * 1e-6:.4g}")
+    print(f"{prefix}gain_1mhz_db = {min(result[2] for result in results.values()):.4g}")
     return 0
 
 

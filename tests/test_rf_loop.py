@@ -87,7 +87,7 @@ def test_smaller_margin_and_gain_in_either_order(tmp_path, capsys, order):
     weak = write_loop(tmp_path, "weak.txt", two_pole(FREQ, 80.0, 1e5, 5e6))
     strong = write_loop(tmp_path, "strong.txt", two_pole(FREQ, 160.0, 1e5, 5e7))
     files = [weak, strong] if order == "i_worse" else [strong, weak]
-    assert loop.main([str(path) for path in files]) == 0
+    assert loop.main([f"i={files[0]}", f"q={files[1]}"]) == 0
     figures = parse_figures(capsys.readouterr().out)
     weak_margin, weak_crossing, weak_gain = loop.read_loop(weak)
     strong_margin, _, strong_gain = loop.read_loop(strong)
@@ -134,5 +134,31 @@ def test_garbled_file_fails(tmp_path):
 def test_missing_file_exits_non_zero(tmp_path):
     good = write_loop(tmp_path, "loop.txt", two_pole(FREQ, 80.0, 1e5, 2e7))
     with pytest.raises(SystemExit) as exit_info:
-        loop.wrdata.run(lambda: loop.main([str(good), str(tmp_path / "absent.txt")]))
+        loop.wrdata.run(lambda: loop.main([f"i={good}", f"q={tmp_path / 'absent.txt'}"]))
     assert exit_info.value.code == 2
+
+
+def test_prefix_and_labels_name_the_figures(tmp_path, capsys):
+    weak = write_loop(tmp_path, "weak.txt", two_pole(FREQ, 80.0, 1e5, 5e6))
+    strong = write_loop(tmp_path, "strong.txt", two_pole(FREQ, 160.0, 1e5, 5e7))
+    assert loop.main(["--prefix", "cm_", f"i_on={strong}", f"q_open={weak}"]) == 0
+    figures = parse_figures(capsys.readouterr().out)
+    weak_margin = loop.read_loop(weak)[0]
+    strong_margin = loop.read_loop(strong)[0]
+    assert figures["cm_pm_i_on_deg"] == pytest.approx(strong_margin, abs=0.01)
+    assert figures["cm_pm_q_open_deg"] == pytest.approx(weak_margin, abs=0.01)
+    assert figures["cm_pm_deg"] == pytest.approx(weak_margin, abs=0.01)
+    assert "pm_deg" not in figures
+
+
+@pytest.mark.parametrize("entry", ["loop.txt", "=loop.txt", "i="])
+def test_entry_without_label_fails(tmp_path, entry):
+    write_loop(tmp_path, "loop.txt", two_pole(FREQ, 80.0, 1e5, 2e7))
+    with pytest.raises(DataError, match="not LABEL=FILE"):
+        loop.main([entry.replace("loop.txt", str(tmp_path / "loop.txt"))])
+
+
+def test_label_given_twice_fails(tmp_path):
+    path = write_loop(tmp_path, "loop.txt", two_pole(FREQ, 80.0, 1e5, 2e7))
+    with pytest.raises(DataError, match="given twice"):
+        loop.main([f"i={path}", f"i={path}"])

@@ -55,6 +55,15 @@ def test_one_sided_feedback_fails(project):
     assert "feedback found" in done.stderr
 
 
+def test_no_common_mode_sense_fails(project):
+    text = "\n".join(line for line in netlist_text().splitlines()
+                     if not line.startswith(("XRC2", "XCS2")))
+    done = run_bench(project, text)
+    assert done.returncode != 0
+    assert "common-mode sense nodes" in done.stderr
+    assert "cm_pm_deg" not in done.stdout
+
+
 def test_missing_tia_fails(project):
     text = netlist_text().replace(".subckt mix_tia ", ".subckt mix_tia_old ")
     done = run_bench(project, text)
