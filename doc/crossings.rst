@@ -89,3 +89,24 @@ input P1dB        at least -25 -19.2 dBm    ss_hot_bcs_mlo
 ================= ============ ============ ================
 
 Every low-power row holds at every crossing.
+
+3. Receive mixer TIAs
+---------------------
+
+The TIAs' loops were run once, outside CI, at three cold crossings with
+the other end of the supply range, through ``crossings/crossings_rx.toml``,
+which adds them to the receive chain's configuration. The tia_loop bench
+ran on the mixer's leaf schematics (record
+``doc/runs/tia_loop_crossings.txt``, from ``make records``). The crossings
+and the lower margin of the two TIAs at each are given in the following
+table, against the 45 degrees of rows tia_pm and tia_cm_pm.
+
+============ ======= ======= ====== ======== ============ ============
+corner       devices vdd (V) temp   res, cap tia_pm       tia_cm_pm
+============ ======= ======= ====== ======== ============ ============
+tt_cold_high tt      1.32    -40 C  typ      71.2 deg     59.7 deg
+ff_cold_low  ff      1.08    -40 C  bcs      70.7 deg     56.2 deg
+ss_cold_high ss      1.32    -40 C  wcs      71.9 deg     61.2 deg
+============ ======= ======= ====== ======== ============ ============
+
+Both loops of both TIAs hold their margin at every one of these crossings.

@@ -627,3 +627,34 @@ committed schematic or bench unless the fix says otherwise.
        itself is not mended: the mixer's 30 runs of about 80 s and
        rx_function's five of about 11 minutes add about 90 minutes of one
        core to the amplifier's sign-off.
+   * - F58
+     - Each TIA's common-mode loop had no phase margin. tia_loop, once it
+       broke that loop at the outputs, read -4.7 degrees at ss_cold
+       (crossing at 22.0 MHz), -0.5 at tt and -7.9 at the crossing ff,
+       -40 C, 1.08 V. With phase 0 held, a 1 uA, 10 ns common-mode kick
+       at ss_cold grew from 2.2 mV peak-to-peak over 0.1 to 0.5 us to
+       77 mV over 1.5 to 2 us, and with the LO running it grew to
+       140 mV. The differential IF barely moved, so every row passed.
+     - The common-mode loop has a pole at the first-stage outputs near
+       0.8 MHz and a second one near 6 MHz from the output stage, and its
+       gain, set by the loop's quarter of the first-stage load, crossed
+       over near 22 MHz. The differential loop recovers its phase there
+       from the zero of RF and CF, which common mode does not see. The
+       2 um mirror at vcmfb added about 25 degrees of lag.
+     - CC1 and CC2 are 0.38 pF, with 0.13 pF cross-coupled from each
+       first-stage output to the other side's output (CX1, CX2), so
+       common mode sees 0.51 pF and differential mode still 0.25 pF. The
+       zero resistors of both are 15.6 kohm, and the vcmfb mirror is at
+       L = 1 um. tia_cm_pm is 56.3 degrees at worst over the five
+       corners and 56.2 at the three cold crossings, tia_pm 64.9, and the
+       same kick decays (1.5 mV of LO ripple with the LO running). The
+       loop gain at 1 MHz fell by up to 0.7 dB. Tried first: the short
+       mirror alone (19.5 degrees at ss_cold), with it zero resistors of
+       10 to 31 kohm (40 degrees at most), CC at 0.38 pF with 15.6 kohm
+       (52.8 degrees, but 2 dB less loop gain at 1 MHz), a split,
+       degenerated error pair
+       (its offset moved the output common mode to 0.59 V at ss_cold),
+       and capacitors from the first-stage outputs to the sense node,
+       which close a positive loop through the error pair. loop.py now
+       refuses a margin whose phase has turned past a whole cycle, as
+       that last case's did.

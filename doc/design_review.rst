@@ -14,11 +14,12 @@ through by hand calculation, and the plan was fixed before the circuit was
 drawn. No requirement was eased. The gain step was reviewed the same way
 before it was built (R16 to R20), and the supply rejection, the kit's
 safe operating limits, the low-power mode and the receive mixer before
-they were built (R21 to R25). The table gives the failing case, its
+they were built (R21 to R25). R26 was found later, in simulation of the
+built mixer. The table gives the failing case, its
 severity, the fix and the test or run in this project that covers it.
 Figures named below come from ``signoff run signoff/ribtune.toml`` with
 lna_core, lna_buffer and lna_bias extracted unless a record is named, and
-those of R21 to R25 on the receive mixer from ``signoff run
+those of R21 to R26 on the receive mixer from ``signoff run
 signoff/ribtune_rx.toml``, with the mixer's leaves on their schematics. The
 figures of R1 to R20 were taken before the core's routes were redrawn
 and the low-power mode added, and the datasheet gives the present ones.
@@ -314,3 +315,10 @@ and the low-power mode added, and the datasheet gives the present ones.
        ss_hot and ss_hot_bcs (``signoff/pending``). The recorded checks of
        the harmonic folding and of the whole composition against a
        transient noise run are not built yet.
+   * - R26
+     - The TIAs' common-mode loop had no margin and grew near 22 MHz at
+       ss_cold.
+     - serious, oscillating outputs
+     - Cross-coupled Miller capacitors, 15.6 kohm zero resistors, 1 um
+       mirror.
+     - Row tia_cm_pm, 56.3 degrees at ss_hot_bcs.

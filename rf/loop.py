@@ -29,6 +29,9 @@ def margins(path, freq, gain):
     """Phase margin, crossover and gain at GAIN_FREQ of one loop.
 
     Every unity-gain crossing is checked and the smallest margin is kept.
+    A margin outside -180 to 180 degrees means that the phase rose by a
+    turn on the way, as through poles of the broken loop in the right half
+    plane, and is refused: Tian's margin does not judge such a loop.
     """
     if not (freq[0] < GAIN_FREQ < freq[-1]):
         raise DataError(f"{path}: sweep {freq[0]:.3g} to {freq[-1]:.3g} Hz misses {GAIN_FREQ:.3g} Hz")
@@ -49,6 +52,9 @@ def margins(path, freq, gain):
         fraction = -magnitude_db[index] / (magnitude_db[index + 1] - magnitude_db[index])
         crossing = 10 ** (log_freq[index] + fraction * (log_freq[index + 1] - log_freq[index]))
         margin = 180 + phase[index] + fraction * (phase[index + 1] - phase[index])
+        if not -180 < margin <= 180:
+            raise DataError(f"{path}: phase margin {margin:.1f} deg at {crossing:.3g} Hz, "
+                            "the phase has turned past a whole cycle")
         if worst is None or margin < worst[0]:
             worst = (margin, crossing)
     return worst[0], worst[1], interpolate(freq, magnitude_db, GAIN_FREQ)

@@ -4,6 +4,7 @@
 
 set usage "usage: tclsh scripts/record.tcl \[RECORD ...\]"
 set crossings {ff_hot_low ss_hot_bcs ss_hot_bcs_mlo ff_cold_wcs_mlo ff_cold_wcs_mhi ss_cold_high}
+set crossings_rx {tt_cold_high ff_cold_low ss_cold_high}
 
 # record, configuration, benches, one option list for each signoff sim call
 set runs [list \
@@ -26,6 +27,8 @@ set runs [list \
         [list [list --corner [join $crossings ,] --samples 0 -j 4]]] \
     [list crossings_lp      crossings/crossings.toml {ac_lp noise_lp sparam_lp p1db_lp} \
         [list [list --corner [join $crossings ,] --samples 0 -j 2]]] \
+    [list tia_loop_crossings crossings/crossings_rx.toml tia_loop \
+        [list [list --corner [join $crossings_rx ,] --samples 0 -j 3]]] \
 ]
 
 # benches timed on one core each, at tt and ss_cold, by configuration

@@ -97,6 +97,18 @@ def test_smaller_margin_and_gain_in_either_order(tmp_path, capsys, order):
     assert figures["gain_1mhz_db"] == pytest.approx(weak_gain, abs=0.01)
 
 
+def test_phase_turned_a_whole_cycle_fails(tmp_path):
+    # a loop that is 10 degrees from -180 at its 100 MHz crossing, but whose
+    # phase rose by a whole turn near 1 MHz, so its margin reads 370 degrees
+    x = np.log10(FREQ)
+    magnitude_db = 60 - 15 * (x - 4)
+    phase = -10 - 40 * (x - 4) + 360 / (1 + np.exp(-(x - 6) / 0.02))
+    target = 10 ** (magnitude_db / 20) * np.exp(1j * np.radians(phase))
+    forward = target * (2e3 + 500.0) / 2e3
+    with pytest.raises(DataError, match="whole cycle"):
+        loop.read_loop(write_loop(tmp_path, "loop.txt", forward))
+
+
 def test_positive_feedback_fails(tmp_path):
     path = write_loop(tmp_path, "loop.txt", -two_pole(FREQ, 80.0, 1e5, 2e7))
     with pytest.raises(DataError, match="not negative feedback"):

@@ -38,27 +38,26 @@ def run_bench(project, netlist, header=None):
                           capture_output=True, text=True, timeout=120)
 
 
+def netlist_without(*prefixes):
+    """The mixer's netlist less the instances whose names start with PREFIXES."""
+    return "\n".join(line for line in netlist_text().splitlines() if not line.startswith(prefixes))
+
+
 def test_no_feedback_fails(project):
-    text = "\n".join(line for line in netlist_text().splitlines()
-                     if not line.startswith(("XRF", "XCF")))
-    done = run_bench(project, text)
+    done = run_bench(project, netlist_without("XRF", "XCF"))
     assert done.returncode != 0
     assert "feedback found" in done.stderr
     assert "pm_deg" not in done.stdout
 
 
 def test_one_sided_feedback_fails(project):
-    text = "\n".join(line for line in netlist_text().splitlines()
-                     if not line.startswith(("XRF2", "XCF2")))
-    done = run_bench(project, text)
+    done = run_bench(project, netlist_without("XRF2", "XCF2"))
     assert done.returncode != 0
     assert "feedback found" in done.stderr
 
 
 def test_no_common_mode_sense_fails(project):
-    text = "\n".join(line for line in netlist_text().splitlines()
-                     if not line.startswith(("XRC2", "XCS2")))
-    done = run_bench(project, text)
+    done = run_bench(project, netlist_without("XRC2", "XCS2"))
     assert done.returncode != 0
     assert "common-mode sense nodes" in done.stderr
     assert "cm_pm_deg" not in done.stdout

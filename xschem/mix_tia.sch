@@ -22,8 +22,9 @@ near weak inversion for gm, area
 for flicker at 250 kHz} 500 510 0 0 0.25 0.25 {layer=8}
 T {matched to M1} 800 510 0 0 0.25 0.25 {layer=8}
 T {quarter of the load from the
-loop, 1.5 times MD, long L for low
-gm and flicker} 1100 510 0 0 0.25 0.25 {layer=8}
+loop, 1.5 times MD, L of 1 um keeps
+the vcmfb pole above the common-mode
+loop's crossover} 1100 510 0 0 0.25 0.25 {layer=8}
 T {matched to M3} 1400 510 0 0 0.25 0.25 {layer=8}
 T {three quarters of the load fixed
 from vbt, 22.5 uA: a loop that set
@@ -37,11 +38,11 @@ T {matched to M5} 500 810 0 0 0.25 0.25 {layer=8}
 T {16 units, 160 uA, of which
 about 70 uA leaves through RF1} 800 810 0 0 0.25 0.25 {layer=8}
 T {matched to M7} 1100 810 0 0 0.25 0.25 {layer=8}
-T {0.25 pF Miller cap, 30 dB of loop
-gain at 1 MHz at ss_hot} 1400 810 0 0 0.25 0.25 {layer=8}
+T {0.38 pF Miller cap, 0.25 pF in
+differential mode with CX1} 1400 810 0 0 0.25 0.25 {layer=8}
 T {matched to CC1} 1700 810 0 0 0.25 0.25 {layer=8}
-T {2.6 kohm, zero into the left
-half plane} 2000 810 0 0 0.25 0.25 {layer=8}
+T {15.6 kohm, zero near the loops'
+crossover for phase lead} 2000 810 0 0 0.25 0.25 {layer=8}
 T {matched to RZ1} 2300 810 0 0 0.25 0.25 {layer=8}
 T {common-mode loop} 180 910 0 0 0.4 0.4 {}
 T {100 kohm sense, light
@@ -248,8 +249,8 @@ C {lab_pin.sym} 1120 440 0 0 {name=l26 sig_type=std_logic lab=vcmfb}
 C {lab_pin.sym} 1180 490 0 1 {name=l27 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1220 440 0 1 {name=l28 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1160 440 0 0 {name=M3
-l=2u
-w=3u
+l=1u
+w=1.5u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -259,8 +260,8 @@ C {lab_pin.sym} 1420 440 0 0 {name=l30 sig_type=std_logic lab=vcmfb}
 C {lab_pin.sym} 1480 490 0 1 {name=l31 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1520 440 0 1 {name=l32 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1460 440 0 0 {name=M4
-l=2u
-w=3u
+l=1u
+w=1.5u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -313,23 +314,23 @@ C {lab_pin.sym} 1460 690 0 1 {name=l49 sig_type=std_logic lab=x1}
 C {lab_pin.sym} 1460 790 0 1 {name=l50 sig_type=std_logic lab=z1}
 C {sg13g2_pr/cap_cmim.sym} 1460 740 0 0 {name=CC1
 model=cap_cmim
-w=13e-6
-l=13e-6
+w=15.9e-6
+l=15.9e-6
 m=1
 spiceprefix=X}
 C {lab_pin.sym} 1760 690 0 1 {name=l51 sig_type=std_logic lab=x2}
 C {lab_pin.sym} 1760 790 0 1 {name=l52 sig_type=std_logic lab=z2}
 C {sg13g2_pr/cap_cmim.sym} 1760 740 0 0 {name=CC2
 model=cap_cmim
-w=13e-6
-l=13e-6
+w=15.9e-6
+l=15.9e-6
 m=1
 spiceprefix=X}
 C {lab_pin.sym} 2060 690 0 1 {name=l53 sig_type=std_logic lab=z1}
 C {lab_pin.sym} 2060 790 0 1 {name=l54 sig_type=std_logic lab=outp}
 C {sg13g2_pr/rppd.sym} 2060 740 0 0 {name=RZ1
 w=1e-6
-l=10e-6
+l=60e-6
 model=rppd
 body=vss
 spiceprefix=X
@@ -339,7 +340,7 @@ C {lab_pin.sym} 2360 690 0 1 {name=l55 sig_type=std_logic lab=z2}
 C {lab_pin.sym} 2360 790 0 1 {name=l56 sig_type=std_logic lab=outn}
 C {sg13g2_pr/rppd.sym} 2360 740 0 0 {name=RZ2
 w=1e-6
-l=10e-6
+l=60e-6
 model=rppd
 body=vss
 spiceprefix=X
@@ -403,8 +404,8 @@ C {lab_pin.sym} 1720 1040 0 0 {name=l74 sig_type=std_logic lab=vcmfb}
 C {lab_pin.sym} 1780 1090 0 1 {name=l75 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1820 1040 0 1 {name=l76 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1760 1040 0 0 {name=MD
-l=2u
-w=2u
+l=1u
+w=1u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -577,3 +578,55 @@ w=25.8e-6
 l=25.8e-6
 m=1
 spiceprefix=X}
+T {0.13 pF from the other side's
+output: adds to CC1 in common mode
+and takes from it in differential
+mode, so only the common-mode loop
+slows} 2600 810 0 0 0.25 0.25 {layer=8}
+T {matched to CX1} 2900 810 0 0 0.25 0.25 {layer=8}
+T {zero resistor of CX1, as RZ1} 3200 810 0 0 0.25 0.25 {layer=8}
+T {matched to RX1} 3500 810 0 0 0.25 0.25 {layer=8}
+N 2660 710 2660 690 {lab=x1}
+N 2660 770 2660 790 {lab=y1}
+N 2960 710 2960 690 {lab=x2}
+N 2960 770 2960 790 {lab=y2}
+N 3260 710 3260 690 {lab=y1}
+N 3260 770 3260 790 {lab=outn}
+N 3560 710 3560 690 {lab=y2}
+N 3560 770 3560 790 {lab=outp}
+C {lab_pin.sym} 2660 690 0 1 {name=l317 sig_type=std_logic lab=x1}
+C {lab_pin.sym} 2660 790 0 1 {name=l318 sig_type=std_logic lab=y1}
+C {sg13g2_pr/cap_cmim.sym} 2660 740 0 0 {name=CX1
+model=cap_cmim
+w=9.2e-6
+l=9.2e-6
+m=1
+spiceprefix=X}
+C {lab_pin.sym} 2960 690 0 1 {name=l319 sig_type=std_logic lab=x2}
+C {lab_pin.sym} 2960 790 0 1 {name=l320 sig_type=std_logic lab=y2}
+C {sg13g2_pr/cap_cmim.sym} 2960 740 0 0 {name=CX2
+model=cap_cmim
+w=9.2e-6
+l=9.2e-6
+m=1
+spiceprefix=X}
+C {lab_pin.sym} 3260 690 0 1 {name=l321 sig_type=std_logic lab=y1}
+C {lab_pin.sym} 3260 790 0 1 {name=l322 sig_type=std_logic lab=outn}
+C {sg13g2_pr/rppd.sym} 3260 740 0 0 {name=RX1
+w=1e-6
+l=60e-6
+model=rppd
+body=vss
+spiceprefix=X
+b=0
+m=1}
+C {lab_pin.sym} 3560 690 0 1 {name=l323 sig_type=std_logic lab=y2}
+C {lab_pin.sym} 3560 790 0 1 {name=l324 sig_type=std_logic lab=outp}
+C {sg13g2_pr/rppd.sym} 3560 740 0 0 {name=RX2
+w=1e-6
+l=60e-6
+model=rppd
+body=vss
+spiceprefix=X
+b=0
+m=1}

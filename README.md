@@ -494,12 +494,18 @@ one inverter, with the pulse at the gates 24.1 to 24.7 percent of the
 period at half swing, so I and Q never conduct together. Each mix_tia is a
 two-stage Miller amplifier with feedback RF and CF (IF pole at 4 MHz),
 CBB across its inputs and 10 pF from each input to vss for the LO's
-common-mode charge.
+common-mode charge. Each first-stage output has 0.38 pF of Miller
+capacitance to its own output and 0.13 pF to the other side's, both behind
+15.6 kohm zero resistors, so the common-mode loop is compensated by
+0.51 pF while the differential loop sees 0.25 pF. Both loops were also
+run at three cold crossings of the corner ranges (`doc/crossings.rst`,
+record `doc/runs/tia_loop_crossings.txt`), where the common-mode margin
+is 56.2 degrees at worst.
 
 The rows of `signoff/ribtune_rx.limits.toml` at their worst corner are
-given in the following table, from `signoff run signoff/ribtune_rx.toml`
-on 2026-12-24 in the work tree, SIGNOFF OPEN with rx_nf and mix_iip3 open
-(16.7 minutes on 8 cores). In every row the mixer's leaves are on their
+given in the following table, from `signoff run signoff/ribtune_rx.toml
+-j 6` on 2026-12-24 in the work tree, SIGNOFF OPEN with rx_nf and mix_iip3
+open. In every row the mixer's leaves are on their
 schematics. rx_function also holds lna_core, lna_buffer and lna_bias
 extracted and lna_input and lna_tank on their schematics, as do rx_nf's
 amplifier part and rx_lo_leak's reverse transfer. The mixer-alone benches
@@ -508,18 +514,19 @@ drive the mixer from ribtune's output impedance at their corner
 
 | row | limit | worst | where | status |
 |---|---|---|---|---|
-| gain of a -60 dBm tone at f_LO + 1 MHz, whole chain enabled from rest, lower of I and Q (rx_function_tt) | at least 35 dB | 48.30 dB | tt | met |
-| the same at every corner (rx_function) | at least 35 dB | 42.66 dB | ss_hot_bcs | met |
+| gain of a -60 dBm tone at f_LO + 1 MHz, whole chain enabled from rest, lower of I and Q (rx_function_tt) | at least 35 dB | 48.32 dB | tt | met |
+| the same at every corner (rx_function) | at least 35 dB | 42.68 dB | ss_hot_bcs | met |
 | mixer conversion gain at 1 MHz IF, lower of I and Q (mix_gain) | at least 20 dB | 23.40 dB | ss_hot_bcs | met |
-| I to Q gain difference (mix_iq_gain) | at most 0.2 dB | 0.02 dB | ff_cold | met |
-| departure of the I to Q phase from 90 degrees (mix_iq_phase) | at most 1.5 degrees | 0.46 degrees | ss_hot | met |
-| I to Q gain difference over 20 mismatch samples (mix_iq_gain_mismatch) | at most 0.2 dB | 0.10 dB | tt sample 5 | met |
-| I to Q phase departure over 20 mismatch samples (mix_iq_phase_mismatch) | at most 1.5 degrees | 0.35 degrees | tt sample 13 | met |
-| double-sideband noise figure at 250 kHz IF (rx_nf) | at most 4.5 dB | 5.30 dB | ss_hot | open |
-| out-of-band IIP3, tones at f_LO + 20 and + 39 MHz (mix_iip3) | at least 0 dBV | -3.47 dBV | ss_hot_bcs | open |
-| LO power back at the input port (rx_lo_leak) | at most -70 dBm | -214 dBm | tt | met |
-| the same over 20 mismatch samples (rx_lo_leak_mismatch) | at most -70 dBm | -156 dBm | tt sample 10 | met |
-| phase margin of each TIA's loop (tia_pm) | at least 45 degrees | 56.65 degrees | ss_hot_bcs | met |
+| I to Q gain difference (mix_iq_gain) | at most 0.2 dB | 0.02 dB | ss_hot | met |
+| departure of the I to Q phase from 90 degrees (mix_iq_phase) | at most 1.5 degrees | 0.45 degrees | ss_hot | met |
+| I to Q gain difference over 20 mismatch samples (mix_iq_gain_mismatch) | at most 0.2 dB | 0.12 dB | tt sample 5 | met |
+| I to Q phase departure over 20 mismatch samples (mix_iq_phase_mismatch) | at most 1.5 degrees | 0.37 degrees | tt sample 13 | met |
+| double-sideband noise figure at 250 kHz IF (rx_nf) | at most 4.5 dB | 5.37 dB | ss_hot | open |
+| out-of-band IIP3, tones at f_LO + 20 and + 39 MHz (mix_iip3) | at least 0 dBV | -3.49 dBV | tt | open |
+| LO power back at the input port (rx_lo_leak) | at most -70 dBm | -210 dBm | ss_hot | met |
+| the same over 20 mismatch samples (rx_lo_leak_mismatch) | at most -70 dBm | -155 dBm | tt sample 13 | met |
+| phase margin of each TIA's differential loop (tia_pm) | at least 45 degrees | 64.88 degrees | ss_hot_bcs | met |
+| phase margin of each TIA's common-mode loop, its switches open or one phase on (tia_cm_pm) | at least 45 degrees | 56.30 degrees | ss_hot_bcs | met |
 | mixer supply current with the LO running (idd_mix) | at most 4 mA | 3.62 mA | tt | met |
 
 The nominal LO leak is the simulator's floor, because every RF node meets
@@ -568,16 +575,20 @@ benches, with their time from `doc/runs/run_times.txt`.
 | mixer_iip3 | mix_iip3 | 100 mV tones at f_LO + 20 and + 39 MHz, 1 mV probe at f_LO - 1 MHz | 82 | 82 |
 | rx_noise | rx_nf | .noise at f_LO, 3 f_LO and 5 f_LO, conversion and Z_BB, baseband .noise | 86 | 90 |
 | rx_lo_leak | rx_lo_leak, rx_lo_leak_mismatch | mixer with no tone, then the amplifier's reverse ac | 12 | 12 |
-| tia_loop | tia_pm | Tian's method on both TIAs, phase 0 held | 2 | 2 |
+| tia_loop | tia_pm, tia_cm_pm | Tian's method on both TIAs at their outputs, differential with phase 0 held, common mode with phase 0 and then phase 90 held | 7 | 9 |
 
 The times were taken four calls at a time on an otherwise idle machine of
 8 cores. mixer_iip3 exits non-zero there only because its row misses.
+tia_loop's times are of its five loop runs, from a later `tclsh
+scripts/record.tcl run_times` on a machine where the other benches took
+1.8 to 3.0 times their recorded time. That run's record was not kept,
+because its S-parameter reductions ran without the project's Python.
 
 The mixer's supply is 3.62 mA at tt against its 4 mA row: mix_gm 1.92 mA
 with mix_bias, the TIAs 0.83 mA and mix_lo 0.98 mA with the LO running.
 The following are open or fall short of the plan on this first cut.
 
-- rx_nf misses at ss_hot and ss_hot_bcs, and mix_iip3 at four corners.
+- rx_nf misses at ss_hot and ss_hot_bcs, and mix_iip3 at every corner.
   Both stand in `signoff/pending` with their figures.
 - The mixer's input through Cx reads within 10 percent of the
   amplifier's load at four corners but 19 percent above it at ss_cold
@@ -600,7 +611,7 @@ The following are open or fall short of the plan on this first cut.
 | file | contents |
 |---|---|
 | `doc/datasheet.md` | pins, conditions, every row at every corner with its source, corners, crossings, recorded figures, absolute maximum input, stability and start-up, curves, written by `make datasheet` |
-| `doc/design_review.rst` | review findings R1 to R25 and the test or run covering each |
+| `doc/design_review.rst` | review findings R1 to R26 and the test or run covering each |
 | `doc/design_notes.rst` | design failures met, with cause and fix |
 | `doc/crossings.rst` | the crossings of the corner ranges, which bench stands for which block, and their results |
 | `doc/runs/` | recorded runs outside CI, written by `make records`, with each bench's run time in `run_times.txt` |
