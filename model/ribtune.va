@@ -21,6 +21,11 @@ branch (coil, vss) common_coil;
 // Parameters
 // --------------------------------------------------------------------------
 
+// Placeholder defaults: every default below but vswitch's is a
+// placeholder, not a fit at any corner. The model agrees with the
+// transistors only with the fitted values of the corner (datasheet,
+// Section 7.4).
+
 // input
 parameter real rin   = 100     from (0:inf);     // ohm across the pins
 parameter real vn    = 0.5n    from [0:inf);     // V/sqrt(Hz) at the pins

@@ -161,6 +161,38 @@ def source_of(name, entries, extracted, schematic):
     return ", ".join(SOURCES.get(label, label) for label in sorted(labels))
 
 
+def fitted_parameters():
+    """The model's fitted parameters: its name in the model, the name the model bench prints, unit, meaning."""
+    base = (("rin", "ohm", "input resistance across the pins"),
+            ("vn", "nV/sqrt(Hz)", "input-referred white noise voltage at the pins"),
+            ("gm1", "mS", "differential transconductance"),
+            ("gm3", "mA/V3", "third-order transconductance, positive compresses"),
+            ("rt", "ohm", "tank resistance"),
+            ("lt", "nH", "tank inductance"),
+            ("ct", "pF", "tank capacitance"),
+            ("gt3", "mA/V3", "third-order conductance across the tank"),
+            ("gt5", "mA/V5", "fifth-order conductance across the tank"),
+            ("af", "", "follower gain"),
+            ("gmc", "mS", "common-mode transconductance"),
+            ("rc", "ohm", "common-mode load resistance"),
+            ("lc", "nH", "common-mode load inductance"),
+            ("vocm", "V", "output common mode above vss"))
+    low = ("rt", "lt", "ct", "gt3", "gt5", "rc", "lc")
+    suffix = {"ohm": "ohm", "nV/sqrt(Hz)": "nv", "mS": "ms", "mA/V3": "ma_v3", "mA/V5": "ma_v5", "nH": "nh",
+              "pF": "pf", "V": "v", "": ""}
+    rows = []
+    for twin, words in (("", ""), ("_low", ", low gain"), ("_lp", ", low power")):
+        for key, unit, meaning in base:
+            if twin == "_low" and key not in low:
+                continue
+            printed_name = "_".join(part for part in (f"fit_{key}{twin}", suffix[unit]) if part)
+            rows.append((f"{key}{twin}", printed_name, unit, meaning + words))
+        if twin == "":
+            rows += [("share", "fit_share", "", "low-gain share of the pair's differential current at the drains"),
+                     ("share_cm", "fit_share_cm", "", "the same for the common mode")]
+    return rows
+
+
 def number(value, digits=4):
     return f"{value:.{digits}g}"
 
@@ -447,15 +479,7 @@ def main():
              ("model_nf_db", "dB", "noise figure from the model's vn"),
              ("transistor_nf_db", "dB", "noise figure, transistors"),
              ("model_nf_lp_db", "dB", "low-power noise figure from the model's vn"),
-             ("transistor_nf_lp_db", "dB", "low-power noise figure, transistors"),
-             ("fit_gt3_ma_v3", "mA/V3", "third-order conductance across the tank"),
-             ("fit_gt5_ma_v5", "mA/V5", "fifth-order conductance across the tank"),
-             ("fit_gt3_low_ma_v3", "mA/V3", "the same in low gain"),
-             ("fit_gt5_low_ma_v5", "mA/V5", "the same in low gain"),
-             ("fit_gt3_lp_ma_v3", "mA/V3", "third-order conductance in low power"),
-             ("fit_gt5_lp_ma_v5", "mA/V5", "fifth-order conductance in low power"),
-             ("fit_share", "", "low-gain share of the pair's differential current at the drains"),
-             ("fit_share_cm", "", "the same for the common mode"))
+             ("transistor_nf_lp_db", "dB", "low-power noise figure, transistors"))
     lines += ["The model bench of the sign-off prints the figures in the following table beside the rows model and "
               "model_ip1db, in full-power high gain, full-power low gain and low-power high gain. Its short stepped tone runs on the transistors and on the model "
               "from 2.5 dB below the model's own 1 dB point to 5 dB past it, each against its own ac gain. The p1db "
@@ -483,6 +507,15 @@ def main():
               "followers' knee is sharper than a cubic's."]
     if max(errors) > limit or two_tone["iip3_error_db"] > iip3_limit:
         lines += ["", "A model row misses here, so the model's IIP3 does not stand for the whole amplifier."]
+
+    lines += ["", "The parameter defaults in model/ribtune.va, but for the switching width vswitch, are placeholders, "
+              "not a fit at any corner: the model agrees with the transistors only with the fitted values of the "
+              "corner. The model bench of the sign-off fits every parameter at each corner and prints it in the "
+              "unit given, which the model takes in SI units (a gm1 of 30 mS is gm1=30m). The following table "
+              "gives them as printed, by mode.", ""]
+    lines += table(["parameter", "printed as"] + corners + ["unit", "meaning"],
+                   [[parameter, f"model.{name}"] + [number(printed("model", corner, name), 5) for corner in corners]
+                    + [unit, meaning] for parameter, name, unit, meaning in fitted_parameters()])
 
     netcap = record("netcap")["netcap"]["tt"]
     lines += ["", "### 7.5 Drawn core", "",

@@ -292,7 +292,7 @@ The pins of the `ribtune` subcircuit are listed in the following table.
 | inp, inn | input | RF input from a 100 ohm differential source, AC-coupled inside |
 | outp, outn | output | follower outputs into the mixer's gates, DC-coupled, common mode 0.48 V at ss_cold to 0.77 V at ff_cold (model.fit_vocm_v in the sign-off) |
 | ibias | input | 100 uA pushed in by the microcontroller's bias source |
-| en | input | 1 enables, 0 leaves under 1 uA from vdd (0.68 uA at ff, 85 C, 1.08 V, function bench in `doc/runs/crossings.txt`) |
+| en | input | 1 enables, 0 switches the amplifier off, leaving 0.86 uA from vdd at ff, 85 C and 1.08 V (function bench, `doc/runs/crossings.txt`) and just over 1 uA at 1.32 V |
 | low_gain | input | 1 selects the low-gain mode (step of 10.5 to 11.7 dB), 0 the high-gain mode; acts only while en is 1 |
 | low_power | input | 1 selects the low-power mode (about 4.8 mA at tt), 0 the full-power mode; acts only while en is 1 |
 | trim1, trim0 | input | pair current 0.75, 0.875, 1.0 and 1.125 of nominal for codes 0 to 3, set by the ratio of the trim legs, with code 2 nominal |
@@ -382,7 +382,11 @@ common-mode load take their low-gain values, because M3's lower output
 resistance damps the tank. In low power every parameter that moves with
 the current (rin, vn, gm1, gm3, the tank, gt3, gt5, af, gmc, Rc, Lc and
 the output common mode) takes its low-power value, and low gain in low
-power is the product of both changes.
+power is the product of both changes. The parameter defaults in
+`model/ribtune.va`, but for the switching width vswitch, are placeholders,
+not a fit at any corner: the model
+agrees with the transistors only with the fitted values of the corner,
+which `doc/datasheet.md` gives in Section 7.4.
 
 The model bench fits rin, gm1 and gmc at 900 MHz on the input network with
 the core and bias (drains held at vdd), gm3 from a stepped tone against
