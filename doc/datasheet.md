@@ -157,7 +157,7 @@ The benches of the sign-off print the figures in the following table beside the 
 | figure | tt | ss_hot | ss_cold | ff_cold | ss_hot_bcs | unit | meaning |
 |---|---|---|---|---|---|---|---|
 | function.idd_ma | 10.01 | 8.982 | 8.799 | 11.33 | 8.983 | mA | supply current, enabled |
-| function.idd_off_ua | 0.02677 | 0.02102 | 0.0006916 | 0.05064 | 0.02102 | uA | supply current, en low |
+| function.idd_off_ua | 0.02677 | 0.02102 | 0.0006917 | 0.05064 | 0.02102 | uA | supply current, en low |
 | function.settle_mv | 0.0016 | 0.013 | 0.0655 | 0.0004 | 0.0001 | mV | gates against rg at 0.9 us |
 | p1db.m3_vds_peak_v | 1.254 | 1.223 | 1.278 | 1.446 | 1.159 | V | M3 peak Vds at the 1 dB step |
 | p1db.sink_vds_min_v | 0.2652 | 0.2159 | 0.2036 | 0.3063 | 0.2059 | V | sinks' lowest Vds at the 1 dB step |
@@ -234,18 +234,52 @@ The model bench of the sign-off prints the figures in the following table beside
 | model.transistor_nf_db | 1.817 | 2.99 | 1.501 | 1.005 | 2.826 | dB | noise figure, transistors |
 | model.model_nf_lp_db | 2.556 | 4.342 | 2.319 | 1.396 | 3.858 | dB | low-power noise figure from the model's vn |
 | model.transistor_nf_lp_db | 2.609 | 4.318 | 2.302 | 1.474 | 3.949 | dB | low-power noise figure, transistors |
-| model.fit_gt3_ma_v3 | 0.07946 | 0.192 | 0.2224 | 0.04074 | 0.1671 | mA/V3 | third-order conductance across the tank |
-| model.fit_gt5_ma_v5 | 0.268 | 0.6877 | 1.016 | 0.1878 | 0.582 | mA/V5 | fifth-order conductance across the tank |
-| model.fit_gt3_low_ma_v3 | 0.09753 | 0.2118 | 0.2344 | 0.0566 | 0.1915 | mA/V3 | the same in low gain |
-| model.fit_gt5_low_ma_v5 | 0.3843 | 0.7597 | 1.157 | 0.3149 | 0.6722 | mA/V5 | the same in low gain |
-| model.fit_gt3_lp_ma_v3 | 0.3671 | 0.9246 | 1.107 | 0.2118 | 0.8008 | mA/V3 | third-order conductance in low power |
-| model.fit_gt5_lp_ma_v5 | 1.785 | 5.104 | 8.823 | 1.036 | 4.094 | mA/V5 | fifth-order conductance in low power |
-| model.fit_share | 0.3346 | 0.3401 | 0.3241 | 0.3284 | 0.3382 |  | low-gain share of the pair's differential current at the drains |
-| model.fit_share_cm | 0.3385 | 0.3419 | 0.3262 | 0.3347 | 0.3422 |  | the same for the common mode |
 | p1db.ip1db_dbm | -17.13 | -14.63 | -18.87 | -17.74 | -15.19 | dBm | input 1 dB compression, transistors, p1db bench |
 | p1db_low.ip1db_dbm | -6.451 | -4.71 | -7.93 | -7.318 | -5.44 | dBm | low-gain 1 dB compression, transistors, p1db_low bench |
 
 The model's 1 dB point lies within 0.38 dB of the transistors' in the three modes at every corner (row model_ip1db, at most 2 dB). At tt the bench also runs two tones at 896 and 904 MHz on the transistors and on the model, and reads IM3 by a least-squares fit of every product up to seventh order. The transistors' IIP3 is -5.5 dBm in high gain and 5.7 dBm in low gain, the model's -6.0 and 5.2 dBm, so they agree within 0.58 dB (row model_iip3, at most 1.5 dB, tt only). The fifth-order term across the tank is what brings the model's IIP3 to the amplifier's, because the followers' knee is sharper than a cubic's.
+
+The parameter defaults in model/ribtune.va, but for the switching width vswitch, are placeholders, not a fit at any corner: the model agrees with the transistors only with the fitted values of the corner. The model bench of the sign-off fits every parameter at each corner and prints it in the unit given, which the model takes in SI units (a gm1 of 30 mS is gm1=30m). The following table gives them as printed, by mode.
+
+| parameter | printed as | tt | ss_hot | ss_cold | ff_cold | ss_hot_bcs | unit | meaning |
+|---|---|---|---|---|---|---|---|---|
+| rin | model.fit_rin_ohm | 100.8 | 93.038 | 94.351 | 119.98 | 114.05 | ohm | input resistance across the pins |
+| vn | model.fit_vn_nv | 0.44715 | 0.60512 | 0.39347 | 0.34069 | 0.63101 | nV/sqrt(Hz) | input-referred white noise voltage at the pins |
+| gm1 | model.fit_gm1_ms | 31.878 | 27.974 | 32.312 | 34.254 | 26.954 | mS | differential transconductance |
+| gm3 | model.fit_gm3_ma_v3 | 9.9355 | 17.492 | 15.901 | 8.4247 | 18.767 | mA/V3 | third-order transconductance, positive compresses |
+| rt | model.fit_rt_ohm | 565.35 | 481.68 | 606.44 | 648.12 | 438.74 | ohm | tank resistance |
+| lt | model.fit_lt_nh | 18.144 | 18.418 | 18.137 | 18.018 | 18.418 | nH | tank inductance |
+| ct | model.fit_ct_pf | 1.7435 | 1.8889 | 1.8958 | 1.5907 | 1.5759 | pF | tank capacitance |
+| gt3 | model.fit_gt3_ma_v3 | 0.079458 | 0.19201 | 0.22238 | 0.040744 | 0.16708 | mA/V3 | third-order conductance across the tank |
+| gt5 | model.fit_gt5_ma_v5 | 0.26798 | 0.68772 | 1.0163 | 0.18775 | 0.582 | mA/V5 | fifth-order conductance across the tank |
+| af | model.fit_af | 0.81159 | 0.79932 | 0.81984 | 0.82909 | 0.79932 |  | follower gain |
+| gmc | model.fit_gmc_ms | 31.552 | 27.707 | 32.629 | 35.983 | 26.797 | mS | common-mode transconductance |
+| rc | model.fit_rc_ohm | 3.6562 | 5.866 | 3.5985 | 1.8612 | 5.8653 | ohm | common-mode load resistance |
+| lc | model.fit_lc_nh | 1.0063 | 0.98997 | 1.0061 | 1.0147 | 0.99248 | nH | common-mode load inductance |
+| vocm | model.fit_vocm_v | 0.67066 | 0.54429 | 0.49454 | 0.79255 | 0.54429 | V | output common mode above vss |
+| share | model.fit_share | 0.3346 | 0.34008 | 0.32407 | 0.3284 | 0.33823 |  | low-gain share of the pair's differential current at the drains |
+| share_cm | model.fit_share_cm | 0.33849 | 0.3419 | 0.32624 | 0.33469 | 0.34222 |  | the same for the common mode |
+| rt_low | model.fit_rt_low_ohm | 450.86 | 403.99 | 508.59 | 500.35 | 373.45 | ohm | tank resistance, low gain |
+| lt_low | model.fit_lt_low_nh | 18.154 | 18.426 | 18.144 | 18.029 | 18.426 | nH | tank inductance, low gain |
+| ct_low | model.fit_ct_low_pf | 1.7532 | 1.8975 | 1.9098 | 1.6028 | 1.5845 | pF | tank capacitance, low gain |
+| gt3_low | model.fit_gt3_low_ma_v3 | 0.097525 | 0.21178 | 0.23436 | 0.056596 | 0.19152 | mA/V3 | third-order conductance across the tank, low gain |
+| gt5_low | model.fit_gt5_low_ma_v5 | 0.38428 | 0.75968 | 1.1573 | 0.31494 | 0.6722 | mA/V5 | fifth-order conductance across the tank, low gain |
+| rc_low | model.fit_rc_low_ohm | 3.6917 | 5.8723 | 3.6291 | 1.9112 | 5.8729 | ohm | common-mode load resistance, low gain |
+| lc_low | model.fit_lc_low_nh | 0.99721 | 0.97625 | 0.99906 | 1.0115 | 0.97803 | nH | common-mode load inductance, low gain |
+| rin_lp | model.fit_rin_lp_ohm | 67.466 | 67.998 | 64.789 | 77.245 | 81.061 | ohm | input resistance across the pins, low power |
+| vn_lp | model.fit_vn_lp_nv | 0.45642 | 0.67136 | 0.41797 | 0.33953 | 0.6778 | nV/sqrt(Hz) | input-referred white noise voltage at the pins, low power |
+| gm1_lp | model.fit_gm1_lp_ms | 27.606 | 22.106 | 27.091 | 31.203 | 21.746 | mS | differential transconductance, low power |
+| gm3_lp | model.fit_gm3_lp_ma_v3 | -12.677 | -16.73 | 1.8078 | 20.709 | 4.7133 | mA/V3 | third-order transconductance, positive compresses, low power |
+| rt_lp | model.fit_rt_lp_ohm | 572.03 | 487.71 | 617.11 | 656.38 | 443.84 | ohm | tank resistance, low power |
+| lt_lp | model.fit_lt_lp_nh | 18.14 | 18.407 | 18.123 | 18.016 | 18.407 | nH | tank inductance, low power |
+| ct_lp | model.fit_ct_lp_pf | 1.7509 | 1.897 | 1.903 | 1.5969 | 1.5841 | pF | tank capacitance, low power |
+| gt3_lp | model.fit_gt3_lp_ma_v3 | 0.36713 | 0.92464 | 1.1073 | 0.21182 | 0.80081 | mA/V3 | third-order conductance across the tank, low power |
+| gt5_lp | model.fit_gt5_lp_ma_v5 | 1.7853 | 5.1041 | 8.8226 | 1.0358 | 4.0939 | mA/V5 | fifth-order conductance across the tank, low power |
+| af_lp | model.fit_af_lp | 0.79616 | 0.77823 | 0.79914 | 0.81581 | 0.77823 |  | follower gain, low power |
+| gmc_lp | model.fit_gmc_lp_ms | 20.742 | 17.914 | 21.328 | 24.229 | 17.165 | mS | common-mode transconductance, low power |
+| rc_lp | model.fit_rc_lp_ohm | 3.658 | 5.8702 | 3.5992 | 1.8613 | 5.8695 | ohm | common-mode load resistance, low power |
+| lc_lp | model.fit_lc_lp_nh | 1.0068 | 0.99062 | 1.0066 | 1.0151 | 0.99318 | nH | common-mode load inductance, low power |
+| vocm_lp | model.fit_vocm_lp_v | 0.70705 | 0.58359 | 0.52623 | 0.82598 | 0.58359 | V | output common mode above vss, low power |
 
 ### 7.5 Drawn core
 
