@@ -658,3 +658,34 @@ committed schematic or bench unless the fix says otherwise.
        which close a positive loop through the error pair. loop.py now
        refuses a margin whose phase has turned past a whole cycle, as
        that last case's did.
+
+9. Failures met against the kit's layout rules
+----------------------------------------------
+
+Each failure below was seen in a drawn block against a rule of the kit
+that the sign-off's run of the kit's KLayout deck passed, and is mended
+in the committed layout script.
+
+.. list-table:: Design failures against the kit's layout rules
+   :header-rows: 1
+   :widths: 5 30 30 35
+
+   * - No.
+     - Failure
+     - Cause
+     - Fix
+   * - F59
+     - LU.b (N+ Activ outside NWell at most 20 um from a substrate tie),
+       taken on each part of the N+ Activ, found two regions of 7.44 by
+       1.2 um at the lower ends of MG1 and MG2 in lna_core, centred at
+       x = -4.26 and 4.26 um, y = 15.4 um. The kit's deck flags an active
+       area only where no part of it lies within 20 um of a tie, so it
+       passed.
+     - The steering cascodes' 20 um fingers run from 14.8 to 34.8 um, so
+       their lower ends lie 20.2 um from the guard ring below the rows
+       and 21.2 um from the ring above, and the cell had no other tie.
+     - A substrate strip of 0.46 um, drawn like a side of the guard ring
+       and joined to it at both ends, runs between the cascode row and
+       MG1 and MG2 at y = 12.9 to 13.36 um, 1.44 um below their active
+       area. The extracted dp and dn rose by about 0.06 fF and x1p and x1n by
+       about 0.025 fF (record doc/runs/netcap.txt).

@@ -87,6 +87,13 @@ set ring_right    54.46
 set ring_bottom   -5.86
 set ring_top      36.46
 
+# Substrate strip between the cascode row and the steering cascodes, drawn
+# like a side of the guard ring and joined to it at both ends. The steering
+# cascodes' 20 um fingers run from 14.8 to 34.8 um, so their lower ends lie
+# 20.2 um from the ring below the rows and 21.2 um from the ring above, and
+# N+ may lie no more than 20 um from a substrate tie (LU.b).
+set substrate_y   {12.9 13.36}
+
 # --------------------------------------------------------------------------
 # Row pattern
 # --------------------------------------------------------------------------
@@ -477,6 +484,17 @@ proc guard_ring {} {
     }
 }
 
+# under the vcas and steer tracks, clear of the gate ties' Metal1 pads
+proc substrate_strip {} {
+    global ring_left ring_right
+    lassign $::substrate_y y0 y1
+    set inset [expr {($y1 - $y0 - 0.16) / 2.0}]
+    rect psd    $ring_left $y0 $ring_right $y1
+    rect metal1 $ring_left $y0 $ring_right $y1
+    rect psc    [expr {$ring_left + $inset}] [expr {$y0 + $inset}] \
+                [expr {$ring_right - $inset}] [expr {$y1 - $inset}]
+}
+
 # in the schematic's order, each on its route at the cell edge
 proc pins {} {
     global ring_left ring_bottom ring_top ring_w feeder_x feeder_half gate_pin_x
@@ -537,6 +555,7 @@ proc draw_core {} {
     track metal3 $::ring_left $::x1_end $::vcas_track
     feeders
     guard_ring
+    substrate_strip
     pins
 
     # checks

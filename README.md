@@ -224,7 +224,7 @@ schematics around the lumped passive models.
 
 | block | area | extracted devices | drawing |
 |---|---|---|---|
-| lna_core | 109 um by 42 um | 198 | input and cascode rows of 5 um fingers in common centroid with the replica at their centre, steering cascodes MG1 and MG2 above them in 14 fingers of 20 um, one guard ring |
+| lna_core | 109 um by 42 um | 198 | input and cascode rows of 5 um fingers in common centroid with the replica at their centre, steering cascodes MG1 and MG2 above them in 14 fingers of 20 um, one guard ring and a substrate strip between the cascode row and MG1 and MG2 |
 | lna_buffer | 112 um by 34 um | 100 | followers M7 and M8 in one common-centroid row of 11.25 um fingers beside one row of the sinks M9 and M10 in 25 um fingers, each output one short strap (51 fF of wiring each) |
 | lna_bias | 248 um by 81 um | 74 | the bench-current mirror MB0 to MB4 in one common-centroid row of 25 units, the PMOS mirrors as interdigitated pairs, the switches, enable logic and steer driver beside them, and four cap_cmim decouplers |
 
