@@ -58,7 +58,7 @@ S11               at most -8   -13.9 dB     ss_hot_bcs
 rejection         at least 20  35.9 dB      ss_hot_bcs
 gain step         10 to 14     10.9 dB      ss_hot_bcs
 low-gain CMRR     at least 20  34.4 dB      ss_hot_bcs
-supply ripple     at most -40  -68.5 dB     ss_cold_high
+supply ripple     at most -40  -68.6 dB     ss_cold_high
 input P1dB        at least -25 -17.6 dBm    ff_cold_wcs_mlo
 Rollett K         above 1      129          ff_cold_wcs_mlo
 supply current    (tt only)    11.3 mA      ff_cold_wcs_mlo
