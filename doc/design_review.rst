@@ -272,7 +272,8 @@ and the low-power mode added, and the datasheet gives the present ones.
        worst-corner target of 21.5 dB.
      - mix_gm draws 0.95 mA a side into PMOS loads with a common-mode loop
        (9.3 mS at the gate at tt), RF is 5 kohm. Row mix_gain at every
-       corner, 23.40 dB worst at ss_hot_bcs and 25.41 dB at tt (mixer bench).
+       corner, 23.39 dB worst at ss_hot_bcs and 25.40 dB at tt (mixer bench,
+       sign-off run of 2026-12-25).
    * - R23
      - The mixer's switches had about 0.1 V of overdrive at ss_cold, and
        the drafted way to lower the channel was reversed.

@@ -53,7 +53,7 @@ that mode too, with the noise figure at ss_hot as the binding row.
 The table below gives the worst value of each row of the specification
 over its five corners (tt, ss_hot, ss_cold, ff_cold and ss_hot_bcs, the
 crossing where the first tank lost its gain), from `signoff run
-signoff/ribtune.toml` as `.ci/run` ran it on a fresh clone on 2026-12-24.
+signoff/ribtune.toml` as `.ci/run` ran it on a fresh clone on 2026-12-25.
 In that run lna_core, lna_buffer and lna_bias are simulated from their
 extracted layouts (capacitance only), and lna_input and lna_tank from
 their schematic netlists with the kit's passives, junction areas and the
@@ -73,7 +73,7 @@ passive blocks on their schematics.
 | input 1 dB compression | at least -25 dBm | -18.9 dBm | ss_cold |
 | Rollett K, 0.1 to 10 GHz | above 1 | 131 | ff_cold |
 | supply current | at most 12 mA | 10.01 mA | tt |
-| supply ripple to the differential output at 900 MHz (supply) | at most -40 dB | -68.1 dB | ss_cold |
+| supply ripple to the differential output at 900 MHz (supply) | at most -40 dB | -68.2 dB | ss_cold |
 | the same over 30 mismatch samples (supply_mismatch) | at most -34 dB | -44.3 dB | tt |
 | model against transistors, gain at 900 MHz, the larger of the three modes | at most 1 dB | 0.32 dB | ff_cold |
 | model against transistors, input 1 dB point, the larger of the three modes (the project's row model_ip1db) | at most 2 dB | 0.38 dB | tt |
@@ -86,7 +86,7 @@ following table gives.
 
 | row | limit | worst | where |
 |---|---|---|---|
-| gain step at 900 MHz (gain_step) | 10 to 14 dB | 10.57 dB (up to 11.70 dB) | ss_hot |
+| gain step at 900 MHz (gain_step) | 10 to 14 dB | 10.56 dB (up to 11.70 dB) | ss_hot |
 | common-mode rejection at 900 MHz (cmrr_low) | at least 20 dB | 34.4 dB | ss_hot_bcs |
 | noise figure at 900 MHz (nf_low) | at most 12 dB | 8.30 dB | ss_hot |
 | differential S11, 880 to 920 MHz (s11_low) | at most -8 dB | -12.9 dB | ss_hot_bcs |
@@ -507,9 +507,9 @@ record `doc/runs/tia_loop_crossings.txt`), where the common-mode margin
 is 56.2 degrees at worst.
 
 The rows of `signoff/ribtune_rx.limits.toml` at their worst corner are
-given in the following table, from `signoff run signoff/ribtune_rx.toml
--j 6` on 2026-12-24 in the work tree, SIGNOFF OPEN with rx_nf and mix_iip3
-open. In every row the mixer's leaves are on their
+given in the following table, from `signoff run signoff/ribtune_rx.toml`
+as `.ci/run` ran it on a fresh clone on 2026-12-25, SIGNOFF OPEN with
+rx_nf and mix_iip3 open. In every row the mixer's leaves are on their
 schematics. rx_function also holds lna_core, lna_buffer and lna_bias
 extracted and lna_input and lna_tank on their schematics, as do rx_nf's
 amplifier part and rx_lo_leak's reverse transfer. The mixer-alone benches
@@ -518,9 +518,9 @@ drive the mixer from ribtune's output impedance at their corner
 
 | row | limit | worst | where | status |
 |---|---|---|---|---|
-| gain of a -60 dBm tone at f_LO + 1 MHz, whole chain enabled from rest, lower of I and Q (rx_function_tt) | at least 35 dB | 48.32 dB | tt | met |
+| gain of a -60 dBm tone at f_LO + 1 MHz, whole chain enabled from rest, lower of I and Q (rx_function_tt) | at least 35 dB | 48.31 dB | tt | met |
 | the same at every corner (rx_function) | at least 35 dB | 42.68 dB | ss_hot_bcs | met |
-| mixer conversion gain at 1 MHz IF, lower of I and Q (mix_gain) | at least 20 dB | 23.40 dB | ss_hot_bcs | met |
+| mixer conversion gain at 1 MHz IF, lower of I and Q (mix_gain) | at least 20 dB | 23.39 dB | ss_hot_bcs | met |
 | I to Q gain difference (mix_iq_gain) | at most 0.2 dB | 0.02 dB | ss_hot | met |
 | departure of the I to Q phase from 90 degrees (mix_iq_phase) | at most 1.5 degrees | 0.45 degrees | ss_hot | met |
 | I to Q gain difference over 20 mismatch samples (mix_iq_gain_mismatch) | at most 0.2 dB | 0.12 dB | tt sample 5 | met |

@@ -51,32 +51,32 @@ Each row of the specification is given in the following table at every corner th
 | ip1db | at least -25 | -17.13 | -14.63 | -18.87 | -17.74 | -15.19 | dBm | extracted layout (lna_core, lna_buffer, lna_bias), schematic (lna_input, lna_tank) |
 | k | at least 1 | 208.4 | 393.6 | 272.8 | 131.4 | 336.5 |  | extracted layout (lna_core, lna_buffer, lna_bias), schematic (lna_input, lna_tank) |
 | idd | at most 12 | 10.01 |  |  |  |  | mA | extracted layout (lna_core, lna_buffer, lna_bias), schematic (lna_input, lna_tank) |
-| model | at most 1 | 0.0696 | 0.1561 | 0.1532 | 0.3214 | 0.1865 | dB | model against extracted layout (lna_core, lna_buffer, lna_bias), schematic (lna_input, lna_tank) |
+| model | at most 1 | 0.0696 | 0.156 | 0.1531 | 0.3214 | 0.1864 | dB | model against extracted layout (lna_core, lna_buffer, lna_bias), schematic (lna_input, lna_tank) |
 | nf_stretch | at most 3.5 (stretch) | 1.817 |  |  |  |  | dB | extracted layout (lna_core, lna_buffer, lna_bias), schematic (lna_input, lna_tank) |
 | cmrr_stretch | at least 30 (stretch) | 40.04 | 35.63 | 39.05 | 41.12 | 35.86 | dB | extracted layout (lna_core, lna_buffer, lna_bias), schematic (lna_input, lna_tank) |
-| gain_step | at least 10 and at most 14 | 11.55 | 10.57 | 10.99 | 11.7 | 10.86 | dB | extracted layout (lna_core, lna_buffer, lna_bias), schematic (lna_input, lna_tank) |
+| gain_step | at least 10 and at most 14 | 11.55 | 10.56 | 10.99 | 11.7 | 10.86 | dB | extracted layout (lna_core, lna_buffer, lna_bias), schematic (lna_input, lna_tank) |
 | cmrr_low | at least 20 | 37.96 | 34.48 | 37.84 | 38.96 | 34.41 | dB | extracted layout (lna_core, lna_buffer, lna_bias), schematic (lna_input, lna_tank) |
 | nf_low | at most 12 | 6.315 | 8.302 | 5.894 | 4.714 | 7.895 | dB | extracted layout (lna_core, lna_buffer, lna_bias), schematic (lna_input, lna_tank) |
 | s11_low | at most -8 | -17.71 | -23.51 | -25.15 | -13.41 | -12.89 | dB | extracted layout (lna_core, lna_buffer, lna_bias), schematic (lna_input, lna_tank) |
-| k_low | at least 1 | 2173 | 3750 | 2793 | 1481 | 3167 |  | extracted layout (lna_core, lna_buffer, lna_bias), schematic (lna_input, lna_tank) |
-| ip1db_low | at least -10 | -6.451 | -4.71 | -7.93 | -7.318 | -5.44 | dBm | extracted layout (lna_core, lna_buffer, lna_bias), schematic (lna_input, lna_tank) |
+| k_low | at least 1 | 2173 | 3751 | 2793 | 1481 | 3167 |  | extracted layout (lna_core, lna_buffer, lna_bias), schematic (lna_input, lna_tank) |
+| ip1db_low | at least -10 | -6.451 | -4.71 | -7.93 | -7.319 | -5.441 | dBm | extracted layout (lna_core, lna_buffer, lna_bias), schematic (lna_input, lna_tank) |
 | switch | at most 100 | 12.22 | 15.56 | 15.56 | 8.889 | 13.33 | ns | extracted layout (lna_core, lna_buffer, lna_bias), schematic (lna_input, lna_tank) |
 | idd_low | at most 12 | 10.39 |  |  |  |  | mA | extracted layout (lna_core, lna_buffer, lna_bias), schematic (lna_input, lna_tank) |
-| supply | at most -40 | -68.8 | -69.61 | -68.11 | -70.74 | -70.55 | dB | extracted layout (lna_core, lna_buffer, lna_bias), schematic (lna_input, lna_tank) |
+| supply | at most -40 | -68.89 | -69.7 | -68.2 | -70.79 | -70.65 | dB | extracted layout (lna_core, lna_buffer, lna_bias), schematic (lna_input, lna_tank) |
 | nf_lp | at most 4.5 | 2.609 | 4.318 | 2.302 | 1.474 | 3.949 | dB | extracted layout (lna_core, lna_buffer, lna_bias), schematic (lna_input, lna_tank) |
 | gain_lp | at least 15 | 21.33 | 15.99 | 19.36 | 22.43 | 16.46 | dB | extracted layout (lna_core, lna_buffer, lna_bias), schematic (lna_input, lna_tank) |
 | cmrr_lp | at least 20 | 42.37 | 37.26 | 41.12 | 43.87 | 37.83 | dB | extracted layout (lna_core, lna_buffer, lna_bias), schematic (lna_input, lna_tank) |
 | s11_lp | at most -8 | -13.34 | -13.14 | -11.96 | -12.63 | -12.74 | dB | extracted layout (lna_core, lna_buffer, lna_bias), schematic (lna_input, lna_tank) |
-| k_lp | at least 1 | 293.4 | 605.7 | 399.7 | 176.7 | 511 |  | extracted layout (lna_core, lna_buffer, lna_bias), schematic (lna_input, lna_tank) |
+| k_lp | at least 1 | 293.4 | 605.8 | 399.7 | 176.7 | 511 |  | extracted layout (lna_core, lna_buffer, lna_bias), schematic (lna_input, lna_tank) |
 | ip1db_lp | at least -25 | -18.55 | -15.71 | -20.56 | -19.38 | -16.65 | dBm | extracted layout (lna_core, lna_buffer, lna_bias), schematic (lna_input, lna_tank) |
 | idd_lp | at most 5 | 4.786 |  |  |  |  | mA | extracted layout (lna_core, lna_buffer, lna_bias), schematic (lna_input, lna_tank) |
-| power | at most 1000 | 301.5 | 381.5 | 430 | 241.9 | 258.2 | ns | extracted layout (lna_core, lna_buffer, lna_bias), schematic (lna_input, lna_tank) |
-| model_ip1db | at most 2 | 0.3837 | 0.221 | 0.1338 | 0.252 | 0.2384 | dB | model against extracted layout (lna_core, lna_buffer, lna_bias), schematic (lna_input, lna_tank) |
-| model_iip3 | at most 1.5 | 0.5837 |  |  |  |  | dB | model against extracted layout (lna_core, lna_buffer, lna_bias), schematic (lna_input, lna_tank) |
+| power | at most 1000 | 303.1 | 381.5 | 430 | 241.9 | 258.7 | ns | extracted layout (lna_core, lna_buffer, lna_bias), schematic (lna_input, lna_tank) |
+| model_ip1db | at most 2 | 0.3837 | 0.2209 | 0.1338 | 0.2517 | 0.2385 | dB | model against extracted layout (lna_core, lna_buffer, lna_bias), schematic (lna_input, lna_tank) |
+| model_iip3 | at most 1.5 | 0.5835 |  |  |  |  | dB | model against extracted layout (lna_core, lna_buffer, lna_bias), schematic (lna_input, lna_tank) |
 
 Over 30 fixed-seed mismatch samples at tt, the common-mode rejection lies between 39.79 and 40.21 dB (limit at least 20 dB), the differential gain imbalance between -0.0045 and 0.0026 dB, and the phase error between -0.108 and 0.052 degrees.
 
-Over the same samples the supply ripple reaches the differential output at -74.3 to -44.3 dB (row supply_mismatch, at most -34 dB).
+Over the same samples the supply ripple reaches the differential output at -74.5 to -44.3 dB (row supply_mismatch, at most -34 dB).
 
 The drawn core alone is judged by its own configuration. The following table gives its row on the extracted core, with 100 uA in the replica.
 
@@ -86,7 +86,7 @@ The drawn core alone is judged by its own configuration. The following table giv
 
 The core's own row coupling holds the largest mirrored coupling difference to its allowance of 10 percent or 0.5 fF: 0.38 of it (at most 1, extracted layout, Section 7.5).
 
-The drawn core measures 4619 um2 and carries 1066 fF of extracted wiring capacitance.
+The drawn core measures 4619 um2 and carries 1071 fF of extracted wiring capacitance.
 
 lna_buffer and lna_bias are drawn too, each judged alone by its own configuration. The following table gives each one's row on its extracted layout, with the block's area and wiring capacitance.
 
@@ -128,9 +128,9 @@ The figures at the crossings, with the extracted core, are given in the followin
 |---|---|---|---|---|---|---|---|---|---|---|
 | ff_hot_low | 21.93 | 21.5 | 38.72 | 11.39 | 36.58 | 2.398 | -19.92 | 215.8 | -15.96 | 10.18 |
 | ss_hot_bcs_mlo | 22.5 | 21.39 | 40.17 | 11.22 | 38.29 | 2.073 | -14.72 | 191.7 | -17.64 | 9.374 |
-| ff_cold_wcs_mlo | 24.61 | 23.11 | 40.95 | 11.38 | 39.14 | 1.079 | -24.08 | 128.6 | -17.64 | 11.33 |
+| ff_cold_wcs_mlo | 24.61 | 23.1 | 40.95 | 11.38 | 39.14 | 1.079 | -24.08 | 128.7 | -17.64 | 11.33 |
 | ff_cold_wcs_mhi | 22.71 | 21.57 | 38.63 | 11.21 | 37.05 | 1.423 | -27.92 | 210.4 | -15.74 | 10.96 |
-| ss_cold_high | 22.8 | 21.65 | 38.89 | 11.14 | 37.6 | 1.46 | -27.46 | 266.9 | -17.08 | 9.755 |
+| ss_cold_high | 22.8 | 21.65 | 38.89 | 11.14 | 37.6 | 1.46 | -27.46 | 266.9 | -17.07 | 9.755 |
 | ss_hot_bcs | 19.36 | 18.57 | 35.86 | 10.86 | 34.41 | 2.826 | -13.89 | 336.5 | -15.19 | 8.983 |
 
 The first tank missed the gain row at ss_hot_bcs (14.6 dB at 880 MHz). T2 was raised to 5 nH per winding, and ss_hot_bcs became a corner of the sign-off, where every row holds.
@@ -160,10 +160,10 @@ The benches of the sign-off print the figures in the following table beside the 
 | function.idd_off_ua | 0.02677 | 0.02102 | 0.0006917 | 0.05064 | 0.02102 | uA | supply current, en low |
 | function.settle_mv | 0.0016 | 0.013 | 0.0655 | 0.0004 | 0.0001 | mV | gates against rg at 0.9 us |
 | p1db.m3_vds_peak_v | 1.254 | 1.223 | 1.278 | 1.446 | 1.159 | V | M3 peak Vds at the 1 dB step |
-| p1db.sink_vds_min_v | 0.2652 | 0.2159 | 0.2036 | 0.3063 | 0.2059 | V | sinks' lowest Vds at the 1 dB step |
-| sparam.k_cm_min | 10.26 | 17.84 | 9.508 | 5.653 | 18.17 |  | common-mode Rollett K, 0.1 to 10 GHz |
+| p1db.sink_vds_min_v | 0.2652 | 0.2159 | 0.2036 | 0.3063 | 0.2061 | V | sinks' lowest Vds at the 1 dB step |
+| sparam.k_cm_min | 10.26 | 17.84 | 9.51 | 5.654 | 18.17 |  | common-mode Rollett K, 0.1 to 10 GHz |
 | sparam.mu_min | 1.343 | 1.298 | 1.304 | 1.384 | 1.298 |  | differential mu, 0.1 to 10 GHz |
-| ac.supply_dm_db | -68.8 | -69.61 | -68.11 | -70.74 | -70.55 | dB | supply ripple to differential output |
+| ac.supply_dm_db | -68.89 | -69.7 | -68.2 | -70.79 | -70.65 | dB | supply ripple to differential output |
 | ac.supply_cm_db | -2.7 | -2.647 | -2.835 | -2.834 | -2.738 | dB | supply ripple to common-mode output |
 
 The supply's gain to the differential output is also held by the rows supply and supply_mismatch (Section 4).
@@ -177,8 +177,8 @@ The record doc/runs/ac_imbalance.txt repeats the ac bench with each transformer'
 | rejection, +2 % L, +5 % R | 40.05 | 35.64 | 39.07 | 41.12 | 35.87 | dB |
 | rejection, -2 % L, -5 % R | 40.05 | 35.64 | 39.07 | 41.12 | 35.87 | dB |
 | gain imbalance, + | 0.08616 | 0.09136 | 0.08575 | 0.08254 | 0.08976 | dB |
-| gain imbalance, - | -0.08638 | -0.09164 | -0.08603 | -0.08273 | -0.09002 | dB |
-| supply to differential output, + | -43.04 | -45.94 | -44.32 | -41.07 | -45.89 | dB |
+| gain imbalance, - | -0.08639 | -0.09164 | -0.08603 | -0.08273 | -0.09002 | dB |
+| supply to differential output, + | -43.04 | -45.94 | -44.33 | -41.07 | -45.9 | dB |
 | supply to differential output, - | -42.84 | -45.88 | -44.29 | -40.74 | -45.97 | dB |
 
 ### 7.3 Transformers against uncoupled coils
@@ -190,7 +190,7 @@ The record doc/runs/ac_uncoupled.txt replaces T1 and T2 by uncoupled coils of 1.
 | rejection, transformers | 40.04 | 35.63 | 39.05 | 41.12 | 35.86 | dB |
 | rejection, uncoupled coils | 12.34 | 9.134 | 11.82 | 14.26 | 9.647 | dB |
 | gain, transformers | 22.85 | 18.47 | 21.36 | 23.37 | 18.57 | dB |
-| gain, uncoupled coils | 19.87 | 14.79 | 18.84 | 22.2 | 15.4 | dB |
+| gain, uncoupled coils | 19.87 | 14.79 | 18.84 | 22.2 | 15.41 | dB |
 
 ### 7.4 Model
 
@@ -198,16 +198,16 @@ The model bench of the sign-off prints the figures in the following table beside
 
 | figure | tt | ss_hot | ss_cold | ff_cold | ss_hot_bcs | unit | meaning |
 |---|---|---|---|---|---|---|---|
-| model.gain_error_high_db | 0.0696 | 0.1476 | 0.1376 | 0.3214 | 0.1865 | dB | gain error, high gain |
-| model.gain_error_low_db | 0.002 | 0.0306 | 0.0113 | 0.0311 | 0.0018 | dB | gain error, low gain |
-| model.gain_error_lp_db | 0.0099 | 0.1561 | 0.1532 | 0.3006 | 0.1339 | dB | gain error, low power |
+| model.gain_error_high_db | 0.0696 | 0.1476 | 0.1376 | 0.3214 | 0.1864 | dB | gain error, high gain |
+| model.gain_error_low_db | 0.002 | 0.0306 | 0.0113 | 0.0312 | 0.0018 | dB | gain error, low gain |
+| model.gain_error_lp_db | 0.0098 | 0.156 | 0.1531 | 0.3006 | 0.134 | dB | gain error, low power |
 | model.gain_transistor_db | 23.35 | 19.46 | 22.69 | 24.54 | 19.32 | dB | gain at 900 MHz, transistors |
-| model.gain_model_db | 23.29 | 19.61 | 22.83 | 24.22 | 19.13 | dB | gain at 900 MHz, model |
-| model.gain_low_transistor_db | 11.8 | 8.892 | 11.7 | 12.85 | 8.458 | dB | low-gain gain at 900 MHz, transistors |
+| model.gain_model_db | 23.29 | 19.6 | 22.83 | 24.22 | 19.13 | dB | gain at 900 MHz, model |
+| model.gain_low_transistor_db | 11.8 | 8.892 | 11.69 | 12.85 | 8.459 | dB | low-gain gain at 900 MHz, transistors |
 | model.gain_low_model_db | 11.8 | 8.923 | 11.71 | 12.81 | 8.457 | dB | low-gain gain at 900 MHz, model |
-| model.gain_lp_transistor_db | 21.97 | 17.19 | 20.95 | 23.74 | 17.3 | dB | low-power gain at 900 MHz, transistors |
+| model.gain_lp_transistor_db | 21.97 | 17.18 | 20.95 | 23.74 | 17.3 | dB | low-power gain at 900 MHz, transistors |
 | model.gain_lp_model_db | 21.96 | 17.34 | 21.11 | 23.44 | 17.17 | dB | low-power gain at 900 MHz, model |
-| model.step_transistor_db | 11.55 | 10.57 | 10.99 | 11.7 | 10.86 | dB | gain step, transistors |
+| model.step_transistor_db | 11.55 | 10.56 | 10.99 | 11.7 | 10.86 | dB | gain step, transistors |
 | model.step_model_db | 11.48 | 10.68 | 11.12 | 11.41 | 10.67 | dB | gain step, model |
 | model.step_lp_transistor_db | 10.99 | 10.33 | 10.84 | 11.34 | 10.68 | dB | gain step in low power, transistors |
 | model.step_lp_model_db | 11.5 | 10.68 | 11.12 | 11.45 | 10.7 | dB | gain step in low power, model |
@@ -219,23 +219,23 @@ The model bench of the sign-off prints the figures in the following table beside
 | model.model_cmrr_lp_db | 40.99 | 36.27 | 39.91 | 41.9 | 36.46 | dB | low-power rejection, model |
 | model.cmrr_low_lp_transistor_db | 41.19 | 36.78 | 40.51 | 42.38 | 37.01 | dB | low-gain rejection in low power, transistors |
 | model.model_cmrr_low_lp_db | 38.93 | 34.97 | 38.54 | 39.96 | 35.13 | dB | low-gain rejection in low power, model |
-| model.ip1db_error_high_db | 0.0541 | 0.0874 | 0.1215 | 0.252 | 0.0498 | dB | 1 dB point error, high gain |
-| model.ip1db_error_low_db | 0.3837 | 0.0973 | 0.1338 | 0.166 | 0.2384 | dB | 1 dB point error, low gain |
-| model.ip1db_error_lp_db | 0.0528 | 0.221 | 0.0801 | 0.0428 | 0.0176 | dB | 1 dB point error, low power |
-| model.ip1db_transistor_dbm | -17.43 | -14.79 | -19.04 | -17.75 | -14.98 | dBm | input 1 dB compression, transistors, short tone |
-| model.model_ip1db_dbm | -17.48 | -14.87 | -19.17 | -17.49 | -14.93 | dBm | input 1 dB compression, model, short tone |
-| model.ip1db_low_transistor_dbm | -6.78 | -4.946 | -8.346 | -7.197 | -5.514 | dBm | low-gain 1 dB compression, transistors, short tone |
+| model.ip1db_error_high_db | 0.054 | 0.0874 | 0.1217 | 0.2517 | 0.0499 | dB | 1 dB point error, high gain |
+| model.ip1db_error_low_db | 0.3837 | 0.0984 | 0.1338 | 0.1656 | 0.2385 | dB | 1 dB point error, low gain |
+| model.ip1db_error_lp_db | 0.0551 | 0.2209 | 0.0806 | 0.0433 | 0.0177 | dB | 1 dB point error, low power |
+| model.ip1db_transistor_dbm | -17.43 | -14.78 | -19.04 | -17.75 | -14.98 | dBm | input 1 dB compression, transistors, short tone |
+| model.model_ip1db_dbm | -17.48 | -14.87 | -19.17 | -17.5 | -14.93 | dBm | input 1 dB compression, model, short tone |
+| model.ip1db_low_transistor_dbm | -6.78 | -4.947 | -8.345 | -7.197 | -5.514 | dBm | low-gain 1 dB compression, transistors, short tone |
 | model.model_ip1db_low_dbm | -6.396 | -4.848 | -8.212 | -7.031 | -5.276 | dBm | low-gain 1 dB compression, model, short tone |
 | model.ip1db_lp_transistor_dbm | -19.04 | -15.95 | -20.98 | -19.16 | -16.59 | dBm | low-power 1 dB compression, transistors, short tone |
 | model.model_ip1db_lp_dbm | -18.98 | -16.17 | -21.06 | -19.11 | -16.61 | dBm | low-power 1 dB compression, model, short tone |
-| model.iip3_dbm | -5.983 | -3.58 | -9.298 | -6.246 | -3.468 | dBm | two-tone IIP3 at 896 and 904 MHz, -30 dBm each, model |
-| model.iip3_low_dbm | 5.205 | 5.975 | 2.084 | 4.458 | 5.417 | dBm | low-gain two-tone IIP3, -20 dBm each, model |
+| model.iip3_dbm | -5.983 | -3.58 | -9.298 | -6.247 | -3.468 | dBm | two-tone IIP3 at 896 and 904 MHz, -30 dBm each, model |
+| model.iip3_low_dbm | 5.205 | 5.976 | 2.085 | 4.457 | 5.417 | dBm | low-gain two-tone IIP3, -20 dBm each, model |
 | model.model_nf_db | 1.748 | 2.976 | 1.493 | 0.9469 | 2.732 | dB | noise figure from the model's vn |
 | model.transistor_nf_db | 1.817 | 2.99 | 1.501 | 1.005 | 2.826 | dB | noise figure, transistors |
 | model.model_nf_lp_db | 2.556 | 4.342 | 2.319 | 1.396 | 3.858 | dB | low-power noise figure from the model's vn |
 | model.transistor_nf_lp_db | 2.609 | 4.318 | 2.302 | 1.474 | 3.949 | dB | low-power noise figure, transistors |
 | p1db.ip1db_dbm | -17.13 | -14.63 | -18.87 | -17.74 | -15.19 | dBm | input 1 dB compression, transistors, p1db bench |
-| p1db_low.ip1db_dbm | -6.451 | -4.71 | -7.93 | -7.318 | -5.44 | dBm | low-gain 1 dB compression, transistors, p1db_low bench |
+| p1db_low.ip1db_dbm | -6.451 | -4.71 | -7.93 | -7.319 | -5.441 | dBm | low-gain 1 dB compression, transistors, p1db_low bench |
 
 The model's 1 dB point lies within 0.38 dB of the transistors' in the three modes at every corner (row model_ip1db, at most 2 dB). At tt the bench also runs two tones at 896 and 904 MHz on the transistors and on the model, and reads IM3 by a least-squares fit of every product up to seventh order. The transistors' IIP3 is -5.5 dBm in high gain and 5.7 dBm in low gain, the model's -6.0 and 5.2 dBm, so they agree within 0.58 dB (row model_iip3, at most 1.5 dB, tt only). The fifth-order term across the tank is what brings the model's IIP3 to the amplifier's, because the followers' knee is sharper than a cubic's.
 
@@ -244,40 +244,40 @@ The parameter defaults in model/ribtune.va, but for the switching width vswitch,
 | parameter | printed as | tt | ss_hot | ss_cold | ff_cold | ss_hot_bcs | unit | meaning |
 |---|---|---|---|---|---|---|---|---|
 | rin | model.fit_rin_ohm | 100.8 | 93.038 | 94.351 | 119.98 | 114.05 | ohm | input resistance across the pins |
-| vn | model.fit_vn_nv | 0.44715 | 0.60512 | 0.39347 | 0.34069 | 0.63101 | nV/sqrt(Hz) | input-referred white noise voltage at the pins |
+| vn | model.fit_vn_nv | 0.44715 | 0.60512 | 0.39348 | 0.34069 | 0.63101 | nV/sqrt(Hz) | input-referred white noise voltage at the pins |
 | gm1 | model.fit_gm1_ms | 31.878 | 27.974 | 32.312 | 34.254 | 26.954 | mS | differential transconductance |
-| gm3 | model.fit_gm3_ma_v3 | 9.9355 | 17.492 | 15.901 | 8.4247 | 18.767 | mA/V3 | third-order transconductance, positive compresses |
+| gm3 | model.fit_gm3_ma_v3 | 9.9357 | 17.492 | 15.901 | 8.4248 | 18.768 | mA/V3 | third-order transconductance, positive compresses |
 | rt | model.fit_rt_ohm | 565.35 | 481.68 | 606.44 | 648.12 | 438.74 | ohm | tank resistance |
 | lt | model.fit_lt_nh | 18.144 | 18.418 | 18.137 | 18.018 | 18.418 | nH | tank inductance |
-| ct | model.fit_ct_pf | 1.7435 | 1.8889 | 1.8958 | 1.5907 | 1.5759 | pF | tank capacitance |
-| gt3 | model.fit_gt3_ma_v3 | 0.079458 | 0.19201 | 0.22238 | 0.040744 | 0.16708 | mA/V3 | third-order conductance across the tank |
-| gt5 | model.fit_gt5_ma_v5 | 0.26798 | 0.68772 | 1.0163 | 0.18775 | 0.582 | mA/V5 | fifth-order conductance across the tank |
+| ct | model.fit_ct_pf | 1.7436 | 1.8889 | 1.8959 | 1.5908 | 1.5759 | pF | tank capacitance |
+| gt3 | model.fit_gt3_ma_v3 | 0.079461 | 0.19201 | 0.22237 | 0.04075 | 0.16708 | mA/V3 | third-order conductance across the tank |
+| gt5 | model.fit_gt5_ma_v5 | 0.26799 | 0.68779 | 1.0165 | 0.18772 | 0.58197 | mA/V5 | fifth-order conductance across the tank |
 | af | model.fit_af | 0.81159 | 0.79932 | 0.81984 | 0.82909 | 0.79932 |  | follower gain |
 | gmc | model.fit_gmc_ms | 31.552 | 27.707 | 32.629 | 35.983 | 26.797 | mS | common-mode transconductance |
-| rc | model.fit_rc_ohm | 3.6562 | 5.866 | 3.5985 | 1.8612 | 5.8653 | ohm | common-mode load resistance |
+| rc | model.fit_rc_ohm | 3.6563 | 5.8661 | 3.5985 | 1.8612 | 5.8653 | ohm | common-mode load resistance |
 | lc | model.fit_lc_nh | 1.0063 | 0.98997 | 1.0061 | 1.0147 | 0.99248 | nH | common-mode load inductance |
 | vocm | model.fit_vocm_v | 0.67066 | 0.54429 | 0.49454 | 0.79255 | 0.54429 | V | output common mode above vss |
 | share | model.fit_share | 0.3346 | 0.34008 | 0.32407 | 0.3284 | 0.33823 |  | low-gain share of the pair's differential current at the drains |
-| share_cm | model.fit_share_cm | 0.33849 | 0.3419 | 0.32624 | 0.33469 | 0.34222 |  | the same for the common mode |
+| share_cm | model.fit_share_cm | 0.3385 | 0.34191 | 0.32625 | 0.33469 | 0.34223 |  | the same for the common mode |
 | rt_low | model.fit_rt_low_ohm | 450.86 | 403.99 | 508.59 | 500.35 | 373.45 | ohm | tank resistance, low gain |
 | lt_low | model.fit_lt_low_nh | 18.154 | 18.426 | 18.144 | 18.029 | 18.426 | nH | tank inductance, low gain |
 | ct_low | model.fit_ct_low_pf | 1.7532 | 1.8975 | 1.9098 | 1.6028 | 1.5845 | pF | tank capacitance, low gain |
-| gt3_low | model.fit_gt3_low_ma_v3 | 0.097525 | 0.21178 | 0.23436 | 0.056596 | 0.19152 | mA/V3 | third-order conductance across the tank, low gain |
-| gt5_low | model.fit_gt5_low_ma_v5 | 0.38428 | 0.75968 | 1.1573 | 0.31494 | 0.6722 | mA/V5 | fifth-order conductance across the tank, low gain |
+| gt3_low | model.fit_gt3_low_ma_v3 | 0.097527 | 0.21179 | 0.23436 | 0.056596 | 0.19152 | mA/V3 | third-order conductance across the tank, low gain |
+| gt5_low | model.fit_gt5_low_ma_v5 | 0.38429 | 0.75973 | 1.1575 | 0.31493 | 0.67219 | mA/V5 | fifth-order conductance across the tank, low gain |
 | rc_low | model.fit_rc_low_ohm | 3.6917 | 5.8723 | 3.6291 | 1.9112 | 5.8729 | ohm | common-mode load resistance, low gain |
-| lc_low | model.fit_lc_low_nh | 0.99721 | 0.97625 | 0.99906 | 1.0115 | 0.97803 | nH | common-mode load inductance, low gain |
+| lc_low | model.fit_lc_low_nh | 0.99721 | 0.97625 | 0.99906 | 1.0115 | 0.97804 | nH | common-mode load inductance, low gain |
 | rin_lp | model.fit_rin_lp_ohm | 67.466 | 67.998 | 64.789 | 77.245 | 81.061 | ohm | input resistance across the pins, low power |
-| vn_lp | model.fit_vn_lp_nv | 0.45642 | 0.67136 | 0.41797 | 0.33953 | 0.6778 | nV/sqrt(Hz) | input-referred white noise voltage at the pins, low power |
+| vn_lp | model.fit_vn_lp_nv | 0.45642 | 0.67137 | 0.41797 | 0.33953 | 0.6778 | nV/sqrt(Hz) | input-referred white noise voltage at the pins, low power |
 | gm1_lp | model.fit_gm1_lp_ms | 27.606 | 22.106 | 27.091 | 31.203 | 21.746 | mS | differential transconductance, low power |
-| gm3_lp | model.fit_gm3_lp_ma_v3 | -12.677 | -16.73 | 1.8078 | 20.709 | 4.7133 | mA/V3 | third-order transconductance, positive compresses, low power |
+| gm3_lp | model.fit_gm3_lp_ma_v3 | -15.195 | -16.732 | 1.8086 | 20.709 | 4.7137 | mA/V3 | third-order transconductance, positive compresses, low power |
 | rt_lp | model.fit_rt_lp_ohm | 572.03 | 487.71 | 617.11 | 656.38 | 443.84 | ohm | tank resistance, low power |
 | lt_lp | model.fit_lt_lp_nh | 18.14 | 18.407 | 18.123 | 18.016 | 18.407 | nH | tank inductance, low power |
-| ct_lp | model.fit_ct_lp_pf | 1.7509 | 1.897 | 1.903 | 1.5969 | 1.5841 | pF | tank capacitance, low power |
-| gt3_lp | model.fit_gt3_lp_ma_v3 | 0.36713 | 0.92464 | 1.1073 | 0.21182 | 0.80081 | mA/V3 | third-order conductance across the tank, low power |
-| gt5_lp | model.fit_gt5_lp_ma_v5 | 1.7853 | 5.1041 | 8.8226 | 1.0358 | 4.0939 | mA/V5 | fifth-order conductance across the tank, low power |
+| ct_lp | model.fit_ct_lp_pf | 1.751 | 1.897 | 1.9031 | 1.597 | 1.5842 | pF | tank capacitance, low power |
+| gt3_lp | model.fit_gt3_lp_ma_v3 | 0.36715 | 0.92468 | 1.1073 | 0.21182 | 0.8008 | mA/V3 | third-order conductance across the tank, low power |
+| gt5_lp | model.fit_gt5_lp_ma_v5 | 1.7853 | 5.1047 | 8.8244 | 1.0357 | 4.0937 | mA/V5 | fifth-order conductance across the tank, low power |
 | af_lp | model.fit_af_lp | 0.79616 | 0.77823 | 0.79914 | 0.81581 | 0.77823 |  | follower gain, low power |
 | gmc_lp | model.fit_gmc_lp_ms | 20.742 | 17.914 | 21.328 | 24.229 | 17.165 | mS | common-mode transconductance, low power |
-| rc_lp | model.fit_rc_lp_ohm | 3.658 | 5.8702 | 3.5992 | 1.8613 | 5.8695 | ohm | common-mode load resistance, low power |
+| rc_lp | model.fit_rc_lp_ohm | 3.658 | 5.8703 | 3.5992 | 1.8613 | 5.8695 | ohm | common-mode load resistance, low power |
 | lc_lp | model.fit_lc_lp_nh | 1.0068 | 0.99062 | 1.0066 | 1.0151 | 0.99318 | nH | common-mode load inductance, low power |
 | vocm_lp | model.fit_vocm_lp_v | 0.70705 | 0.58359 | 0.52623 | 0.82598 | 0.58359 | V | output common mode above vss, low power |
 
@@ -289,7 +289,7 @@ The record doc/runs/netcap.txt gives the extracted capacitance of each pair of n
 |---|---|---|---|
 | gp, gn | 101 | 101 | 0.065 |
 | sp, sn | 159.8 | 159.3 | 0.35 |
-| dp, dn | 108.1 | 107.3 | 0.8 |
+| dp, dn | 108.2 | 107.3 | 0.79 |
 | x1p, x1n | 368.9 | 368.1 | 0.23 |
 
 Supply ripple reaches both halves' x1, dp and dn nets as common mode, so every mirrored pair of couplings between the halves' nets must agree within 10 percent or 0.5 fF, whichever is larger (row coupling of signoff/lna_core.toml). The following table gives each pair from the same record.
@@ -328,7 +328,7 @@ The benches of the sign-off print the figures in the following table beside the 
 | switch.idd_high_ma | 10.01 | 8.984 | 8.805 | 11.33 | 8.984 | mA | supply current before the rising edge |
 | switch.idd_low_ma | 10.39 | 9.388 | 9.161 | 11.69 | 9.386 | mA | supply current in low gain |
 | p1db_low.m3_vds_peak_v | 1.06 | 0.9855 | 1.042 | 1.073 | 0.9643 | V | M3 peak Vds at the low-gain 1 dB step |
-| p1db_low.sink_vds_min_v | 0.2999 | 0.2379 | 0.2007 | 0.3473 | 0.2272 | V | sinks' lowest Vds at the low-gain 1 dB step |
+| p1db_low.sink_vds_min_v | 0.2999 | 0.2379 | 0.2009 | 0.3473 | 0.2272 | V | sinks' lowest Vds at the low-gain 1 dB step |
 
 ## 9. Low-power mode
 
@@ -340,13 +340,13 @@ The benches of the sign-off print the figures in the following table beside the 
 |---|---|---|---|---|---|---|---|
 | power.idd_lp_ma | 4.786 | 4.19 | 3.968 | 5.45 | 4.188 | mA | supply current in low power |
 | power.idd_full_ma | 10.01 | 8.981 | 8.795 | 11.33 | 8.983 | mA | supply current in full power, same run |
-| power.settle_rise_ns | 301.5 | 381.5 | 430 | 241.9 | 258.2 | ns | settling within 2 % after low_power rises |
-| power.settle_fall_ns | 223.8 | 269.6 | 317.3 | 178.7 | 173.5 | ns | settling within 2 % after low_power falls |
+| power.settle_rise_ns | 303.1 | 381.5 | 430 | 241.9 | 258.7 | ns | settling within 2 % after low_power rises |
+| power.settle_fall_ns | 223.9 | 269.6 | 316.6 | 178.9 | 172.4 | ns | settling within 2 % after low_power falls |
 | ac_lp.gain_step_db | 10.99 | 10.33 | 10.84 | 11.34 | 10.68 | dB | gain step in low power |
 | ac_lp.cmrr_low_db | 41.19 | 36.78 | 40.51 | 42.38 | 37.01 | dB | low-gain rejection in low power |
-| ac_lp.supply_dm_db | -67.75 | -68.24 | -66.88 | -70.33 | -69.18 | dB | supply ripple to differential output in low power |
-| p1db_lp.m3_vds_peak_v | 1.012 | 0.8796 | 0.937 | 1.06 | 0.9223 | V | M3 peak Vds at the low-power 1 dB step |
-| p1db_lp.sink_vds_min_v | 0.4845 | 0.395 | 0.3719 | 0.5489 | 0.4016 | V | sinks' lowest Vds at the low-power 1 dB step |
+| ac_lp.supply_dm_db | -67.83 | -68.32 | -66.96 | -70.42 | -69.27 | dB | supply ripple to differential output in low power |
+| p1db_lp.m3_vds_peak_v | 1.012 | 0.8796 | 0.9371 | 1.06 | 0.9223 | V | M3 peak Vds at the low-power 1 dB step |
+| p1db_lp.sink_vds_min_v | 0.4844 | 0.395 | 0.3721 | 0.5489 | 0.4016 | V | sinks' lowest Vds at the low-power 1 dB step |
 | sparam_lp.k_cm_min | 12.65 | 21.95 | 11.39 | 7.28 | 22.57 |  | common-mode Rollett K in low power |
 
 The curves below give the gain and the noise figure across the band in both power modes at the five corners (`make plots`).
