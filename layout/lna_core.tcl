@@ -91,8 +91,9 @@ set ring_top      36.46
 # like a side of the guard ring and joined to it at both ends. The steering
 # cascodes' 20 um fingers run from 14.8 to 34.8 um, so their lower ends lie
 # 20.2 um from the ring below the rows and 21.2 um from the ring above, and
-# N+ may lie no more than 20 um from a substrate tie (LU.b).
-set substrate_y   {12.9 13.36}
+# N+ may lie no more than 20 um from a substrate tie (LU.b). Its lower
+# edge is given; it is as wide as the ring.
+set substrate_y   12.9
 
 # --------------------------------------------------------------------------
 # Row pattern
@@ -462,6 +463,16 @@ proc feeders {} {
 # Guard ring and pins
 # --------------------------------------------------------------------------
 
+# one substrate tie of the guard ring's width: P+ diffusion, Metal1 over
+# it, and contacts inset to their 0.16 um across the width
+proc tie_strip {x0 y0 x1 y1} {
+    set inset [expr {($::ring_w - 0.16) / 2.0}]
+    rect psd    $x0 $y0 $x1 $y1
+    rect metal1 $x0 $y0 $x1 $y1
+    rect psc    [expr {$x0 + $inset}] [expr {$y0 + $inset}] \
+                [expr {$x1 - $inset}] [expr {$y1 - $inset}]
+}
+
 proc guard_ring {} {
     global ring_w ring_left ring_right ring_bottom ring_top
 
@@ -469,30 +480,16 @@ proc guard_ring {} {
     set right_in  [expr {$ring_right - $ring_w}]
     set bottom_in [expr {$ring_bottom + $ring_w}]
     set top_in    [expr {$ring_top - $ring_w}]
-    set sides [list \
-        [list $ring_left $ring_bottom $ring_right $bottom_in] \
-        [list $ring_left $top_in      $ring_right $ring_top] \
-        [list $ring_left $ring_bottom $left_in    $ring_top] \
-        [list $right_in  $ring_bottom $ring_right $ring_top]]
-    set inset [expr {($ring_w - 0.16) / 2.0}]
-    foreach side $sides {
-        lassign $side x0 y0 x1 y1
-        rect psd    $x0 $y0 $x1 $y1
-        rect metal1 $x0 $y0 $x1 $y1
-        rect psc    [expr {$x0 + $inset}] [expr {$y0 + $inset}] \
-                    [expr {$x1 - $inset}] [expr {$y1 - $inset}]
-    }
+    tie_strip $ring_left $ring_bottom $ring_right $bottom_in
+    tie_strip $ring_left $top_in      $ring_right $ring_top
+    tie_strip $ring_left $ring_bottom $left_in    $ring_top
+    tie_strip $right_in  $ring_bottom $ring_right $ring_top
 }
 
 # under the vcas and steer tracks, clear of the gate ties' Metal1 pads
 proc substrate_strip {} {
-    global ring_left ring_right
-    lassign $::substrate_y y0 y1
-    set inset [expr {($y1 - $y0 - 0.16) / 2.0}]
-    rect psd    $ring_left $y0 $ring_right $y1
-    rect metal1 $ring_left $y0 $ring_right $y1
-    rect psc    [expr {$ring_left + $inset}] [expr {$y0 + $inset}] \
-                [expr {$ring_right - $inset}] [expr {$y1 - $inset}]
+    tie_strip $::ring_left $::substrate_y \
+              $::ring_right [expr {$::substrate_y + $::ring_w}]
 }
 
 # in the schematic's order, each on its route at the cell edge
